@@ -1,0 +1,48 @@
+# Laret build and test
+
+SHELL = /bin/bash
+PDK ?= ihp-sg13g2
+export PDK
+
+# Run a step and print its time
+timed = start=$$SECONDS; echo "== $(1)"; $(2) || exit 1; echo "== $(1) done in $$(( SECONDS - start )) s"
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LIBRARY = $(wildcard lib/laret/*.tcl)
+CELLS = $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+.PHONY: all netlists benches layouts test tests signoff pending clean
+
+all: netlists benches layouts
+
+-include mk/netlist.mk
+netlists benches:
+
+# Layouts
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl $(LIBRARY)
+	@mkdir -p build/gds build/log
+	@rm -f $@
+	@echo "layout $*"
+	@$(MAGIC) $< > build/log/layout_$*.log 2>&1 </dev/null || { tail -n 20 build/log/layout_$*.log; exit 1; }
+	@test -s $@ || { echo "layout $*: no GDS written"; tail -n 20 build/log/layout_$*.log; exit 1; }
+
+# Tests and sign-off
+
+test: all tests signoff pending
+
+tests:
+	@$(call timed,tests,tclsh tests/run.tcl)
+
+signoff:
+	@$(call timed,signoff laret,signoff run signoff/laret.toml)
+	@$(call timed,signoff refbuf,signoff run signoff/refbuf.toml)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+#!/usr/bin/env tclsh
+# Laret test driver
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set passed 0
+set failed 0
+set missed {}
+
+# Read the listed misses
+set misses {}
+if {[file exists tests/misses.txt]} {
+    set source [open tests/misses.txt]
+    while {[gets $source line] >= 0} {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            dict set misses [lindex $line 0] [lrange $line 1 end]
+        }
+    }
+    close $source
+}
+
+proc report {name ok {detail ""}} {
+    global passed failed missed misses
+    set listed ""
+    dict for {pattern reason} $misses {
+        if {[string match $pattern $name]} {
+            set listed $reason
+        }
+    }
+    if {$ok} {
+        incr passed
+        puts "ok    $name"
+    } elseif {$listed ne ""} {
+        lappend missed "$name: $listed"
+        puts "MISS  $name $detail"
+    } else {
+        incr failed
+        puts "FAIL  $name $detail"
+    }
+}
+
+# Run a command and return its exit status and output
+proc run {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            set status [lindex [dict get $options -errorcode] 2]
+        } else {
+            set status -1
+        }
+    }
+    return [list $status $output]
+}
+
+foreach group [lsort [glob tests/group_*.tcl]] {
+    puts "== [file rootname [file tail $group]]"
+    source $group
+}
+
+puts ""
+if {[llength $missed]} {
+    puts "Listed misses (they do not fail the run):"
+    foreach miss $missed {
+        puts "  $miss"
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,32 @@
+# Laret
+
+Laret is a Tcl library of Magic layout primitives for the 3.3 V devices of the IHP SG13G2 process (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim). Each primitive is a parameterised Tcl procedure with its own xschem symbol and a test cell that is checked for DRC and LVS, extracted and simulated again. The library is proved by one block, the differential reference buffer of a 12-bit 60 MS/s pipelined ADC, after the paper "A reference buffer used in high-speed high-precision pipelined ADC".
+
+The first primitives are `laret::guard_ring` and `laret::cascode_mirror`. The differential pair, the rppd resistor string, the cap_cmim array and the reference buffer itself are not built yet, and every row of their specification stands open in `signoff/pending`. The user guide is `doc/primitives.rst`, and the findings of the design review of the plan are in `doc/design_review.rst`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`) | device generators, models, DRC and LVS decks |
+| Magic | layout, with the kit's magicrc |
+| xschem | schematics, symbols and testbenches, netlisted in batch |
+| ngspice | simulation with the kit's corner libraries |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| netgen | LVS, run by `signoff` |
+| OpenVAF | the Verilog-A model of the buffer (not used yet) |
+| `signoff` | the sign-off command of the machine |
+| tclsh 8.6, GNU make | the build and the test driver |
+
+A design is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is not a sign-off.
+
+## Set-up
+
+Run both commands from the project root, with `PDK_ROOT` set.
+
+```
+make        # netlists every schematic and bench, builds every layout into build/
+make test   # runs the tests, then signoff run on each configuration, and prints signoff/pending
+```
+
+Everything built goes under `build/`, which is never committed. CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, and calls `make test`.
