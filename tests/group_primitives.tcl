@@ -33,8 +33,8 @@ foreach line [split $output "\n"] {
             report "bad parameter $name" $ok "(error $caught, drawn $drawn, message: $message)"
         }
         GOOD {
-            lassign $line - procedure caught message
-            report "good call $procedure" [expr {!$caught && [llength $message] == 4}] "(returned: $message)"
+            lassign $line - procedure params caught message
+            report "good call $procedure $params" [expr {!$caught && [llength $message] == 4}] "(returned: $message)"
         }
     }
 }

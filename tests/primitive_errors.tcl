@@ -22,14 +22,18 @@ while {[gets $source line] >= 0} {
 }
 close $source
 
-# Draw one good call of each to show the cases can pass
+# Draw good calls at each minimum
 foreach {procedure params} {
     guard_ring {type ptap box {0 0 5 5}}
+    guard_ring {type ntap box {0 0 5 5} width 1.0}
     cascode_mirror {type n w 6 l 1 ratio 4 lc 1}
+    cascode_mirror {type n w 0.3 l 0.45 ratio 1 lc 0.45}
+    cascode_mirror {type p w 12 l 0.4 ratio 4 lc 0.4 ring 1.0}
 } {
-    load good_$procedure
+    incr number
+    load good_$number
     set failed [catch {laret::$procedure $params} message]
-    puts [list GOOD $procedure $failed $message]
+    puts [list GOOD $procedure $params $failed $message]
 }
 puts "END"
 quit -noprompt

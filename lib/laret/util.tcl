@@ -1,0 +1,192 @@
+# Laret shared helpers
+
+namespace eval laret {
+    variable grid 0.005
+
+    # Collect kit rules shared by the primitives
+    variable rules [dict create \
+        contact_surround 0.07 \
+        via_size 0.20 \
+        via_endcap 0.05 \
+        track 0.30 \
+        track_pitch 0.60 \
+        ptap_width 0.78 \
+        ntap_width 1.0 \
+        ntap_well 0.62 \
+        pmos_well 0.62 \
+        gate_pad_offset 0.14 \
+        gate_pad_height 0.16 \
+        strip_offset 0.19 \
+        strip_half 0.13 \
+        diff_extension 0.34 \
+        poly_extension 0.18 \
+        wmin 0.30]
+
+    variable devices [dict create \
+        n {cell sg13_hv_nmos lmin 0.45 ring ptap rail VSS well 0} \
+        p {cell sg13_hv_pmos lmin 0.40 ring ntap rail VDD well 1}]
+}
+
+proc laret::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+proc laret::fail {proc_name key reason} {
+    return -code error -errorcode [list LARET PARAM $key] \
+        "laret::$proc_name: parameter $key $reason"
+}
+
+# Merge caller keys over defaults and reject unknown or missing ones
+proc laret::merge_params {proc_name defaults required params} {
+    if {[catch {dict size $params}]} {
+        fail $proc_name params "must be a dict of key value pairs"
+    }
+    dict for {key value} $params {
+        if {![dict exists $defaults $key]} {
+            fail $proc_name $key "is not known"
+        }
+    }
+    set merged [dict merge $defaults $params]
+    foreach key $required {
+        if {[dict get $merged $key] eq ""} {
+            fail $proc_name $key "is required"
+        }
+    }
+    return $merged
+}
+
+proc laret::is_number {value} {
+    return [string is double -strict $value]
+}
+
+proc laret::check_size {proc_name key value minimum} {
+    if {![is_number $value] || $value < $minimum - 1e-9} {
+        fail $proc_name $key "must be a number of at least $minimum"
+    }
+}
+
+proc laret::snap {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc laret::set_box {llx lly urx ury} {
+    box values [snap $llx]um [snap $lly]um [snap $urx]um [snap $ury]um
+}
+
+proc laret::paint_rect {layer rect} {
+    set_box {*}$rect
+    paint $layer
+}
+
+# Draw one via1 centred on a point with its Metal1 and Metal2 pads
+proc laret::via1_at {x y} {
+    set half [expr {[rule via_size] / 2.0}]
+    set pad [expr {$half + [rule via_endcap]}]
+    paint_rect via1 [list [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]]
+    paint_rect metal1 [list [expr {$x - $half}] [expr {$y - $pad}] \
+        [expr {$x + $half}] [expr {$y + $pad}]]
+    paint_rect metal2 [list [expr {$x - $pad}] [expr {$y - $half}] \
+        [expr {$x + $pad}] [expr {$y + $half}]]
+}
+
+# Draw a horizontal track at least two track widths long
+proc laret::track {layer x0 x1 y} {
+    set half [expr {[rule track] / 2.0}]
+    set low [expr {min($x0, $x1) - $half}]
+    set high [expr {max($x0, $x1) + $half}]
+    set short [expr {2 * [rule track] - ($high - $low)}]
+    if {$short > 0} {
+        set low [expr {$low - $short / 2.0}]
+        set high [expr {$high + $short / 2.0}]
+    }
+    set rect [list $low [expr {$y - $half}] $high [expr {$y + $half}]]
+    paint_rect $layer $rect
+    return $rect
+}
+
+proc laret::port_label {name layer rect} {
+    set_box {*}$rect
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Place one finger from the kit generator and flatten it in place
+proc laret::finger {type w l gate_side x y} {
+    variable devices
+    set device [dict get $devices $type]
+    set topc [expr {$gate_side eq "top"}]
+    set botc [expr {$gate_side eq "bottom"}]
+    set cell [magic::gencell_makecell sg13g2::[dict get $device cell] \
+        w $w l $l nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 \
+        topc $topc botc $botc doports 0]
+
+    # Find the generated outline around the diffusion
+    set ext [rule poly_extension]
+    set pad_side [expr {[rule gate_pad_offset] + [rule gate_pad_height] \
+        + [rule contact_surround]}]
+    if {[dict get $device well]} {
+        set well [rule pmos_well]
+        set offset [list $well $well $well $well]
+    } elseif {$gate_side eq "top"} {
+        set offset [list 0 $ext 0 $pad_side]
+    } else {
+        set offset [list 0 $pad_side 0 $ext]
+    }
+    set width [expr {$l + 2 * [rule diff_extension]}]
+    lassign $offset left bottom right top
+    set_box [expr {$x - $left}] [expr {$y - $bottom}] \
+        [expr {$x - $left}] [expr {$y - $bottom}]
+    set use [getcell $cell]
+
+    # Stop if the kit drew a different outline than expected
+    set saved [units]
+    units microns
+    lassign [box values] x0 y0 x1 y1
+    units {*}$saved
+    set expected [list [expr {$width + $left + $right}] \
+        [expr {$w + $bottom + $top}]]
+    set drawn [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    foreach want $expected got $drawn {
+        if {abs($want - $got) > 0.004} {
+            error "laret: $cell is $drawn um, expected $expected um"
+        }
+    }
+
+    # Flatten the finger so that the thick-oxide marker is generated once
+    # over the whole cell rather than per subcell.
+    flatten -doinplace $use
+
+    # Return the finger geometry in um
+    set centre [expr {$x + $width / 2.0}]
+    set strip [expr {$l / 2.0 + [rule strip_offset]}]
+    set inset [rule contact_surround]
+    if {$gate_side eq "top"} {
+        set pad_low [expr {$y + $w + [rule gate_pad_offset]}]
+    } else {
+        set pad_low [expr {$y - [rule gate_pad_offset] - [rule gate_pad_height]}]
+    }
+    set pad_half [expr {$l / 2.0 - 0.02}]
+    return [dict create \
+        centre $centre \
+        diff [list $x $y [expr {$x + $width}] [expr {$y + $w}]] \
+        left [expr {$centre - $strip}] \
+        right [expr {$centre + $strip}] \
+        strip_low [expr {$y + $inset}] \
+        strip_high [expr {$y + $w - $inset}] \
+        pad [list [expr {$centre - $pad_half}] $pad_low \
+            [expr {$centre + $pad_half}] [expr {$pad_low + [rule gate_pad_height]}]]]
+}
+
+# Extend a finger's source or drain strip in Metal1 to a height
+proc laret::strip_to {finger side y} {
+    set x [dict get $finger $side]
+    set half [rule strip_half]
+    set low [expr {min($y, [dict get $finger strip_low])}]
+    set high [expr {max($y, [dict get $finger strip_high])}]
+    paint_rect metal1 [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+}
