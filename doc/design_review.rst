@@ -1,0 +1,209 @@
+Design review
+=============
+
+The plan of the reference buffer was reviewed before any design work, by
+reviewers who had no part in it. They worked concrete cases through the plan by
+hand calculation and single-device probes of the PDK models, and reported only
+faults they could show. The plan was then fixed, and no limit of the
+specification was eased. Every finding keeps its failing case, severity, fix
+and covering test. Findings R2-1 and R2-2 come from a second reading of the
+plan and are accepted for it. No covering test of the reference buffer has been
+run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 16 6
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - DR-1: the dynamic-bias chain is too slow and the enhanced follower
+       rings.
+     - With n = 24 and k = 1/8, M7 carries 8.3 uA into a gate 24 times
+       larger, so the chain pole wX falls near fT(M2) / 25 (124 MHz to
+       400 MHz) while the output pole gm1 / CL of REFP is 119 MHz at tt. The
+       local loop is damped near 0.5, and a probe with the real P2 left
+       0.8 mV to 9 mV on REFP at the end of phase 2 (tt).
+     - High
+     - n = 8 and k = 3/8 (n k = 3), L = 0.45 um for every chain device, wX
+       of at least 2 gm1 (1 + n k) / CL at 2 pF and 4 pF, a floor current in
+       M7, and I1 of 250 uA to 300 uA on REFP. The current budget was
+       recomputed. R2-2 shows that these start values still miss the wX
+       rule.
+     - Enhanced-follower bench alone at tt and ss_3v0_cold with 2 pF and
+       4 pF, with n = 24 kept as a case. Then the settle bench at six
+       corners after extraction.
+     - not yet run
+   * - DR-2: halving n k need not fail the settling row.
+     - Halving k raises the quiescent current to 320 uA and keeps the peak
+       pull-down at n IFIX, so the follower settles faster. Halving n in a
+       ringing design damps the loop and can also help (911 uV to 824 uV in
+       one probe).
+     - High
+     - The planted fault halves n (the M2 to M7 ratio, IFIX unchanged) in
+       both output followers, in schematic and layout together. Halved k is
+       kept as a listed case. The design is not weakened to catch the fault.
+     - Schematic sweep of nominal, n / 2 and k / 2 at six corners, recording
+       which corner catches each, then the fault entry in sign-off. A halved
+       n that no corner catches is a listed miss.
+     - not yet run
+   * - DR-3: the common-mode loop oscillates with a high-gain OTA2.
+     - A single-stage OTA2 at 40 uA has a gain near 100 and a pole near
+       2.5 MHz in series with CF. The loop crosses near 15 MHz with about
+       10 degrees of margin, and below zero once the R5 and R6 sense pole
+       is added. The
+       follower gains differ (0.88 and 0.99), so about 12 % of the ring
+       reaches REFP - REFN. A PMOS-input OTA2 also lacks tail headroom at
+       ss, -40 C, 3.0 V and at start-up (sensed common mode near 2.45 V).
+     - High
+     - OTA2 has an NMOS input pair and drives a diode-connected device that
+       sets the CMFB sinks of OTA1 (gain about 3), so CF is the only
+       integrator.
+     - Loop bench (pm_cm_deg) at six corners, ff_3v6_cold first. A 10 mV
+       step on VCMIN, and an unloaded power-up transient searched for a ring
+       between 10 MHz and 30 MHz.
+     - not yet run
+   * - DR-4: V0 can be taken before the loops have settled.
+     - At ss, -40 C, OTA1 slews 55 pF with about 30 uA for about 4.3 us,
+       and the loop then settles with a time constant near 0.35 us. With the
+       clock at 6 us the output is still about 7 mV away and drifts about
+       2 mV over the 8 CI windows, which reads as about 2,000 uV of settling
+       error.
+     - Medium
+     - The clock starts at 10 us. The deck measures the unloaded drift over
+       the 0.5 us before the clock and stops with an error above 30 uV.
+     - Settle bench at ss_3v0_cold with the clock at 4, 6, 8, 10 and 15 us.
+       Tests of the drift guard just below and just above 30 uV.
+     - not yet run
+   * - DR-5: kickback moves the loaded steady state, and 8 windows see less
+       than half of the move.
+     - Every phase 2 kicks the CF nodes through the follower gates (VGP dips
+       1.45 mV, VGN rises 0.38 mV). The loop integrates the average, and
+       REFP - REFN at the end of phase 2 creeps about 130 uV above V0 at tt
+       with a time constant near 0.3 us.
+     - Medium
+     - 64 clock periods of warm-up before the 8 measured windows in CI, and
+       256 before 64 windows in the full form. The two forms must agree
+       within 10 %. A larger CF halves the shift.
+     - Settle bench at tt with 8, 64 and 128 measured phases. The full
+       characterisation compares the CI and full forms.
+     - not yet run
+   * - DR-6: the compare bench cannot time a follower that never settles.
+     - A simple follower of the same quiescent current leaves about 12 mV in
+       REFP - REFN at the end of phase 2. A settling time confined to phase
+       2 fails and voids the run, and one not confined measures the unloaded
+       recovery after S2 opens.
+     - Medium
+     - The compare bench prints the differential error of each follower at
+       4.4 ns into phase 2 and at its end. The figure enhanced_faster is 1
+       when the enhanced follower is better at both times on both sides.
+       The settle bench lists settle_ns in may_fail.
+     - Compare bench at tt on the schematic, with every figure printed and
+       no failed measure.
+     - not yet run
+   * - DR-7: a weak guard-ring check passes a layout with one ring missing.
+     - A check for any closed ptap ring and any closed ntap ring passes a
+       copy of the block (about a dozen rings) with only the ring around M2
+       and M7 of the REFN follower removed. With a wrong layer number it
+       finds no device group and passes.
+     - Medium
+     - The check lists every MOS group and requires a closed ring of the
+       right type around each. It fails on no group, no ring layer, no input
+       file or no KLayout. The planted fault removes exactly one named ring.
+     - Tests of the check (each ring removed in turn, a wrong layer map, an
+       empty cell, a missing tool) and the fault entry, whose expected
+       message names the ring.
+     - not yet run
+   * - DR-8: the 100 uV noise row cannot close as planned.
+     - The chain's noise currents reach the output multiplied by n (576 in
+       power at n = 24). A probe with CL connected gave 294 uV differential
+       at n = 24 and about 220 uV with a faster chain. The divider alone
+       adds about 75 uV at 100 kOhm a resistor.
+     - Medium (stretch row)
+     - The smaller n of DR-1 and degeneration in the chain mirrors. The noise
+       bench holds CL connected and prints the share of every source. The
+       row is not eased, and if it stays unmet it is listed with this
+       analysis.
+     - Noise bench at tt with the contribution of each source, checked
+       against a hand calculation of the divider noise.
+     - not yet run
+   * - DR-9: replica mismatch uses up the 7 mV accuracy row.
+     - With the PDK coefficients (7 mV um for sg13_hv_nmos, 4.5 mV um for
+       sg13_hv_pmos) and 1:4 replicas, N1 against N2 gives 3.0 mV (1 sigma)
+       and both sides 3.3 mV. The largest of 30 samples is then 7.0 mV to
+       7.6 mV before the offset of OTA1, the chain ratio errors and the
+       divider mismatch are added.
+     - Medium (stretch row)
+     - Replicas of 1:2 at the same L, the divider load compensated in the
+       replica current within 2 %, and a written budget from the PDK
+       coefficients.
+     - DC bench with 30 samples at tt, compared with the hand calculation
+       of sigma.
+     - not yet run
+   * - DR-10: the second pole of the differential loop was misplaced.
+     - The pole sits at the OTA1 inputs, where the divider meets about
+       0.5 pF, and not at the replica outputs, which are low-impedance
+       nodes. With the first divider it fell at 1.6 MHz, which leaves 71
+       degrees against the 80 degree row. RF adds a further pole because
+       OTA1 has a current output.
+     - Low (stretch row)
+     - 100 kOhm a divider resistor (pole near 6 MHz), RF at most 10 kOhm,
+       and a capacitor across each divider resistor where the margin is
+       still short.
+     - Loop bench (pm_dm_deg) at six corners.
+     - not yet run
+   * - DR-11: the filter capacitors take 80 % of the area row.
+     - Two 50 pF cap_cmim arrays at 1.5 fF/um2 need 66,700 um2, about
+       69,600 um2 with spacing, against 83,200 um2.
+     - Low (stretch row)
+     - MOS gate capacitance may share CF. The size of CF is weighed against
+       DR-5, where a larger CF halves the kickback shift.
+     - refbuf.area_um2 from the LVS check, compared with this calculation.
+     - not yet run
+   * - DR-12: CI can run out of time.
+     - Without a maximum step, ngspice steps at the print step, and 10 ps
+       through 10 us of power-up takes 20 to 30 minutes a run. With about
+       300 extracted devices a CI settle run takes near 1.6 minutes and the
+       whole CI near 45 to 56 minutes on 2 cores, against 60 minutes.
+     - Low
+     - Every deck sets its maximum step. The run time of every bench is
+       measured and recorded in its first issue, and a bench whose CI form
+       takes over 3 minutes is shortened before it is added.
+     - Bench times in the CI log, and one CI run limited to 2 cores before a
+       release.
+     - not yet run
+   * - R2-1: VREFIN must sink about 3 uA.
+     - R1 and R2 (100 kOhm each) connect VREFIN at 0.7 V to FBN at 1.3 V,
+       so 0.6 V / 200 kOhm = 3 uA leaves the pin into its source. A bandgap
+       whose output is a PMOS mirror current into 50 kOhm is pulled up to
+       about 0.81 V, and the loop then sets REFP - REFN to about 0.81 V.
+       Even 1 kOhm of source resistance gives about 3 mV, nearly half of the
+       7 mV accuracy row. Benches with an ideal VREFIN source pass every
+       row.
+     - Medium
+     - The pin table, the datasheet and the Verilog-A model state the
+       current that leaves VREFIN (about 3 uA) and the largest source
+       resistance that keeps the accuracy row, and the dc bench uses that
+       resistance. Otherwise the input is buffered.
+     - DC bench with the stated source resistance.
+     - not built yet, listed as pending
+   * - R2-2: the follower damping rule and the current budget contradict each
+       other.
+     - With gm1 = 1.49 mS, n k = 3 and CL = 2 pF the rule asks wX of at
+       least 5.96e9 rad/s (949 MHz). The start values give about 345 MHz,
+       short even of the 474 MHz needed at 4 pF, and the damping ratio at
+       2 pF is about 0.57. Lowering n to 4 at the same n k raises wX to
+       about 620 MHz, but IFIX and k I1 double and the total becomes about
+       2.2 mA at tt and about 4.0 mA at ss_3v6_hot (1.81 times), against the
+       binding 3.3 mA.
+     - High
+     - Before the followers are drawn, n, k, I1 and the overdrive of M2 are
+       derived together from the damping rule, the slew need and 3.3 mA at
+       ss_3v6_hot, and the start values and current budget are restated.
+     - Enhanced-follower bench alone (ideal gate sources, load model, AC
+       sweep of output impedance) at tt and ss_3v0_cold with 2 pF and 4 pF.
+       The current row of the settle bench at ss_3v6_hot.
+     - not built yet, listed as pending

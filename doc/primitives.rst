@@ -1,0 +1,259 @@
+Laret primitives
+================
+
+Laret draws analog layout for the IHP SG13G2 3.3 V devices (sg13_hv_nmos,
+sg13_hv_pmos, rppd and cap_cmim) in Magic. Every primitive is a Tcl procedure
+in the namespace ``laret`` that draws into the current cell, and has an xschem
+symbol whose netlist lists the same devices. Transistors are drawn with the
+generator of the PDK (``magic::gencell``), so every device is the PDK's own.
+Two primitives are built so far: ``laret::guard_ring`` and
+``laret::cascode_mirror``.
+
+Loading the package
+-------------------
+
+Start Magic with the SG13G2 technology from the project root, then load the
+package:
+
+.. code-block:: tcl
+
+   lappend auto_path [file normalize lib]
+   package require laret
+
+Every primitive takes one dict of parameters, which is merged over its
+defaults. All sizes and coordinates are in um.
+
+Guard ring
+----------
+
+``laret::guard_ring`` draws a closed ring around a clear box. A ptap ring
+connects the substrate, and an ntap ring is drawn in NWell, which also covers
+the inside of the ring and extends 0.62 um beyond it. Contact strips run along
+all four sides, with Metal1 over the whole ring. The procedure returns the
+outer box (llx lly urx ury), which includes the NWell of an ntap ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Key
+     - Default
+     - Meaning
+   * - type
+     - required
+     - ``ptap`` (substrate) or ``ntap`` (NWell)
+   * - box
+     - required
+     - Clear area inside the ring (llx lly urx ury)
+   * - width
+     - 0.78 (ptap), 1.0 (ntap)
+     - Ring width. The default is also the least value accepted. The ntap
+       minimum follows the PDK rule NBL.a.
+   * - label
+     - none
+     - Net name, without spaces, labelled on the Metal1 at the middle of the
+       lower side
+
+The following call places a substrate ring labelled VSS around a 10 um by
+6 um area:
+
+.. code-block:: tcl
+
+   set outer [laret::guard_ring {type ptap box {0 0 10 6} label VSS}]
+
+Cascode mirror
+--------------
+
+``laret::cascode_mirror`` draws a wide-swing 1:N cascode current mirror whose
+cascode gates are biased from outside. The mirror row holds one reference
+finger among N output fingers, and the cascode row is placed above it in the
+same columns, with the routing tracks between the rows. For N = 4 each row
+reads dummy, out, out, ref, out, out, dummy. For an odd N the reference finger
+has one more output finger on its right than on its left. Every dummy is tied
+to the rail. The mirror has its own guard ring (ptap for type n, ntap for
+type p), which carries the rail. The procedure returns the outer box of the
+ring.
+
+.. figure:: images/laret_mirror_n.png
+   :width: 60 %
+
+   The test cell laret_mirror_n (type n, ratio 4), with the mirror row at the
+   bottom and the cascode row at the top.
+
+For type n the devices are connected as follows. Type p exchanges every device
+type and rail (VDD in place of VSS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - Fingers
+   * - M1, reference
+     - A
+     - IIN
+     - VSS
+     - 1
+   * - M2, output
+     - B
+     - IIN
+     - VSS
+     - N
+   * - M3, reference cascode
+     - IIN
+     - VCASC
+     - A
+     - 1
+   * - M4, output cascode
+     - IOUT
+     - VCASC
+     - B
+     - N
+
+The ports are labelled on metal (IIN and IOUT on Metal2, VCASC on Metal1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Function
+   * - IIN
+     - Reference current input (drain of M3, gates of M1 and M2)
+   * - IOUT
+     - Output current (drain of M4)
+   * - VCASC
+     - Cascode gate bias, supplied from outside
+   * - VSS or VDD
+     - Rail of the mirror (VSS for type n, VDD for type p), also the guard
+       ring
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Key
+     - Default
+     - Meaning
+   * - type
+     - required
+     - ``n`` (sg13_hv_nmos) or ``p`` (sg13_hv_pmos)
+   * - w
+     - required
+     - Width of one finger, at least 0.3 um
+   * - l
+     - required
+     - Length of the mirror devices M1 and M2, at least 0.45 um (type n) or
+       0.40 um (type p)
+   * - ratio
+     - required
+     - Whole number N of the 1:N mirror, 1 or more
+   * - lc
+     - required
+     - Length of the cascode devices M3 and M4, with the same minimum as l
+   * - ring
+     - as guard_ring
+     - Width of the guard ring
+   * - origin
+     - 0 0
+     - Lower left corner of the outer box (x y)
+
+Note that the least finger width is 0.3 um, above the PDK's 0.15 um, because
+the routing relies on the straight contacts of the generator and not on its
+dogbone shapes. The following call draws the NMOS test mirror:
+
+.. code-block:: tcl
+
+   laret::cascode_mirror {type n w 6 l 1 ratio 4 lc 1}
+
+Errors
+------
+
+Every parameter is checked before anything is drawn. A bad parameter stops the
+procedure with a Tcl error of the form
+``laret::PROC: parameter NAME REASON``, and nothing is drawn. The checks reject
+an unknown type, a size under its minimum, a ratio that is not a whole number
+of 1 or more, a missing required parameter, an unknown key, a malformed box or
+origin and a label with spaces. A params argument that is not a dict is
+reported as parameter ``params``. For example, a mirror called without ``lc``
+stops with ``laret::cascode_mirror: parameter lc is required``. You can catch
+the error in a layout script:
+
+.. code-block:: tcl
+
+   if {[catch {laret::guard_ring {type pwell box {0 0 5 5}}} message]} {
+       puts $message
+   }
+
+Every parameter case is listed in ``tests/cases/bad_parameters.txt``, which the
+project's test driver (``tclsh tests/run.tcl``) runs in Magic. Each case must
+stop with the error that names its parameter and leave its cell empty.
+
+After the checks, one more error can occur while a mirror is drawn. If the PDK
+generator returns a device whose outline differs from the one the routing
+expects, the procedure stops with an error that starts ``laret:`` and names
+the device cell. Part of the mirror is then already drawn, so you must discard
+the cell.
+
+Test cells
+----------
+
+Every primitive is checked through its test cells, which sign-off runs through
+the DRC and LVS decks of the PDK and extracts for the testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Cell
+     - Contents
+     - Ports
+   * - laret_ring_p
+     - One sg13_hv_nmos (w 1 um, l 0.45 um) in a ptap ring
+     - D G S VSS
+   * - laret_ring_n
+     - One sg13_hv_pmos in an ntap ring
+     - D G S VDD
+   * - laret_mirror_n
+     - Cascode mirror, type n, w 6 um, l 1 um, ratio 4, lc 1 um
+     - IIN IOUT VCASC VSS
+   * - laret_mirror_p
+     - Cascode mirror, type p, w 12 um, l 1 um, ratio 4, lc 1 um
+     - IIN IOUT VCASC VDD
+
+The mirror testbench drives 10 uA into IIN and holds VCASC at 1.2 V (type n)
+or VDD - 1.3 V (type p). It sweeps the output from 0.5 V to VDD - 0.5 V. Both
+mirrors are simulated after extraction at the corners tt, ss_3v0_hot and
+ff_3v6_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 55 20
+
+   * - Figure
+     - Measure
+     - Limit
+   * - mirror.ratio_err_pct
+     - abs(Iout / (4 Iin) - 1), worst over the output range and both mirrors
+     - at most 1 %
+   * - mirror.rout_mohm
+     - Least output resistance at 40 uA with the output at VDD / 2
+     - at least 1 MOhm
+   * - mirror.ratio_err_pct, 30 mismatch samples
+     - As above, with mismatch (stretch row, printed only)
+     - at most 3 %
+
+Results
+-------
+
+The measured figures are in the sign-off report and in the datasheet.
+
+Primitives not built yet
+------------------------
+
+The common-centroid differential pair, the rppd resistor string and the
+cap_cmim array are planned but not built yet. Their test cells and limits
+will be added with them.
