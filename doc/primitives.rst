@@ -161,7 +161,7 @@ The ports are labelled on metal (IIN and IOUT on Metal2, VCASC on Metal1).
      - 0 0
      - Lower left corner of the outer box (x y)
 
-Note that the least finger width is 0.3 um, above the PDK's 0.15 um, because
+Note that the finger width has a higher minimum than the PDK's 0.15 um because
 the routing relies on the straight contacts of the generator and not on its
 dogbone shapes. The following call draws the NMOS test mirror:
 
@@ -172,8 +172,7 @@ dogbone shapes. The following call draws the NMOS test mirror:
 Errors
 ------
 
-Every parameter is checked before anything is drawn. A bad parameter stops the
-procedure with a Tcl error of the form
+Every parameter is checked first. A bad parameter stops the procedure with a Tcl error of the form
 ``laret::PROC: parameter NAME REASON``, and nothing is drawn. The checks reject
 an unknown type, a size under its minimum, a ratio that is not a whole number
 of 1 or more, a missing required parameter, an unknown key, a malformed box or
@@ -215,7 +214,7 @@ the DRC and LVS decks of the PDK and extracts for the testbench.
      - One sg13_hv_nmos (w 1 um, l 0.45 um) in a ptap ring
      - D G S VSS
    * - laret_ring_n
-     - One sg13_hv_pmos in an ntap ring
+     - One sg13_hv_pmos (w 1 um, l 0.45 um) in an ntap ring
      - D G S VDD
    * - laret_mirror_n
      - Cascode mirror, type n, w 6 um, l 1 um, ratio 4, lc 1 um
@@ -255,5 +254,5 @@ Primitives not built yet
 ------------------------
 
 The common-centroid differential pair, the rppd resistor string and the
-cap_cmim array are planned but not built yet. Their test cells and limits
-will be added with them.
+cap_cmim array are planned but not built yet. Their rows are already in the
+specification, and their test cells will be added with them.
