@@ -1,0 +1,111 @@
+# Mirror bench figures
+
+set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+proc fail {message} {
+    puts stderr "mirror_figures: $message"
+    exit 1
+}
+
+proc number {value where} {
+    if {![regexp $::number_pattern $value]} {
+        fail "not a number ($value) in $where"
+    }
+    return $value
+}
+
+# read one sweep and check its range
+proc worst_error {path vdd} {
+    if {![file isfile $path]} {
+        fail "missing $path"
+    }
+    set handle [open $path]
+    set text [string trim [read $handle]]
+    close $handle
+    if {$text eq ""} {
+        fail "empty $path"
+    }
+
+    set worst -1.0
+    set previous ""
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            fail "cannot parse line '$line' in $path"
+        }
+        lassign $fields voltage error
+        set voltage [number $voltage $path]
+        set error [number $error $path]
+        if {$previous ne "" && ($voltage <= $previous || $voltage - $previous > 0.011)} {
+            fail "sweep in $path is not in 10 mV steps near $voltage V"
+        }
+        if {$previous eq ""} {
+            set first $voltage
+        }
+        set previous $voltage
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+
+    # The bench must reach both ends to within 1 mV.
+    if {$first > 0.501 || $previous < $vdd - 0.501} {
+        fail [format "%s covers %g V to %g V, not 0.5 V to %g V" $path $first $previous [expr {$vdd - 0.5}]]
+    }
+    puts [format "%s: %d points from %g V to %g V, worst %.4g %%" $path [llength [split $text \n]] $first $previous $worst]
+    return $worst
+}
+
+# read the last printed value of a figure from the run log
+proc logged {log name} {
+    set value ""
+    foreach line [split $log \n] {
+        regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value
+    }
+    if {$value eq ""} {
+        fail "no $name in run.log"
+    }
+    set value [number $value run.log]
+    if {$value <= 0} {
+        fail "$name is $value in run.log"
+    }
+    return $value
+}
+
+# parse the arguments
+if {[llength $argv] > 2} {
+    puts stderr "usage: tclsh benches/mirror_figures.tcl ?FOLDER? ?VDD?"
+    exit 2
+}
+set folder [lindex $argv 0]
+if {$folder eq "" && [info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+}
+set vdd [lindex $argv 1]
+if {$vdd eq "" && [info exists env(SIGNOFF_VDD)]} {
+    set vdd $env(SIGNOFF_VDD)
+}
+if {$folder eq "" || $vdd eq ""} {
+    puts stderr "mirror_figures: give the run folder and VDD, or set SIGNOFF_DIR and SIGNOFF_VDD"
+    exit 2
+}
+set vdd [number $vdd "the supply"]
+
+# ratio error over both mirrors
+set worst 0.0
+foreach name {mirror_n mirror_p} {
+    set worst [expr {max($worst, [worst_error [file join $folder $name.dat] $vdd])}]
+}
+
+# output resistance from the deck's log
+set path [file join $folder run.log]
+if {![file isfile $path]} {
+    fail "missing $path"
+}
+set handle [open $path]
+set log [read $handle]
+close $handle
+set rout [expr {min([logged $log rout_n_mohm], [logged $log rout_p_mohm])}]
+
+puts [format "ratio_err_pct = %.4g" $worst]
+puts [format "rout_mohm = %.4g" $rout]
