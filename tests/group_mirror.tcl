@@ -1,0 +1,163 @@
+# Mirror bench figures and hand calculation
+
+set figures_script benches/mirror_figures.tcl
+set work build/tests/mirror
+file delete -force $work
+file mkdir $work
+
+# Write a sweep file from a start, stop, step and a linear error
+proc write_sweep {path start stop step low high {garble ""}} {
+    set handle [open $path w]
+    set count [expr {int(floor(($stop - $start) / $step + 1e-6))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set voltage [expr {$i == $count ? $stop : $start + $i * $step}]
+        set error [expr {$low + ($high - $low) * $i / max($count, 1)}]
+        if {$i == $count / 2 && $garble ne ""} {
+            puts $handle $garble
+        } else {
+            puts $handle [format " %.10e  %.10e " $voltage $error]
+        }
+    }
+    close $handle
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Read a printed figure from a script's output
+proc printed {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return $value
+    }
+    return ""
+}
+
+# Run the figures script on every listed case
+set cases [open tests/cases/mirror_figures.txt]
+while {[gets $cases line] >= 0} {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} {
+        continue
+    }
+    lassign $line name vdd sweep_n sweep_p log expect
+    set folder [file join $work $name]
+    file mkdir $folder
+    foreach mirror {n p} sweep [list $sweep_n $sweep_p] {
+        set path [file join $folder mirror_$mirror.dat]
+        switch -- [lindex $sweep 0] {
+            missing {}
+            empty {write_text $path ""}
+            default {write_sweep $path {*}$sweep}
+        }
+    }
+    if {$log ne "missing"} {
+        write_text [file join $folder run.log] "ngspice run\n[join $log \n]\n"
+    }
+    if {$vdd eq "none"} {
+        lassign [run env -u SIGNOFF_DIR -u SIGNOFF_VDD tclsh $figures_script] status output
+    } else {
+        lassign [run tclsh $figures_script $folder $vdd] status output
+    }
+    if {[lindex $expect 0] eq "fail"} {
+        set words [lrange $expect 1 end]
+        report "mirror figures $name fails with '$words'" \
+            [expr {$status != 0 && [string first $words $output] >= 0}] "(exit $status: $output)"
+    } else {
+        lassign $expect ratio rout
+        set got_ratio [printed $output ratio_err_pct]
+        set got_rout [printed $output rout_mohm]
+        set ok [expr {$status == 0 && $got_ratio ne "" && $got_rout ne ""
+            && abs($got_ratio - $ratio) < 1e-3 && abs($got_rout - $rout) < 1e-3}]
+        report "mirror figures $name gives $ratio % and $rout MOhm" $ok "(exit $status: $output)"
+    }
+}
+close $cases
+
+# Run the bench on the schematic at tt, outside signoff
+set hand [file join build tests mirror_hand]
+file delete -force $hand
+file mkdir $hand
+file copy -force $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $hand/.spiceinit
+set handle [open build/benches/mirror.spice]
+set bench [split [read $handle] \n]
+close $handle
+set deck [linsert $bench 1 \
+    ".include ../../netlist/laret_mirror_n.spice" \
+    ".include ../../netlist/laret_mirror_p.spice"]
+write_text $hand/mirror.spice [join $deck \n]
+file copy -force tests/cases/mirror_op.sp $hand/mirror_op.sp
+
+set saved [pwd]
+cd $hand
+lassign [run env PDK=ihp-sg13g2 timeout 300 ngspice -b mirror.spice] bench_status bench_log
+write_text run.log $bench_log
+lassign [run env PDK=ihp-sg13g2 timeout 300 ngspice -b mirror_op.sp] op_status op_log
+cd $saved
+report "mirror bench runs on the schematic" [expr {$bench_status == 0}] "(exit $bench_status)"
+report "mirror operating point runs" [expr {$op_status == 0}] "(exit $op_status)"
+
+lassign [run tclsh $figures_script $hand 3.3] status output
+puts $output
+report "mirror figures read the schematic run" [expr {$status == 0}] "(exit $status)"
+
+# Take one value of the op log, or fail the comparison
+proc op_value {log name} {
+    if {[regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value]
+            && [string is double -strict $value]} {
+        return $value
+    }
+    return ""
+}
+
+# Take the ratio error at one output voltage from a sweep
+proc error_at {path voltage} {
+    if {![file isfile $path]} {
+        return ""
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach line [split [string trim $text] \n] {
+        lassign [regexp -all -inline {\S+} $line] at error
+        if {[string is double -strict $at] && abs($at - $voltage) < 1e-6} {
+            return $error
+        }
+    }
+    return ""
+}
+
+# Compare each mirror at 1.65 V with the operating point
+foreach mirror {n p} {
+    set values {}
+    foreach name {gm4 gmb4 gds4 gds2 id2 id1 vds1 vds2} {
+        dict set values $name [op_value $op_log ${name}_$mirror]
+    }
+    set bench_rout [op_value $bench_log rout_${mirror}_mohm]
+    set bench_error [error_at [file join $hand mirror_$mirror.dat] 1.65]
+    set known [expr {$bench_rout ne "" && $bench_error ne ""
+        && "" ni [dict values $values]}]
+    report "mirror $mirror figures and operating point are all printed" $known \
+        "(bench rout '$bench_rout', error '$bench_error', op $values)"
+    if {!$known} {
+        continue
+    }
+    dict with values {}
+
+    # Output resistance of the cascode, ro2 + ro4 + (gm4 + gmb4) ro4 ro2
+    set rout [expr {(1.0 / $gds2 + 1.0 / $gds4 + ($gm4 + $gmb4) / ($gds4 * $gds2)) / 1e6}]
+    report [format "mirror %s rout %.4g MOhm within 10 %% of the hand value %.4g MOhm" \
+        $mirror $bench_rout $rout] [expr {abs($bench_rout / $rout - 1) < 0.10}]
+
+    # Ratio from the device currents, and from the drain-source difference
+    set from_currents [expr {100 * abs(abs($id2) / (4 * abs($id1)) - 1)}]
+    set from_vds [expr {100 * abs($vds2 - $vds1) * $gds2 / abs($id2)}]
+    report [format "mirror %s ratio error %.4g %% within 10 %% of the device currents %.4g %%" \
+        $mirror $bench_error $from_currents] \
+        [expr {abs($bench_error - $from_currents) <= 0.10 * $from_currents}]
+    report [format "mirror %s ratio error %.4g %% within 25 %% of (Vds2 - Vds1) gds2 / Id2 = %.4g %%" \
+        $mirror $bench_error $from_vds] \
+        [expr {abs($bench_error - $from_vds) <= 0.25 * $from_vds}]
+}
