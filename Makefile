@@ -11,7 +11,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 LIBRARY = $(wildcard lib/laret/*.tcl)
 CELLS = $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists benches layouts test tests signoff pending clean
+.PHONY: all netlists benches layouts pictures test tests signoff pending clean
 
 all: netlists benches layouts
 
@@ -28,6 +28,15 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 	@echo "layout $*"
 	@$(MAGIC) $< > build/log/layout_$*.log 2>&1 </dev/null || { tail -n 20 build/log/layout_$*.log; exit 1; }
 	@test -s $@ || { echo "layout $*: no GDS written"; tail -n 20 build/log/layout_$*.log; exit 1; }
+
+# Pictures for the guide, committed under doc/images
+
+PICTURES = laret_mirror_n
+
+pictures: $(PICTURES:%=build/gds/%.gds)
+	@for cell in $(PICTURES); do \
+		klayout -zz -r doc/images/layout_picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/images/$$cell.png || exit 1; \
+	done
 
 # Tests and sign-off
 

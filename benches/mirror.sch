@@ -32,7 +32,7 @@ N -400 -30 -400 -50 {lab=VDD}
 C {devices/lab_pin.sym} -400 -50 0 1 {name=l10 sig_type=std_logic lab=VDD}
 N -400 30 -400 50 {lab=iin_n}
 C {devices/lab_pin.sym} -400 50 0 1 {name=l11 sig_type=std_logic lab=iin_n}
-C {devices/vsource.sym} -300 0 0 0 {name=Vcasc_n value=1.2}
+C {devices/vsource.sym} -300 0 0 0 {name=Vcasc_n value=1.3}
 N -300 -30 -300 -50 {lab=vcasc_n}
 C {devices/lab_pin.sym} -300 -50 0 1 {name=l12 sig_type=std_logic lab=vcasc_n}
 C {devices/gnd.sym} -300 40 0 0 {name=g13 lab=GND}

@@ -9,7 +9,7 @@ load laret_mirror_n
 box values 0 0 0 0
 
 # Draw the 1:4 cascode mirror with its ring
-set outline [laret::cascode_mirror {type n w 6 l 1 ratio 4 lc 1}]
+set outline [laret::cascode_mirror {type n w 12 l 2 ratio 4 lc 1}]
 puts "laret_mirror_n: outline $outline"
 
 # Write the layout

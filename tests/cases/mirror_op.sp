@@ -8,7 +8,7 @@ Laret cascode mirrors at one operating point
 * supply and bias as in the mirror bench at tt
 Vsupply vdd 0 3.3
 Irefn vdd iinn 10u
-Vcascn vcascn 0 1.2
+Vcascn vcascn 0 1.3
 Voutn ioutn 0 1.65
 xn iinn ioutn vcascn 0 laret_mirror_n
 Irefp iinp 0 10u

@@ -9,8 +9,8 @@ C {devices/opin.sym} -300 -40 0 0 {name=p2 lab=IOUT}
 C {devices/ipin.sym} -300 0 0 0 {name=p3 lab=VCASC}
 C {devices/iopin.sym} -300 40 0 0 {name=p4 lab=VSS}
 C {laret/cascode_mirror_n.sym} 0 0 0 0 {name=x1
-w=6u
-l=1u
+w=12u
+l=2u
 lc=1u
 ratio=4}
 N -80 -20 -100 -20 {lab=IIN}
