@@ -217,16 +217,34 @@ the DRC and LVS decks of the PDK and extracts for the testbench.
      - One sg13_hv_pmos (w 1 um, l 0.45 um) in an ntap ring
      - D G S VDD
    * - laret_mirror_n
-     - Cascode mirror, type n, w 6 um, l 1 um, ratio 4, lc 1 um
+     - Cascode mirror, type n, w 12 um, l 2 um, ratio 4, lc 1 um
      - IIN IOUT VCASC VSS
    * - laret_mirror_p
      - Cascode mirror, type p, w 12 um, l 1 um, ratio 4, lc 1 um
      - IIN IOUT VCASC VDD
 
-The mirror testbench drives 10 uA into IIN and holds VCASC at 1.2 V (type n)
-or VDD - 1.3 V (type p). It sweeps the output from 0.5 V to VDD - 0.5 V. Both
-mirrors are simulated after extraction at the corners tt, ss_3v0_hot and
-ff_3v6_cold.
+The NMOS mirror uses l = 2 um and w = 12 um so that its 30 mismatch
+samples stay within the 3 % stretch row. With w = 6 um and l = 1 um the worst
+sample reached 7.4 % (``signoff run signoff/laret.toml`` at commit e01ea45),
+because each finger was only 6 um2. With l = 4 um and w = 6 um the worst
+sample was within the row, but the cascode left saturation at 0.5 V at
+ss_3v0_hot and the ratio error reached 0.96 % (``signoff sim
+signoff/laret.toml mirror --samples 30`` on commit e01ea45 with l changed in
+the layout script and the schematic).
+
+Mirror testbench
+----------------
+
+The testbench ``benches/mirror.sch`` drives 10 uA into IIN of each mirror and
+holds VCASC at 1.3 V (type n) or VDD - 1.3 V (type p). Each output is swept
+by a DC source from 0.5 V to VDD - 0.5 V in 10 mV steps, and the AC current
+into the output at VDD / 2 gives the output resistance. The script
+``benches/mirror_figures.tcl`` reads both sweeps and the run log, checks that
+every sweep covers the whole range in steps of at most 11 mV, and prints the
+worst ratio error of both mirrors and the lower of the two output
+resistances. It fails on a missing, empty or unparsed file. One run takes
+about 0.2 s, and the whole sign-off of the bench (three corners and 30
+mismatch samples on the extracted netlists) about 5 s.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +266,42 @@ ff_3v6_cold.
 Results
 -------
 
-The measured figures are in the sign-off report and in the datasheet.
+The figures below are from ``signoff run signoff/laret.toml`` at commit
+024641f, on the extracted netlists. The ratio error of the NMOS mirror is
+largest at the top of the range, where the finite output resistance adds to
+it, and at 0.5 V, where the cascode nears the edge of saturation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_3v0_hot
+     - ff_3v6_cold
+     - Limit
+   * - mirror.ratio_err_pct
+     - 0.21 %
+     - 0.29 %
+     - 0.35 %
+     - at most 1 %
+   * - mirror.rout_mohm
+     - 41.3 MOhm
+     - 45.7 MOhm
+     - 37.6 MOhm
+     - at least 1 MOhm
+
+With mismatch, the worst of 30 samples at tt is 2.28 % (sample 25) against
+the 3 % stretch row.
+
+The test driver compares each figure at VDD / 2 with a hand calculation from
+the operating point of the schematic at tt (``tclsh tests/run.tcl``, same
+commit). The output resistance of the NMOS mirror is 41.3 MOhm against
+ro2 + ro4 + (gm4 + gmb4) ro4 ro2 = 41.3 MOhm, and that of the PMOS mirror
+247.6 MOhm against 247.6 MOhm. The ratio error of the NMOS mirror is 0.067 %
+against 0.067 % from the device currents and 0.067 % from
+(Vds2 - Vds1) gds2 / Id2. The test fails when a figure is more than 10 %
+(25 % for the drain-voltage estimate) away from its hand value.
 
 Primitives not built yet
 ------------------------
