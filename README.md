@@ -29,4 +29,6 @@ make        # netlists every schematic and bench, builds every layout into build
 make test   # runs the tests, then signoff run on each configuration, and prints signoff/pending
 ```
 
-Everything built goes under `build/`, which is never committed. CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, and calls `make test`.
+Everything built goes under `build/`, which is never committed. `make pictures` redraws the layout pictures in `doc/images` from the built GDS.
+
+CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit 68e932f the whole run took 12 s on an 8-core machine (build 2 s, tests 1 s, `signoff run` 6 s for laret and 1 s for refbuf).
