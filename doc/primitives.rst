@@ -294,6 +294,46 @@ it, and at 0.5 V, where the cascode nears the edge of saturation.
 With mismatch, the worst of 30 samples at tt is 2.28 % (sample 25) against
 the 3 % stretch row.
 
+The bench was also run once outside CI at the crossings of process, supply
+and temperature that the specification's ranges allow, on the same extracted
+netlists (``tclsh benches/mirror_crossings.tcl`` at commit c0d8a38, after
+``signoff run``). Every crossing holds both rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Crossing
+     - mirror.ratio_err_pct
+     - mirror.rout_mohm
+   * - ss, 3.0 V, -40 C
+     - 0.15 %
+     - 30.8 MOhm
+   * - ff, 3.0 V, 125 C
+     - 0.51 %
+     - 52.9 MOhm
+   * - ff, 3.0 V, -40 C
+     - 0.25 %
+     - 34.8 MOhm
+   * - sf, 3.3 V, 27 C
+     - 0.19 %
+     - 39.9 MOhm
+   * - fs, 3.3 V, 27 C
+     - 0.28 %
+     - 42.6 MOhm
+   * - sf, 3.0 V, 125 C
+     - 0.34 %
+     - 47.8 MOhm
+   * - fs, 3.0 V, 125 C
+     - 0.46 %
+     - 51.4 MOhm
+   * - sf, 3.6 V, -40 C
+     - 0.41 %
+     - 34.4 MOhm
+   * - fs, 3.6 V, -40 C
+     - 0.37 %
+     - 36.7 MOhm
+
 The test driver compares each figure at VDD / 2 with a hand calculation from
 the operating point of the schematic at tt (``tclsh tests/run.tcl``, same
 commit). The output resistance of the NMOS mirror is 41.3 MOhm against
