@@ -1,9 +1,9 @@
 # Schematic netlists
 
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLIST_CELLS := laret_ring_p laret_ring_n laret_mirror_n laret_mirror_p
+NETLIST_CELLS := laret_ring_p laret_ring_n laret_mirror_n laret_mirror_p refbuf_efn refbuf_efp
 NETLIST_BENCHES := mirror
-SCHEMATIC_SOURCES := $(wildcard xschem/laret/*.sch xschem/laret/*.sym)
+SCHEMATIC_SOURCES := $(wildcard xschem/laret/*.sch xschem/laret/*.sym xschem/refbuf/*.sch xschem/refbuf/*.sym)
 
 # xschem runs one at a time, even under make -j, because many starts in the same second can fail.
 XSCHEM_BATCH = flock build/.xschem.lock env PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
@@ -20,6 +20,12 @@ $(HOME)/.xschem:
 
 # netlist a test cell as a subcircuit
 build/netlist/%.spice: xschem/laret/%.sch $(SCHEMATIC_SOURCES) | $(HOME)/.xschem
+	@echo "netlist $*"
+	mkdir -p $(@D)
+	$(XSCHEM_BATCH) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
+	@! grep -n MISSING $@
+
+build/netlist/%.spice: xschem/refbuf/%.sch $(SCHEMATIC_SOURCES) | $(HOME)/.xschem
 	@echo "netlist $*"
 	mkdir -p $(@D)
 	$(XSCHEM_BATCH) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
