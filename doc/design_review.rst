@@ -6,9 +6,9 @@ reviewers who had no part in it. They worked concrete cases through the plan by
 hand calculation and single-device probes of the PDK models, and reported only
 faults they could show. The plan was then fixed, and no limit of the
 specification was eased. Every finding keeps its failing case, severity, fix
-and covering test. Findings R2-1 and R2-2 come from a second reading of the
-plan and are accepted for it. No covering test of the reference buffer has been
-run yet.
+and covering test. Findings DR-13 to DR-17 come from a second reading of the
+plan and a check of its revision, and the plan holds their fixes. The
+status column says which covering run has been made.
 
 .. list-table::
    :header-rows: 1
@@ -175,35 +175,78 @@ run yet.
      - Bench times in the CI log, and one CI run limited to 2 cores before a
        release.
      - not yet run
-   * - R2-1: VREFIN must sink about 3 uA.
-     - R1 and R2 (100 kOhm each) connect VREFIN at 0.7 V to FBN at 1.3 V,
-       so 0.6 V / 200 kOhm = 3 uA leaves the pin into its source. A bandgap
-       whose output is a PMOS mirror current into 50 kOhm is pulled up to
-       about 0.81 V, and the loop then sets REFP - REFN to about 0.81 V.
-       Even 1 kOhm of source resistance gives about 3 mV, nearly half of the
-       7 mV accuracy row. Benches with an ideal VREFIN source pass every
-       row.
+   * - DR-13: VREFIN is loaded by the divider.
+     - R1 and R2 (100 kOhm each) run from VREFIN at 0.7 V to FBN at 1.3 V, so
+       about 3 uA (2.7 uA to 3.3 uA over the rppd corners) leaves the pin
+       into its driver. A driver whose output is a mirror current into
+       50 kOhm rises to about 0.81 V, and the loop copies that into
+       REFP - REFN. A 10 kOhm driver adds about 28 mV and a 1 kOhm driver
+       about 3 mV. Benches with an ideal source on VREFIN hide the error.
      - Medium
      - The pin table, the datasheet and the Verilog-A model state the
-       current that leaves VREFIN (about 3 uA) and the largest source
-       resistance that keeps the accuracy row, and the dc bench uses that
-       resistance. Otherwise the input is buffered.
-     - DC bench with the stated source resistance.
-     - not built yet, listed as pending
-   * - R2-2: the follower damping rule and the current budget contradict each
+       current that leaves VREFIN and a largest driver resistance of
+       100 Ohm (0.3 mV). The bandgap of the next release must sink 3.3 uA
+       at its output. A passive network cannot make the pin
+       high-impedance, so the alternative is an input buffer.
+     - DC bench with VREFIN driven through 100 Ohm, and a kept case at
+       10 kOhm that checks the size and sign of the error.
+     - not built yet
+   * - DR-14: the damping rule and the current budget contradicted each
        other.
-     - With gm1 = 1.49 mS, n k = 3 and CL = 2 pF the rule asks wX of at
-       least 5.96e9 rad/s (949 MHz). The start values give about 345 MHz,
-       short even of the 474 MHz needed at 4 pF, and the damping ratio at
-       2 pF is about 0.57. Lowering n to 4 at the same n k raises wX to
-       about 620 MHz, but IFIX and k I1 double and the total becomes about
-       2.2 mA at tt and about 4.0 mA at ss_3v6_hot (1.81 times), against the
-       binding 3.3 mA.
+     - With n = 8, k = 3/8 and gm1 = 2.29 mS the rule asks for wX of at
+       least 1.46 GHz at 2 pF, while the M7 node gives 0.35 GHz to 1 GHz,
+       so the damping ratio is about 0.57. Lowering n to 4 at the same
+       n k doubles IFIX and k I1, and with a constant-gm bias (1.81 times
+       its typical current at ss_3v6_hot) the buffer reaches about 4.0 mA
+       against the 3.3 mA limit.
      - High
-     - Before the followers are drawn, n, k, I1 and the overdrive of M2 are
-       derived together from the damping rule, the slew need and 3.3 mA at
-       ss_3v6_hot, and the start values and current budget are restated.
-     - Enhanced-follower bench alone (ideal gate sources, load model, AC
-       sweep of output impedance) at tt and ss_3v0_cold with 2 pF and 4 pF.
-       The current row of the settle bench at ss_3v6_hot.
-     - not built yet, listed as pending
+     - The followers are sized in the plan's order (gm1, then n k from the
+       slew, then n and the density of M2 and M7 from the rule at ss,
+       125 C, then the currents against the budget), from REFN n = 4,
+       k = 1/2 and REFP n = 2, k = 1/2, and the bias becomes a VGS / R
+       reference near its zero-temperature-coefficient point.
+     - Follower bench at tt, ss_3v0_cold and ss_3v0_hot with the chain
+       poles worked out by hand, the n = 8, k = 3/8 sizing kept as a case,
+       and the bias bench at six corners.
+     - not yet run
+   * - DR-15: the other chain nodes break the damping rule.
+     - The rule looked only at the M7 node. On REFN the M3 node carries the
+       40 um M3 and the follower's drain, so its pole is 1.46 GHz, and the
+       drains of M6 and the IFIX source bring the M7 node down to
+       1.36 GHz. The equivalent pole is 0.59 GHz against 1.09 GHz, which
+       gave a 10 % undershoot at 2 pF and 34 % with CL disconnected in a
+       probe at tt.
+     - Medium
+     - wX is the equivalent pole of the whole chain with every drain
+       counted. The follower bench measures the overshoot after a 10 mV
+       step (at most 5 % at 2 pF and 4 pF, at most 20 % with CL
+       disconnected) at tt and ss, 125 C. The M3 node pole of REFN is
+       moved first.
+     - Follower bench step and AC runs at tt and ss_3v0_hot, and the hand
+       calculation of the three node poles.
+     - not yet run
+   * - DR-16: the floor current cannot keep M2 conducting.
+     - The floor current enters the node that M6 drains. Once k I1 exceeds
+       IFIX plus the floor (REFN pulled about 46 mV below 1.3 V), M6 takes
+       all of it, M7 and M2 turn off, and the chain restarts from zero. A
+       probe that pulled REFN down 100 mV overshot 17 % on recovery.
+     - Low
+     - The claim is dropped from the plan. Where the restart matters, M6's
+       current is limited below IFIX or a small fixed sink sits beside M2.
+     - Follower bench recovery after a 100 mV step against the weak
+       direction.
+     - not yet run
+   * - DR-17: the accuracy budget left out the chain's n-ratio mismatch.
+     - From the device areas, N1 against N2 gives 2.33 mV (1 sigma), P1
+       against P2 1.06 mV, the REFN n ratio 1.97 mV and the REFP n ratio
+       0.96 mV, so 3.37 mV before OTA1, k, IFIX and the divider. The
+       largest of 30 samples is then near 7.4 mV against the 7 mV stretch
+       row.
+     - Low
+     - The budget is written from the areas. The damping rule guards the
+       binding settling row and takes precedence over more area in M2 and
+       M7. If the accuracy row stays unmet, it is listed with this
+       analysis.
+     - DC bench with 30 samples at tt, compared with the sigma hand
+       calculation.
+     - not built yet

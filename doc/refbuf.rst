@@ -1,9 +1,9 @@
 Reference buffer
 ================
 
-The reference buffer turns a 0.7 V differential input (``VREFIN``) and a 1.65 V common-mode input (``VCMIN``) into ``REFP`` = 2.0 V and ``REFN`` = 1.3 V for a 12-bit 60 MS/s pipelined ADC. It follows the paper "A reference buffer used in high-speed high-precision pipelined ADC" (section 2.1): a folded-cascode main amplifier, replica source followers, enhanced output followers (section 2.2), a passive RC filter between amplifier and output stage, and a common-mode loop. The bias generator is inside the block.
+The reference buffer turns a 0.7 V differential input (``VREFIN``) and a 1.65 V common-mode input (``VCMIN``) into ``REFP`` = 2.0 V and ``REFN`` = 1.3 V for a 12-bit 60 MS/s pipelined ADC. It follows the paper "A reference buffer used in high-speed high-precision pipelined ADC" (section 2.1): a folded-cascode main amplifier, replica source followers, enhanced output followers (section 2.2), a passive RC filter between amplifier and output stage, and a common-mode loop. The bias generator is inside the block, so the top cell has no bias pin.
 
-The buffer is not built yet. Its specification is locked in ``signoff/refbuf.limits.toml``, and every row of it stands open in ``signoff/pending``.
+The buffer is not built yet. Its specification is locked in ``signoff/refbuf.limits.toml``, and every row of it that is not met stands open in ``signoff/pending``. The enhanced output followers are described in ``doc/followers.rst``.
 
 Pins
 ----
@@ -22,7 +22,7 @@ Pins
      - 0 V
    * - VREFIN
      - input
-     - 0.7 V against VSS, sinks about 3 uA, source resistance at most 330 Ohm
+     - 0.7 V against VSS, sources about 3 uA into its driver, driver resistance at most 100 Ohm
    * - VCMIN
      - input
      - 1.65 V
@@ -33,15 +33,9 @@ Pins
      - output
      - 1.3 V
 
-Note that ``VREFIN`` is not a high-impedance input. The divider resistors R1 and R2 (100 kOhm each) run from ``FBN`` at 1.3 V to ``VREFIN`` at 0.7 V, so about 3 uA flows out of the pin into its source. A source resistance Rs moves ``REFP - REFN`` by about 3 uA times Rs, so 330 Ohm costs about 1 mV of the 7 mV accuracy row. A bandgap whose output is a mirror current into a resistor must therefore be buffered, or its resistor kept below that value. The dc bench drives ``VREFIN`` through 330 Ohm.
+Driving VREFIN
+--------------
 
-Enhanced follower sizing
-------------------------
+``VREFIN`` is not a high-impedance input. The divider resistors R1 and R2 (100 kOhm each) run from ``FBN`` at 1.3 V to ``VREFIN`` at 0.7 V, so (FBN - VREFIN) / (R1 + R2) flows out of the pin into its driver. That is 3 uA at nominal and 2.7 uA to 3.3 uA over the rppd corners, and the driver must sink it. The loop copies the pin's voltage, so a driver with an output resistance Rs raises ``REFP - REFN`` by about 3 uA times Rs. Keep the driver below 100 Ohm, which costs 0.3 mV of the 7 mV accuracy row. A driver whose output is a mirror current into a resistor is pulled up by this current (to about 0.81 V with 50 kOhm), and a follower with a 1 uA pull-down rises to about 0.97 V. The bandgap of the next release drives the pin from an amplifier output that can sink 3.3 uA.
 
-The mirror ratio n, the sensing ratio k, the quiescent current I1 and the overdrive of the sink device M2 are derived together from three conditions, and no start value is used that misses one of them:
-
-* the pole wX of the chain node that drives M2 is at least 2 gm1 (1 + n k) / CL, with CL = 2 pF and with 4 pF, for a damping ratio of about 0.7,
-* the peak pull-down current n IFIX slews the load within the settling window,
-* the total supply current stays below 3.3 mA at ss_3v6_hot, where a constant-gm bias gives about 1.8 times its typical current.
-
-The start values of the plan (n = 8, k = 3/8 with gm1 near 1.5 mS) place wX near 345 MHz against the 949 MHz that the first condition asks at 2 pF, so they are not used as drawn.
+A passive network cannot give ``VREFIN`` a high-impedance input, because FBP - FBN is not a weighted average of node voltages. The alternative is an input buffer, which adds its own offset and current. The dc bench drives ``VREFIN`` through 100 Ohm, and keeps a second case at 10 kOhm that shows the loading error and its sign (``REFP - REFN`` about 28 mV high). Neither bench is built yet.
