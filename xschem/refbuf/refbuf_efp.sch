@@ -129,15 +129,31 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 700 200 680 200 {lab=IBIAS}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l34 sig_type=std_logic lab=IBIAS}
-N 740 170 780 170 {lab=IBIAS}
-C {devices/lab_pin.sym} 780 170 0 1 {name=l35 sig_type=std_logic lab=IBIAS}
+N 700 200 680 200 {lab=nb1}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l34 sig_type=std_logic lab=nb1}
+N 740 170 780 170 {lab=nb1}
+C {devices/lab_pin.sym} 780 170 0 1 {name=l35 sig_type=std_logic lab=nb1}
 N 740 200 760 200 {lab=VSS}
 C {devices/lab_pin.sym} 760 200 0 1 {name=l36 sig_type=std_logic lab=VSS}
 N 740 230 780 230 {lab=VSS}
 C {devices/lab_pin.sym} 780 230 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MB1
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MB2
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -20 400 -40 400 {lab=IBIAS}
+C {devices/lab_pin.sym} -40 400 0 0 {name=l38 sig_type=std_logic lab=IBIAS}
+N 20 370 60 370 {lab=IBIAS}
+C {devices/lab_pin.sym} 60 370 0 1 {name=l39 sig_type=std_logic lab=IBIAS}
+N 20 400 40 400 {lab=VSS}
+C {devices/lab_pin.sym} 40 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
+N 20 430 60 430 {lab=nb1}
+C {devices/lab_pin.sym} 60 430 0 1 {name=l41 sig_type=std_logic lab=nb1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 400 0 0 {name=MB1
 l=1u
 w=2u
 ng=1
@@ -145,11 +161,27 @@ m=30
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -20 400 -40 400 {lab=IBIAS}
-C {devices/lab_pin.sym} -40 400 0 0 {name=l38 sig_type=std_logic lab=IBIAS}
-N 20 370 60 370 {lab=x7}
-C {devices/lab_pin.sym} 60 370 0 1 {name=l39 sig_type=std_logic lab=x7}
-N 20 400 40 400 {lab=VSS}
-C {devices/lab_pin.sym} 40 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
-N 20 430 60 430 {lab=VSS}
-C {devices/lab_pin.sym} 60 430 0 1 {name=l41 sig_type=std_logic lab=VSS}
+N 220 400 200 400 {lab=nb1}
+C {devices/lab_pin.sym} 200 400 0 0 {name=l42 sig_type=std_logic lab=nb1}
+N 260 370 300 370 {lab=nb3}
+C {devices/lab_pin.sym} 300 370 0 1 {name=l43 sig_type=std_logic lab=nb3}
+N 260 400 280 400 {lab=VSS}
+C {devices/lab_pin.sym} 280 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
+N 260 430 300 430 {lab=VSS}
+C {devices/lab_pin.sym} 300 430 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 400 0 0 {name=MB3
+l=1u
+w=2u
+ng=1
+m=30
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 460 400 440 400 {lab=IBIAS}
+C {devices/lab_pin.sym} 440 400 0 0 {name=l46 sig_type=std_logic lab=IBIAS}
+N 500 370 540 370 {lab=x7}
+C {devices/lab_pin.sym} 540 370 0 1 {name=l47 sig_type=std_logic lab=x7}
+N 500 400 520 400 {lab=VSS}
+C {devices/lab_pin.sym} 520 400 0 1 {name=l48 sig_type=std_logic lab=VSS}
+N 500 430 540 430 {lab=nb3}
+C {devices/lab_pin.sym} 540 430 0 1 {name=l49 sig_type=std_logic lab=nb3}
