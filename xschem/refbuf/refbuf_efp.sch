@@ -43,7 +43,7 @@ N 260 30 300 30 {lab=VSS}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=M4
 l=0.45u
-w=10u
+w=11u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -59,7 +59,7 @@ N 500 30 540 30 {lab=VSS}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=M5
 l=0.45u
-w=19u
+w=8u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -75,7 +75,7 @@ N 740 30 780 30 {lab=x5}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l21 sig_type=std_logic lab=x5}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M6
 l=0.45u
-w=19u
+w=8u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -91,8 +91,8 @@ N 20 230 60 230 {lab=x7}
 C {devices/lab_pin.sym} 60 230 0 1 {name=l25 sig_type=std_logic lab=x7}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 200 0 0 {name=M7
 l=0.45u
-w=19u
-ng=2
+w=6u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -107,9 +107,9 @@ N 260 230 300 230 {lab=x7}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l29 sig_type=std_logic lab=x7}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 200 0 0 {name=M2
 l=0.45u
-w=19u
-ng=2
-m=2
+w=6u
+ng=1
+m=3
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -121,23 +121,23 @@ N 500 200 520 200 {lab=VDD}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l32 sig_type=std_logic lab=VDD}
 N 500 230 540 230 {lab=OUT}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l33 sig_type=std_logic lab=OUT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MB0
-l=1u
-w=2u
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MB2
+l=0.45u
+w=3u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 700 200 680 200 {lab=nb1}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l34 sig_type=std_logic lab=nb1}
-N 740 170 780 170 {lab=nb1}
-C {devices/lab_pin.sym} 780 170 0 1 {name=l35 sig_type=std_logic lab=nb1}
+N 700 200 680 200 {lab=IBIAS}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l34 sig_type=std_logic lab=IBIAS}
+N 740 170 780 170 {lab=IBIAS}
+C {devices/lab_pin.sym} 780 170 0 1 {name=l35 sig_type=std_logic lab=IBIAS}
 N 740 200 760 200 {lab=VSS}
 C {devices/lab_pin.sym} 760 200 0 1 {name=l36 sig_type=std_logic lab=VSS}
-N 740 230 780 230 {lab=VSS}
-C {devices/lab_pin.sym} 780 230 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MB2
+N 740 230 780 230 {lab=nb1}
+C {devices/lab_pin.sym} 780 230 0 1 {name=l37 sig_type=std_logic lab=nb1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MB0
 l=1u
 w=2u
 ng=1
@@ -145,19 +145,19 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -20 400 -40 400 {lab=IBIAS}
-C {devices/lab_pin.sym} -40 400 0 0 {name=l38 sig_type=std_logic lab=IBIAS}
-N 20 370 60 370 {lab=IBIAS}
-C {devices/lab_pin.sym} 60 370 0 1 {name=l39 sig_type=std_logic lab=IBIAS}
+N -20 400 -40 400 {lab=nb1}
+C {devices/lab_pin.sym} -40 400 0 0 {name=l38 sig_type=std_logic lab=nb1}
+N 20 370 60 370 {lab=nb1}
+C {devices/lab_pin.sym} 60 370 0 1 {name=l39 sig_type=std_logic lab=nb1}
 N 20 400 40 400 {lab=VSS}
 C {devices/lab_pin.sym} 40 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
-N 20 430 60 430 {lab=nb1}
-C {devices/lab_pin.sym} 60 430 0 1 {name=l41 sig_type=std_logic lab=nb1}
+N 20 430 60 430 {lab=VSS}
+C {devices/lab_pin.sym} 60 430 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 400 0 0 {name=MB1
 l=1u
 w=2u
 ng=1
-m=30
+m=29
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -170,10 +170,10 @@ C {devices/lab_pin.sym} 280 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
 N 260 430 300 430 {lab=VSS}
 C {devices/lab_pin.sym} 300 430 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 400 0 0 {name=MB3
-l=1u
-w=2u
-ng=1
-m=30
+l=0.45u
+w=12u
+ng=2
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -185,3 +185,35 @@ N 500 400 520 400 {lab=VSS}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l48 sig_type=std_logic lab=VSS}
 N 500 430 540 430 {lab=nb3}
 C {devices/lab_pin.sym} 540 430 0 1 {name=l49 sig_type=std_logic lab=nb3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=MC1
+l=5u
+w=40u
+ng=4
+m=6
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 700 400 680 400 {lab=nb1}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l50 sig_type=std_logic lab=nb1}
+N 740 370 780 370 {lab=VSS}
+C {devices/lab_pin.sym} 780 370 0 1 {name=l51 sig_type=std_logic lab=VSS}
+N 740 400 760 400 {lab=VSS}
+C {devices/lab_pin.sym} 760 400 0 1 {name=l52 sig_type=std_logic lab=VSS}
+N 740 430 780 430 {lab=VSS}
+C {devices/lab_pin.sym} 780 430 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MC2
+l=5u
+w=40u
+ng=4
+m=3
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -20 600 -40 600 {lab=IBIAS}
+C {devices/lab_pin.sym} -40 600 0 0 {name=l54 sig_type=std_logic lab=IBIAS}
+N 20 570 60 570 {lab=VSS}
+C {devices/lab_pin.sym} 60 570 0 1 {name=l55 sig_type=std_logic lab=VSS}
+N 20 600 40 600 {lab=VSS}
+C {devices/lab_pin.sym} 40 600 0 1 {name=l56 sig_type=std_logic lab=VSS}
+N 20 630 60 630 {lab=VSS}
+C {devices/lab_pin.sym} 60 630 0 1 {name=l57 sig_type=std_logic lab=VSS}
