@@ -1,0 +1,537 @@
+Enhanced followers
+==================
+
+The buffer drives its outputs through two enhanced (dynamically biased) source
+followers, after the paper "A reference buffer used in high-speed
+high-precision pipelined ADC" (section 2.2). ``refbuf_efn`` drives REFN at
+1.3 V with an sg13_hv_nmos follower, and ``refbuf_efp`` drives REFP at 2.0 V
+with an sg13_hv_pmos follower in its own NWell tied to REFP. Each follower
+senses its own drain current and turns it into extra pull current in the
+direction where a plain follower is weak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Pin
+     - Function
+   * - VDD, VSS
+     - Supply and ground
+   * - VG
+     - Gate of the follower, driven through the RC filter from the main
+       amplifier (VGN for refbuf_efn, VGP for refbuf_efp)
+   * - IBIAS
+     - Reference current of 10 uA, pulled out of the pin for refbuf_efn and
+       pushed into it for refbuf_efp
+   * - OUT
+     - REFN or REFP
+
+How the chain works
+-------------------
+
+In ``refbuf_efn`` the follower M1 has its gate on VG and its source on OUT.
+The diode-connected PMOS M3 in its drain carries the follower current I1. M4
+copies k I1 into the diode M5, and M6 takes that current out of the M7 node.
+The cascoded source MB1 and MB3 feeds the fixed current IFIX into the same
+node, so the diode M7 carries IFIX - k I1, and the sink M2, n times M7, pulls
+
+    I2 = n (IFIX - k I1)
+
+out of OUT. At rest I1 = I2 = n IFIX / (1 + n k). When the load pulls OUT
+up, I1 falls, I2 rises towards n IFIX, and the pull-down slews with
+(1 + n k) times the quiescent current. ``refbuf_efp`` is the same circuit with
+every device type and rail exchanged, so its chain adds pull-up current when
+the load pulls REFP down. The product n k is the dynamic-bias mirror ratio.
+
+The chain closes a local loop of gain n k around the output node. With a load
+CL the loop is of second order, and it is well damped only while the chain's
+equivalent pole wX (one over the sum of the time constants of the M3, M5 and
+M7 nodes, with every gate, drain and wiring capacitance counted) is at least
+2 gm1 (1 + n k) / CL. The rule must hold with CL = 2 pF and with 4 pF. With CL
+disconnected, as in phase 1, the output carries only a fraction of a
+picofarad, which is near the point of least damping.
+
+When I1 overshoots above IFIX / k, M6 takes all of IFIX, and M7 and M2 turn
+off. The chain then restarts from zero once I1 falls again, which shows as an
+overshoot on recovery after the output is pulled against the follower's weak
+direction.
+
+Sizes
+-----
+
+Every chain device is short (L = 0.45 um, or the PMOS minimum of 0.4 um for
+M3 and M4 of ``refbuf_efn``), so that the chain stays fast. The widths are
+totals over the fingers (ng) and copies (m) of each device.
+
+.. list-table:: refbuf_efn
+   :header-rows: 1
+   :widths: 12 16 22 50
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Function
+   * - M1
+     - sg13_hv_nmos
+     - 32 / 0.45, 4 fingers
+     - Follower, I1 = 200 uA
+   * - M3
+     - sg13_hv_pmos
+     - 32 / 0.4, 8 fingers
+     - Diode that senses I1
+   * - M4
+     - sg13_hv_pmos
+     - 16 / 0.4, 4 fingers
+     - Copies k I1 with k = 1/2
+   * - M5, M6
+     - sg13_hv_nmos
+     - 1.5 / 0.45 each
+     - Take k I1 out of the M7 node
+   * - M7
+     - sg13_hv_nmos
+     - 1 / 0.45
+     - Diode, IFIX - k I1 = 40 uA
+   * - M2
+     - sg13_hv_nmos
+     - 5 / 0.45, 5 fingers
+     - Sink, n = 5
+   * - MB0
+     - sg13_hv_pmos
+     - 0.35 / 0.7
+     - Diode of the 10 uA reference
+   * - MR, MC
+     - sg13_hv_nmos, sg13_hv_pmos
+     - 0.3 / 10 and 20 / 10
+     - Low-pass filter (about 0.4 MOhm and 0.9 pF) on the gate of MB1
+   * - MB1
+     - sg13_hv_pmos
+     - 4.9 / 0.7, 14 fingers
+     - IFIX = 140 uA
+
+.. list-table:: refbuf_efp
+   :header-rows: 1
+   :widths: 12 16 22 50
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Function
+   * - M1
+     - sg13_hv_pmos
+     - 120 / 0.45, 12 fingers
+     - Follower in its own NWell tied to OUT, I1 = 300 uA
+   * - M3
+     - sg13_hv_nmos
+     - 20 / 0.45, 2 fingers
+     - Diode that senses I1
+   * - M4
+     - sg13_hv_nmos
+     - 11 / 0.45
+     - Copies k I1 with k = 0.55 by width (about 0.6 at the operating
+       point, because M4 sits at a higher drain voltage than M3)
+   * - M5, M6
+     - sg13_hv_pmos
+     - 8 / 0.45 each, 2 fingers
+     - Push k I1 into the M7 node
+   * - M7
+     - sg13_hv_pmos
+     - 6 / 0.45
+     - Diode, IFIX - k I1 = 100 uA
+   * - M2
+     - sg13_hv_pmos
+     - 6 / 0.45, m = 3
+     - Pull-up, n = 3
+   * - MB0, MB2
+     - sg13_hv_nmos
+     - 2 / 1 and 3 / 0.45
+     - Stacked diodes of the 10 uA reference
+   * - MB1, MB3
+     - sg13_hv_nmos
+     - 2 / 1, m = 29, and 12 / 0.45
+     - Cascoded IFIX source, IFIX = 290 uA
+   * - MC1, MC2
+     - sg13_hv_nmos
+     - 40 / 5, 4 fingers, m = 6 and m = 3
+     - Bypass capacitors (about 4.5 pF and 2.4 pF) on the two bias gates
+
+The IBIAS pin sits at 0.9 V to 2.1 V on ``refbuf_efn`` and at 1.6 V to 2.0 V
+on ``refbuf_efp`` over the corners, so the bias generator's output must work
+with about 1 V across it at VDD = 3.0 V.
+
+The bias input
+--------------
+
+The M7 node swings by several hundred millivolts in every phase 2. A plain
+mirror from a 10 uA diode couples that swing through the gate-drain
+capacitance of the IFIX source into the high-impedance reference node, and
+the mirror ratio multiplies it. The reference then recovers with a time
+constant of tens of nanoseconds, and the output carries a slow tail from one
+phase to the next. With the plan's start values and a plain 1:15 or 1:30
+mirror, the follower bench left 1106 uV (REFN) and 1870 uV (REFP) at the end
+of phase 2 at ss_3v0_hot (``signoff run signoff/refbuf.toml`` with the cells
+of commit 5a5bb88 and the bench of commit 4d84362). Replacing IFIX by an
+ideal source removed the tail.
+
+``refbuf_efn`` therefore filters the gate of its IFIX source with MR and MC,
+and ``refbuf_efp`` cascodes its source and bypasses both bias gates with MOS
+capacitors. The cascoded form of commit 5a5bb88 (two stacked 2 um by 1 um
+PMOS diodes) left the IBIAS pin of ``refbuf_efn`` near 0 V and its cascode
+out of saturation at ss_3v0_hot in the sizing study, so that cell uses the
+filter instead. The bypass
+capacitors of ``refbuf_efp`` charge a little from the kicks of every phase,
+so its error creeps over the first tens of periods.
+
+Derivation
+----------
+
+The sizes follow the plan's order. The operating points below are from
+``tclsh benches/follower_op.tcl`` and the node poles from ``tclsh
+tests/run.tcl`` (group ``chain``), both at commit a5655f5, on the schematic
+netlists with OUT held at its voltage and the gate set for zero output
+current.
+
+1. gm1 follows from the follower's width and I1, which the headroom at
+   VDD = 3.0 V bounds. On ``refbuf_efn`` the gate must stay at or below
+   2.55 V, because the main amplifier's PMOS cascode load needs 0.45 V. With
+   W = 32 um and I1 = 200 uA, gm1 is 1.79 mS at tt and 1.42 mS at
+   ss_3v0_hot, and the gate sits at 2.35 V (tt), 2.445 V (ss_3v0_cold) and
+   2.472 V (ss_3v0_cold with the bias current at 1.25 times). M1 keeps
+   0.28 V above VDSAT at ss_3v0_hot (0.18 V at 1.25 times). The plan's 60 um
+   was narrowed because M1's drain sits on the M3 node. On ``refbuf_efp``
+   the gate must stay at or above 0.45 V. With W = 120 um and I1 = 300 uA,
+   gm1 is 2.10 mS at tt and 1.80 mS at ss_3v0_hot, and the gate sits at
+   1.14 V (tt) and 0.994 V at its lowest (ss_3v0_cold, 1.25 times).
+2. n k follows from the slew need. A 2 pF load brings 1.4 pC in every
+   phase 2 and a 4 pF load 2.8 pC. ``refbuf_efn`` uses n k = 2.5, so its
+   pull-down reaches n IFIX = 700 uA. ``refbuf_efp`` uses n k = 2 (900 uA
+   of pull-up) in place of the plan's 1, because with n k = 1 a 4 pF load
+   was still several millivolts away at the end of phase 2 in the sizing
+   study, whose scratch decks were not kept.
+3. n and the current density of M2 and M7 follow from the damping rule at
+   ss, 125 C. ``refbuf_efn`` runs M7 and M2 at 40 uA/um with n = 5, where the
+   M7 node was fastest. ``refbuf_efp`` runs M7 at 17 uA/um with n = 3,
+   because a denser M7 leaves M2 too little drain voltage at the 900 uA
+   peak at ss_3v0_hot.
+4. IFIX and k I1 follow: 140 uA and 100 uA on ``refbuf_efn`` (M7 at 40 uA),
+   283 uA and 180 uA on ``refbuf_efp`` (M7 at 100 uA).
+
+.. list-table:: Chain node poles, by hand from the operating point
+   :header-rows: 1
+   :widths: 20 14 14 14 14 24
+
+   * - Cell, corner
+     - M3 node
+     - M5 node
+     - M7 node
+     - Equivalent
+     - Rule at 2 pF and 4 pF
+   * - refbuf_efn, tt
+     - 2.69 GHz
+     - 5.51 GHz
+     - 1.77 GHz
+     - 0.894 GHz
+     - 1.000 and 0.500 GHz
+   * - refbuf_efn, ss_3v0_hot
+     - 2.24 GHz
+     - 4.37 GHz
+     - 1.43 GHz
+     - 0.729 GHz
+     - 0.789 and 0.395 GHz
+   * - refbuf_efp, tt
+     - 3.57 GHz
+     - 2.37 GHz
+     - 0.97 GHz
+     - 0.576 GHz
+     - 0.884 and 0.442 GHz
+   * - refbuf_efp, ss_3v0_hot
+     - 2.88 GHz
+     - 1.93 GHz
+     - 0.83 GHz
+     - 0.481 GHz
+     - 0.757 and 0.379 GHz
+
+Each node's capacitance counts every gate, drain, overlap and junction on
+it, from the operating point's capacitance matrix. The test compares the phase
+lag of an AC run through the chain at the equivalent pole with the sum of the
+node lags, within 20 %. The rule is computed with the width ratios n and k.
+It holds at 4 pF on both cells and misses at 2 pF, by 8 % on ``refbuf_efn``
+and by 36 % on ``refbuf_efp`` at ss_3v0_hot. The small-signal chain gain is
+lower than n k by width (2.0 in place of 2.5 and 1.35 in place of 1.65 at tt,
+from the output impedance test in group ``follower``), and with it the rule
+holds on ``refbuf_efn`` and still misses on ``refbuf_efp``. The overshoot
+limits, which the rule is there to protect, hold on both cells (see
+Results), so the miss on ``refbuf_efp`` is recorded here rather than
+bought back with current.
+
+Current
+-------
+
+.. list-table:: Cell current including the 10 uA reference (uA)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Cell
+     - tt
+     - ss_3v6_hot
+     - ss_3v6_hot, bias 0.8 to 1.25
+     - ff_3v6_hot
+     - ff_3v6_hot, bias 0.8 to 1.25
+   * - refbuf_efn
+     - 453
+     - 449
+     - 360 to 558
+     - 460
+     - 371 to 571
+   * - refbuf_efp
+     - 775
+     - 777
+     - 618 to 975
+     - 766
+     - 608 to 963
+
+The plan's restart sinks of 10 uA are not drawn, because the load never
+pulls an output against its follower's strong direction (see Recovery).
+With replicas at half of each follower, the main amplifier at 180 uA, OTA2 at
+40 uA, the bias generator at 80 uA and the divider at 25 uA, the buffer draws
+about 2.2 mA at tt. At 1.25 times the bias current (ss_3v6_hot or ff_3v6_hot,
+the edge of the plan's allowed spread), the followers and replicas draw about
+2.30 mA, the other branches about 0.40 mA, and the switched load 0.08 mA, so
+about 2.8 mA against the 3.3 mA limit.
+
+Follower bench
+--------------
+
+The testbench ``benches/follower.sch`` drives both cells from ideal gate
+sources, each set by a servo and then held, so that REFN sits at 1.3 V and
+REFP at 2.0 V. Each output drives its own copy of the load model: a 60 MHz
+clock with two non-overlapping phases (0.25 ns gaps, 50 ps edges), CL
+charged to the opposite reference in phase 1 and connected to the output in
+phase 2, through switches of 20 Ohm and 1 GOhm. The transient runs six
+warm-up periods and four measured ones with a fixed 20 ps step. Three more
+transients step the gate by 10 mV with CL held on the output and with CL
+disconnected, and pull the output 100 mV against its follower for 20 ns. An
+AC run gives the output impedance with CL held on the output. The script
+``benches/follower_figures.tcl`` reads what the deck writes and prints the
+figures below. One run takes about 9 s, and ``signoff run
+signoff/refbuf.toml`` runs it at tt, ss_3v0_cold and ss_3v0_hot with 2 pF and
+4 pF in about 10 s on eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Measure
+   * - err_n_uv, err_p_uv
+     - Largest abs(V(OUT) - V0) in the last 0.5 ns of every measured phase 2,
+       V0 being the mean over the 50 ns before the clock
+   * - err4n4_n_uv, err4n4_p_uv
+     - Largest abs(V(OUT) - V0) at 4.4 ns into a measured phase 2
+   * - settle_n_ns, settle_p_ns
+     - Last exit from the 341.8 uV band in the first measured phase 2
+   * - iq_n_ua, iq_p_ua
+     - Supply current of the cell before the clock, reference included
+   * - os_n_pct, os_p_pct
+     - Overshoot after a 10 mV gate step with CL held on the output, the
+       worse of the up and the down step
+   * - os0_n_pct, os0_p_pct
+     - The same with CL disconnected
+   * - rec_n_pct, rec_p_pct
+     - Overshoot past V0 after a 100 mV pull against the follower (REFN down,
+       REFP up) is released, in % of 100 mV
+   * - zpk_n_ohm, fpk_n_mhz (and _p_)
+     - Peak of the output impedance from 1 MHz to 10 GHz and its frequency
+
+The project's own rows in ``signoff/refbuf.toml`` hold each side's error at
+2 pF to 341.8 uV, its overshoot to 5 % at 2 pF and 4 pF and to 20 % with CL
+disconnected, at tt, ss_3v0_cold and ss_3v0_hot. Until the layouts exist,
+each row is held on the schematic by a goal.
+
+Results
+-------
+
+The figures are from ``signoff run signoff/refbuf.toml`` at commit 4d84362,
+on the schematic netlists.
+
+.. list-table:: refbuf_efn (REFN)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt, 2 pF
+     - ss_3v0_cold, 2 pF
+     - ss_3v0_hot, 2 pF
+     - tt, 4 pF
+     - ss_3v0_cold, 4 pF
+     - ss_3v0_hot, 4 pF
+   * - err_n_uv
+     - 4.1
+     - 4.8
+     - 6.4
+     - 122.9
+     - 70.9
+     - 908.7
+   * - err4n4_n_uv
+     - 1.8
+     - 3.8
+     - 22.8
+     - 31,320
+     - 28,750
+     - 57,810
+   * - settle_n_ns
+     - 3.24
+     - 3.16
+     - 3.60
+     - 7.02
+     - 6.79
+     - 8.08
+   * - iq_n_ua
+     - 455.2
+     - 453.6
+     - 451.0
+     - 455.2
+     - 453.6
+     - 451.0
+   * - os_n_pct
+     - 0.68
+     - 0.69
+     - 0.28
+     - 0.00
+     - 0.00
+     - 0.00
+   * - os0_n_pct
+     - 2.81
+     - 2.86
+     - 2.59
+     - 2.81
+     - 2.86
+     - 2.59
+   * - rec_n_pct
+     - 1.93
+     - 3.32
+     - 0.67
+     - 0.01
+     - 0.01
+     - 0.01
+
+.. list-table:: refbuf_efp (REFP)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt, 2 pF
+     - ss_3v0_cold, 2 pF
+     - ss_3v0_hot, 2 pF
+     - tt, 4 pF
+     - ss_3v0_cold, 4 pF
+     - ss_3v0_hot, 4 pF
+   * - err_p_uv
+     - 7.9
+     - 6.2
+     - 10.0
+     - 112.8
+     - 95.5
+     - 550.4
+   * - err4n4_p_uv
+     - 90.0
+     - 50.5
+     - 87.2
+     - 17,830
+     - 17,050
+     - 34,300
+   * - settle_p_ns
+     - 3.47
+     - 3.39
+     - 4.01
+     - 6.85
+     - 6.76
+     - 7.95
+   * - iq_p_ua
+     - 776.8
+     - 780.0
+     - 779.6
+     - 776.8
+     - 780.0
+     - 779.6
+   * - os_p_pct
+     - 2.62
+     - 2.14
+     - 2.09
+     - 0.00
+     - 0.00
+     - 0.00
+   * - os0_p_pct
+     - 3.43
+     - 3.26
+     - 3.11
+     - 3.43
+     - 3.26
+     - 3.11
+   * - rec_p_pct
+     - 8.35
+     - 9.44
+     - 5.03
+     - 0.02
+     - 0.04
+     - 0.02
+
+Each side alone settles to within 11 uV of V0 with 2 pF at every corner
+run, against the 341.8 uV of the settling row, and both overshoot limits
+hold. The steps are measured through the 20 Ohm switch, which adds some
+damping. With 4 pF the error at ss_3v0_hot is 909 uV on REFN and 550 uV on
+REFP, above the 341.8 uV that the stretch row for the heavy load asks of the
+whole buffer at that corner. Both sides spend about 4 ns slewing 2.8 pC
+there, and the tail that follows is set by gm1 (1 + n k) against 4 pF, so
+more current or a faster chain would be needed to close it.
+
+The CI form starts measuring after six periods. A run with 64 warm-up
+periods (the deck of the ss_3v0_hot, 2 pF run above with ``let warmup = 64``,
+run by hand on the same commit) gave 17.5 uV on REFN and 11.1 uV on REFP,
+because the bias filters of both cells charge a little from every phase 2.
+
+With CL held on the output the output impedance is flat from 1 MHz. Its
+largest value is a shallow rise of a few percent at 2 MHz to 5 MHz, where the
+bias filter acts (161 Ohm on REFN and 189 Ohm on REFP at tt). REFP also shows
+a peak of 189.3 Ohm at 174 MHz at tt, less than 1 % above its low-frequency
+value.
+
+Recovery
+--------
+
+The switched load only pulls REFN up and REFP down, which are the directions
+that the chain enhances. A pull the other way (REFN down, REFP up) raises I1
+until M6 takes all of IFIX, and M7 and M2 turn off. With CL held on the
+output the recovery overshoots by at most 3.3 % on REFN and 9.4 % on REFP
+(rec figures above). With CL disconnected the chain restarts from zero and
+the output overshoots by more than the 100 mV pull, which the sizing study
+found for both cells. Neither a small fixed sink beside M2 nor a limit on
+M6's current changed that without raising the overshoot at 2 pF, so neither
+is drawn.
+
+Kept cases
+----------
+
+Two old sizings of ``refbuf_efn`` are kept in tests/cases/ and run in the
+bench at tt with 2 pF by the test driver. Both use the start-value topology
+with a plain IFIX mirror, so their errors include the slow tail of that
+mirror.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - os_n_pct
+     - err_n_uv
+     - Expected
+   * - n = 24, k = 1/8, IFIX 33 uA (DR-1)
+     - 21.2
+     - 613.6
+     - rings
+   * - n = 8, k = 3/8, IFIX 100 uA (DR-14)
+     - 20.1
+     - 148.3
+     - rings
+
+The figures are from ``tclsh tests/run.tcl`` at commit 4d84362. Both ring
+as expected, well past the 5 % limit.
