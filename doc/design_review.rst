@@ -36,7 +36,10 @@ status column says which covering run has been made.
      - Enhanced-follower bench alone at tt and ss_3v0_cold with 2 pF and
        4 pF, with n = 24 kept as a case. Then the settle bench at six
        corners after extraction.
-     - not yet run
+     - Run: the n = 24, k = 1/8 case rings (21.2 % overshoot, 614 uV at
+       the end of phase 2 at tt, 2 pF), and the chosen sizes settle to
+       within 11 uV with at most 2.6 % overshoot at tt, ss_3v0_cold and
+       ss_3v0_hot (doc/followers.rst). The settle bench is not built yet.
    * - DR-2: halving n k need not fail the settling row.
      - Halving k raises the quiescent current to 320 uA and keeps the peak
        pull-down at n IFIX, so the follower settles faster. Halving n in a
@@ -208,7 +211,10 @@ status column says which covering run has been made.
      - Follower bench at tt, ss_3v0_cold and ss_3v0_hot with the chain
        poles worked out by hand, the n = 8, k = 3/8 sizing kept as a case,
        and the bias bench at six corners.
-     - not yet run
+     - Run on the followers: REFN n = 5, k = 1/2 and REFP n = 3, k = 0.55
+       hold the overshoot limits, and the n = 8, k = 3/8 case rings (20.1 %).
+       The rule misses at 2 pF on REFP (0.48 GHz against 0.76 GHz at
+       ss_3v0_hot). The bias bench is not built yet.
    * - DR-15: the other chain nodes break the damping rule.
      - The rule looked only at the M7 node. On REFN the M3 node carries the
        40 um M3 and the follower's drain, so its pole is 1.46 GHz, and the
@@ -224,7 +230,10 @@ status column says which covering run has been made.
        moved first.
      - Follower bench step and AC runs at tt and ss_3v0_hot, and the hand
        calculation of the three node poles.
-     - not yet run
+     - Run: the three node poles by hand agree with an AC run within 20 %
+       of phase (tests group chain). REFN's M3 node was moved from 1.5 GHz
+       to 2.7 GHz at tt by a narrower follower and denser M3 and M4 rather
+       than a cascode.
    * - DR-16: the floor current cannot keep M2 conducting.
      - The floor current enters the node that M6 drains. Once k I1 exceeds
        IFIX plus the floor (REFN pulled about 46 mV below 1.3 V), M6 takes
@@ -235,7 +244,10 @@ status column says which covering run has been made.
        current is limited below IFIX or a small fixed sink sits beside M2.
      - Follower bench recovery after a 100 mV step against the weak
        direction.
-     - not yet run
+     - Run: with CL held on the output the recovery overshoots 3.3 % (REFN)
+       and 9.4 % (REFP) at most. With CL disconnected it overshoots past the
+       100 mV pull, and no sink or limit is drawn because the load never
+       pulls that way (doc/followers.rst).
    * - DR-17: the accuracy budget left out the chain's n-ratio mismatch.
      - From the device areas, N1 against N2 gives 2.33 mV (1 sigma), P1
        against P2 1.06 mV, the REFN n ratio 1.97 mV and the REFP n ratio
