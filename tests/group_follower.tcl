@@ -306,8 +306,10 @@ proc run_bench {folder replacements} {
     puts "  running the follower bench in $folder"
     set saved [pwd]
     cd $folder
+    set start [clock milliseconds]
     lassign [run sh -c "PDK=ihp-sg13g2 ngspice -b follower.spice > run.log 2>&1"] status -
     cd $saved
+    puts [format "  follower bench ran in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
     return $status
 }
 

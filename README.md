@@ -2,7 +2,7 @@
 
 Laret is a Tcl library of Magic layout primitives for the 3.3 V devices of the IHP SG13G2 process (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim). Each primitive is a parameterised Tcl procedure with its own xschem symbol and a test cell that is checked for DRC and LVS, extracted and simulated again. The library is proved by one block, the differential reference buffer of a 12-bit 60 MS/s pipelined ADC, after the paper "A reference buffer used in high-speed high-precision pipelined ADC".
 
-The first primitives are `laret::guard_ring` and `laret::cascode_mirror`. The differential pair, the rppd resistor string, the cap_cmim array and the reference buffer itself are not built yet, and every row of their specification stands open in `signoff/pending`. The user guide is `doc/primitives.rst`, and the findings of the design review of the plan are in `doc/design_review.rst`.
+The first primitives are `laret::guard_ring` and `laret::cascode_mirror`. Of the reference buffer, the two enhanced output followers (`refbuf_efn` and `refbuf_efp`) are sized on the schematic and proved alone by the follower testbench; their layouts are not drawn yet. The differential pair, the rppd resistor string, the cap_cmim array and the rest of the buffer are not built yet, and every row of their specification stands open in `signoff/pending`. The user guides are `doc/primitives.rst`, `doc/followers.rst` and `doc/refbuf.rst`, and the findings of the design review of the plan are in `doc/design_review.rst`.
 
 ## Tools
 
@@ -31,4 +31,4 @@ make test   # runs the tests, then signoff run on each configuration, and prints
 
 Everything built goes under `build/`, which is never committed. `make pictures` redraws the layout pictures in `doc/images` from the built GDS.
 
-CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit 68e932f the whole run took 12 s on an 8-core machine (build 2 s, tests 1 s, `signoff run` 6 s for laret and 1 s for refbuf).
+CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit 4d84362 the whole run took 58 s on an 8-core machine (build 2 s, tests 28 s, `signoff run` 10 s for laret and 15 s for refbuf, which runs the follower testbench six times at about 9 s a run).
