@@ -1,20 +1,8 @@
 # Follower bench figures
 
-set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+source [file join [file dirname [info script]] figures_common.tcl]
 set band 341.8e-6
 set sides {n REFN p REFP}
-
-proc fail {message} {
-    puts stderr "follower_figures: $message"
-    exit 1
-}
-
-proc number {value where} {
-    if {![regexp $::number_pattern $value]} {
-        fail "not a number ($value) in $where"
-    }
-    return [expr {double($value)}]
-}
 
 # Read a wrdata table, check its header and return its columns by name
 proc read_table {folder name columns} {
@@ -340,18 +328,7 @@ proc impedance_figures {folder} {
 }
 
 # Parse the arguments
-if {[llength $argv] > 1} {
-    puts stderr "usage: tclsh benches/follower_figures.tcl ?FOLDER?"
-    exit 2
-}
-set folder [lindex $argv 0]
-if {$folder eq "" && [info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-}
-if {$folder eq ""} {
-    puts stderr "follower_figures: give the run folder, or set SIGNOFF_DIR"
-    exit 2
-}
+lassign [run_arguments {DIR folder}] folder
 
 # Compute every figure before printing any
 check_log $folder

@@ -1,18 +1,6 @@
 # Mirror bench figures
 
-set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-proc fail {message} {
-    puts stderr "mirror_figures: $message"
-    exit 1
-}
-
-proc number {value where} {
-    if {![regexp $::number_pattern $value]} {
-        fail "not a number ($value) in $where"
-    }
-    return $value
-}
+source [file join [file dirname [info script]] figures_common.tcl]
 
 # read one sweep and check its range
 proc worst_error {path vdd} {
@@ -73,22 +61,7 @@ proc logged {log name} {
 }
 
 # parse the arguments
-if {[llength $argv] > 2} {
-    puts stderr "usage: tclsh benches/mirror_figures.tcl ?FOLDER? ?VDD?"
-    exit 2
-}
-set folder [lindex $argv 0]
-if {$folder eq "" && [info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-}
-set vdd [lindex $argv 1]
-if {$vdd eq "" && [info exists env(SIGNOFF_VDD)]} {
-    set vdd $env(SIGNOFF_VDD)
-}
-if {$folder eq "" || $vdd eq ""} {
-    puts stderr "mirror_figures: give the run folder and VDD, or set SIGNOFF_DIR and SIGNOFF_VDD"
-    exit 2
-}
+lassign [run_arguments {DIR folder VDD VDD}] folder vdd
 set vdd [number $vdd "the supply"]
 
 # ratio error over both mirrors

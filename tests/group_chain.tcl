@@ -12,14 +12,8 @@ set pi 3.14159265
 
 # Phase lag at a frequency, interpolated on log frequency
 proc lag_at {path frequency} {
-    if {![file isfile $path]} {
-        return ""
-    }
-    set handle [open $path]
-    set rows [split [string trim [read $handle]] \n]
-    close $handle
     set previous ""
-    foreach row $rows {
+    foreach row [read_lines $path] {
         lassign [regexp -all -inline {\S+} $row] f lag
         if {![string is double -strict $f] || ![string is double -strict $lag]} {
             return ""

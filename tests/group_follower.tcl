@@ -68,20 +68,6 @@ proc add_waveforms {args} {
     return $sum
 }
 
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# Read a printed figure from a script's output
-proc printed_figure {output name} {
-    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
-        return $value
-    }
-    return ""
-}
-
 # Write every file of one synthetic run
 proc write_synthetic_run {folder settings} {
     set defaults {
@@ -267,7 +253,7 @@ while {[gets $cases line] >= 0} {
     set ok [expr {$status == 0}]
     set seen {}
     dict for {figure conditions} $expect {
-        set value [printed_figure $output $figure]
+        set value [printed $output $figure]
         lappend seen "$figure '$value'"
         if {![figure_meets $value $conditions]} {
             set ok 0
@@ -323,12 +309,7 @@ report "follower figures read the schematic run" [expr {$status == 0}] "(exit $s
 
 # Low-frequency |Z| from the bench's AC data
 proc first_impedance {path side} {
-    if {![file isfile $path]} {
-        return ""
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [read_lines $path]
     set column [lsearch -exact [regexp -all -inline {\S+} [lindex $lines 0]] z_$side]
     set value [lindex [regexp -all -inline {\S+} [lindex $lines 1]] $column]
     return [expr {$column > 0 && [string is double -strict $value] ? $value : ""}]
@@ -372,7 +353,7 @@ foreach {side cell} {n refbuf_efn p refbuf_efp} {
         report "$cell operating point and its values" 0 "($message)"
         continue
     }
-    set bench_iq [printed_figure $bench_output iq_${side}_ua]
+    set bench_iq [printed $bench_output iq_${side}_ua]
     set bench_z [first_impedance $hand/follower_z.dat $side]
     report "$cell bench iq and |Z| are printed" [expr {[string is double -strict $bench_iq] && $bench_z ne ""}] \
         "(iq '$bench_iq', |Z| '$bench_z')"
@@ -391,8 +372,8 @@ foreach sizing {follower_n24_k8 follower_n8_k3_8} {
     set folder build/tests/$sizing
     set status [run_bench $folder [list refbuf_efn tests/cases/$sizing.spice]]
     lassign [run tclsh $figures_script $folder] figures_status output
-    set overshoot [printed_figure $output os_n_pct]
-    set error [printed_figure $output err_n_uv]
+    set overshoot [printed $output os_n_pct]
+    set error [printed $output err_n_uv]
     puts "  $sizing at tt, 2 pF: os_n_pct $overshoot %, err_n_uv $error uV"
     report "$sizing runs and its figures are printed" \
         [expr {$status == 0 && $figures_status == 0 && $overshoot ne "" && $error ne ""}] \

@@ -21,20 +21,6 @@ proc write_sweep {path start stop step low high {garble ""}} {
     close $handle
 }
 
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# Read a printed figure from a script's output
-proc printed {output name} {
-    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
-        return $value
-    }
-    return ""
-}
-
 # Run the figures script on every listed case
 set cases [open tests/cases/mirror_figures.txt]
 while {[gets $cases line] >= 0} {

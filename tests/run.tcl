@@ -55,6 +55,31 @@ proc run {args} {
     return [list $status $output]
 }
 
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Read the lines of a file, or nothing if it is missing
+proc read_lines {path} {
+    if {![file isfile $path]} {
+        return {}
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    return $lines
+}
+
+# Read a figure that a script printed as "name = value"
+proc printed {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return $value
+    }
+    return ""
+}
+
 foreach group [lsort [glob tests/group_*.tcl]] {
     puts "== [file rootname [file tail $group]]"
     source $group
