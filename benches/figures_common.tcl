@@ -15,6 +15,20 @@ proc number {value where} {
     return [expr {double($value)}]
 }
 
+# Read a whole file, which must exist and hold something
+proc read_text {path} {
+    if {![file isfile $path]} {
+        fail "missing $path"
+    }
+    set handle [open $path]
+    set text [string trim [read $handle]]
+    close $handle
+    if {$text eq ""} {
+        fail "empty $path"
+    }
+    return $text
+}
+
 # Take the run folder, and more arguments in order, from argv or signoff's environment
 proc run_arguments {arguments} {
     global argv env

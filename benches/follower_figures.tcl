@@ -7,15 +7,7 @@ set sides {n REFN p REFP}
 # Read a wrdata table, check its header and return its columns by name
 proc read_table {folder name columns} {
     set path [file join $folder $name]
-    if {![file isfile $path]} {
-        fail "missing $path"
-    }
-    set handle [open $path]
-    set text [string trim [read $handle]]
-    close $handle
-    if {$text eq ""} {
-        fail "empty $path"
-    }
+    set text [read_text $path]
 
     set lines [split $text \n]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
@@ -140,12 +132,7 @@ proc edges {table column} {
 # Check that the deck ran every analysis to its end
 proc check_log {folder} {
     set path [file join $folder run.log]
-    if {![file isfile $path]} {
-        fail "missing $path"
-    }
-    set handle [open $path]
-    set log [read $handle]
-    close $handle
+    set log [read_text $path]
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error|timestep too small|aborted} $line]} {
             fail "the deck stopped with '[string trim $line]' in $path"

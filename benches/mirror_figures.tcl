@@ -4,15 +4,7 @@ source [file join [file dirname [info script]] figures_common.tcl]
 
 # read one sweep and check its range
 proc worst_error {path vdd} {
-    if {![file isfile $path]} {
-        fail "missing $path"
-    }
-    set handle [open $path]
-    set text [string trim [read $handle]]
-    close $handle
-    if {$text eq ""} {
-        fail "empty $path"
-    }
+    set text [read_text $path]
 
     set worst -1.0
     set previous ""
@@ -71,13 +63,7 @@ foreach name {mirror_n mirror_p} {
 }
 
 # output resistance from the deck's log
-set path [file join $folder run.log]
-if {![file isfile $path]} {
-    fail "missing $path"
-}
-set handle [open $path]
-set log [read $handle]
-close $handle
+set log [read_text [file join $folder run.log]]
 set rout [expr {min([logged $log rout_n_mohm], [logged $log rout_p_mohm])}]
 
 puts [format "ratio_err_pct = %.4g" $worst]

@@ -265,10 +265,7 @@ close $cases
 
 # Run the bench deck in a folder of its own, with some subcircuits replaced
 proc run_bench {folder replacements} {
-    global env
-    file delete -force $folder
-    file mkdir $folder
-    file copy -force $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
+    fresh_run_folder $folder
     set handle [open build/benches/follower.spice]
     set lines [split [read $handle] \n]
     close $handle

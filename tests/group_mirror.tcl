@@ -64,9 +64,7 @@ close $cases
 
 # Run the bench on the schematic at tt, outside signoff
 set hand [file join build tests mirror_hand]
-file delete -force $hand
-file mkdir $hand
-file copy -force $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $hand/.spiceinit
+fresh_run_folder $hand
 set handle [open build/benches/mirror.spice]
 set bench [split [read $handle] \n]
 close $handle

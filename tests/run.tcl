@@ -61,6 +61,14 @@ proc write_text {path text} {
     close $handle
 }
 
+# Empty a run folder and put the PDK's .spiceinit in it
+proc fresh_run_folder {folder} {
+    global env
+    file delete -force $folder
+    file mkdir $folder
+    file copy -force $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
+}
+
 # Read the lines of a file, or nothing if it is missing
 proc read_lines {path} {
     if {![file isfile $path]} {
