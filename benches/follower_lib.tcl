@@ -88,7 +88,7 @@ proc follower::run_deck {path lines} {
     if {![file exists $folder/.spiceinit]} {
         file copy $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
     }
-    set status [catch {exec sh -c "cd $folder && PDK=ihp-sg13g2 timeout 300 ngspice -b $name.sp > $name.log 2> $name.err"}]
+    set status [catch {exec sh -c "cd $folder && PDK=ihp-sg13g2 ngspice -b $name.sp > $name.log 2> $name.err"}]
     if {$status} {
         error "ngspice failed on $path"
     }

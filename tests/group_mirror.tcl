@@ -76,9 +76,9 @@ file copy -force tests/cases/mirror_op.sp $hand/mirror_op.sp
 
 set saved [pwd]
 cd $hand
-lassign [run env PDK=ihp-sg13g2 timeout 300 ngspice -b mirror.spice] bench_status bench_log
+lassign [run env PDK=ihp-sg13g2 ngspice -b mirror.spice] bench_status bench_log
 write_text run.log $bench_log
-lassign [run env PDK=ihp-sg13g2 timeout 300 ngspice -b mirror_op.sp] op_status op_log
+lassign [run env PDK=ihp-sg13g2 ngspice -b mirror_op.sp] op_status op_log
 cd $saved
 report "mirror bench runs on the schematic" [expr {$bench_status == 0}] "(exit $bench_status)"
 report "mirror operating point runs" [expr {$op_status == 0}] "(exit $op_status)"

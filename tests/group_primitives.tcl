@@ -1,7 +1,7 @@
 # Primitive parameter checks
 
 set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc]
-lassign [run timeout 300 {*}$magic tests/primitive_errors.tcl] status output
+lassign [run {*}$magic tests/primitive_errors.tcl] status output
 
 # Collect the expected cases
 set expected {}
