@@ -1,10 +1,10 @@
 # Follower operating-point decks
 
 namespace eval follower {
-    # output voltage, gate start and reference-current element of each cell
+    # output voltage, gate start, reference-current element and IFIX source of each cell
     variable cells {
-        refbuf_efn {out 1.3 gate 2.3 ibias "Ib ib 0 DC"}
-        refbuf_efp {out 2.0 gate 1.1 ibias "Ib vdd ib DC"}
+        refbuf_efn {out 1.3 gate 2.3 ibias "Ib ib 0 DC" source MB1}
+        refbuf_efp {out 2.0 gate 1.1 ibias "Ib vdd ib DC" source MB3}
     }
     variable corners {
         tt          {process tt vdd 3.3 temp 27}

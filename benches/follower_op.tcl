@@ -7,11 +7,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source benches/follower_lib.tcl
 
-# device roles of each cell: follower, sense diode, copy, unit, sink, IFIX source
-set roles {
-    refbuf_efn {M1 M3 M4 M7 M2 MB1}
-    refbuf_efp {M1 M3 M4 M7 M2 MB3}
-}
 set runs {
     tt 1.0 ss_3v0_hot 1.0 ss_3v0_cold 1.0 ss_3v6_hot 1.0 ff_3v6_hot 1.0 ff_3v6_cold 1.0
     ss_3v0_hot 1.25 ss_3v0_cold 1.25 ss_3v6_hot 0.8 ss_3v6_hot 1.25 ff_3v6_hot 0.8 ff_3v6_hot 1.25
@@ -22,10 +17,10 @@ file delete -force $work
 file mkdir $work
 set failed 0
 
-foreach {cell role} $roles {
+foreach cell [dict keys $follower::cells] {
     set netlist [file normalize build/netlist/$cell.spice]
     set devices [follower::read_devices $netlist $cell]
-    lassign $role follower sense copy unit sink source
+    set source [dict get $follower::cells $cell source]
     puts "$cell"
     puts [format "  %-12s %5s %7s %7s %7s %7s %7s %7s %7s  %s" corner bias VG I1 kI1 IFIX I2 IDD gm1 "least VDS - VDSAT"]
     foreach {corner scale} $runs {
@@ -33,7 +28,7 @@ foreach {cell role} $roles {
         if {[catch {
             set printed [follower::run_deck $path [follower::op_deck $path $cell $netlist $devices $corner $scale]]
             set current {}
-            foreach device [list $follower $copy $source $sink] {
+            foreach device [list M1 M4 $source M2] {
                 lappend current [expr {abs([follower::value $printed $device ids]) * 1e6}]
             }
             lassign $current i1 ki1 ifix i2
@@ -51,7 +46,7 @@ foreach {cell role} $roles {
             puts [format "  %-12s %5.2f %7.3f %7.1f %7.1f %7.1f %7.1f %7.1f %7.3f  %.2f V (%s)" \
                 $corner $scale [dict get $printed vgate] $i1 $ki1 $ifix $i2 \
                 [expr {[dict get $printed ivdd] * 1e6}] \
-                [expr {[follower::value $printed $follower gm] * 1e3}] $least $nearest]
+                [expr {[follower::value $printed M1 gm] * 1e3}] $least $nearest]
         } message]} {
             puts "  $corner $scale: $message"
             incr failed

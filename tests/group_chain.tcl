@@ -2,12 +2,9 @@
 
 source benches/follower_lib.tcl
 
-# chain nodes in order with the diode device that sets each, and the
-# follower, sink, unit, sense and copy devices that give gm1, n and k
-set chains {
-    refbuf_efn {nodes {d1 M3 x5 M5 x7 M7} follower M1 sink M2 unit M7 sense M3 copy M4}
-    refbuf_efp {nodes {d1 M3 x5 M5 x7 M7} follower M1 sink M2 unit M7 sense M3 copy M4}
-}
+# Chain nodes in order with the diode device that sets each. Both cells name
+# their devices alike: M1 follower, M2 sink, M7 unit, M3 sense and M4 copy.
+set nodes {d1 M3 x5 M5 x7 M7}
 set pi 3.14159265
 
 # Phase lag at a frequency, interpolated on log frequency
@@ -29,20 +26,17 @@ proc lag_at {path frequency} {
 }
 
 set work [file normalize build/tests/chain]
-file delete -force $work
-file mkdir $work
+fresh_run_folder $work
 
-foreach {cell setup} $chains {
+foreach cell [dict keys $follower::cells] {
     set netlist [file normalize build/netlist/$cell.spice]
     if {[catch {follower::read_devices $netlist $cell} devices]} {
         report "$cell chain: devices read" 0 "($devices)"
         continue
     }
-    set nodes [dict get $setup nodes]
     set first [lindex $nodes 0]
     set last [lindex $nodes end-1]
-    set width [lmap role {sink unit copy sense} {dict get $devices [dict get $setup $role] width}]
-    lassign $width sink unit copy sense
+    lassign [lmap name {M2 M7 M4 M3} {dict get $devices $name width}] sink unit copy sense
     set n [expr {$sink / $unit}]
     set k [expr {$copy / $sense}]
 
@@ -70,7 +64,7 @@ foreach {cell setup} $chains {
                 lappend summary [format "%s %.1f fF %.3f mS %.2f GHz" $node [expr {$capacitance * 1e15}] \
                     [expr {$conductance * 1e3}] [expr {1 / (2 * $pi * $tau) / 1e9}]]
             }
-            set gm1 [follower::value $printed [dict get $setup follower] gm]
+            set gm1 [follower::value $printed M1 gm]
         } message]} {
             report "$cell chain at $corner: every operating-point value printed" 0 "($message)"
             continue

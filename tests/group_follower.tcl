@@ -335,7 +335,7 @@ foreach {side cell} {n refbuf_efn p refbuf_efp} {
             list [follower::value $printed $name gm] [follower::value $printed $name gds]
         }]
         lassign $v m1 m2 m3 m4 m5 m6 m7
-        set source [expr {$side eq "n" ? "MB1" : "MB3"}]
+        set source [dict get $follower::cells $cell source]
         set g_d1 [expr {[lindex $m3 0] + [lindex $m3 1] + [lindex $m1 1]}]
         set g_x5 [expr {[lindex $m5 0] + [lindex $m5 1] + [lindex $m4 1]}]
         set g_x7 [expr {[lindex $m7 0] + [lindex $m7 1] + [lindex $m6 1] \
