@@ -28,6 +28,14 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 	@echo "layout $*"
 	@$(MAGIC) $< > build/log/layout_$*.log 2>&1 </dev/null || { tail -n 20 build/log/layout_$*.log; exit 1; }
 	@test -s $@ || { echo "layout $*: no GDS written"; tail -n 20 build/log/layout_$*.log; exit 1; }
+	@if [ -n "$(filter $*,$(RPPD_CELLS))" ]; then \
+		test -n "$(PYTHON_EXE)" || { echo "layout $*: set PYTHON_EXE to a Python with the klayout module"; rm -f $@; exit 1; }; \
+		$(PYTHON_EXE) layout/add_extblock.py $@ || { rm -f $@; exit 1; }; \
+	fi
+
+# Magic writes no EXTBlock over rppd, so these cells get it from KLayout
+RPPD_CELLS = laret_string
+build/gds/laret_string.gds: layout/add_extblock.py
 
 # Pictures for the guide, committed under doc/images
 

@@ -1,8 +1,8 @@
 # Schematic netlists
 
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLIST_CELLS := laret_ring_p laret_ring_n laret_mirror_n laret_mirror_p refbuf_efn refbuf_efp
-NETLIST_BENCHES := mirror follower
+NETLIST_CELLS := laret_ring_p laret_ring_n laret_mirror_n laret_mirror_p laret_string refbuf_efn refbuf_efp
+NETLIST_BENCHES := mirror follower string
 SCHEMATIC_SOURCES := $(wildcard xschem/laret/*.sch xschem/laret/*.sym xschem/refbuf/*.sch xschem/refbuf/*.sym)
 
 # xschem runs one at a time, even under make -j, because many starts in the same second can fail.

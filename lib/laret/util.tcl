@@ -20,7 +20,15 @@ namespace eval laret {
         strip_half 0.13 \
         diff_extension 0.34 \
         poly_extension 0.18 \
-        wmin 0.30]
+        wmin 0.30 \
+        rppd_wmin 0.50 \
+        rppd_lmin 0.50 \
+        rppd_head 0.43 \
+        rppd_space 0.48 \
+        rppd_margin 0.60 \
+        rppd_metal_inset 0.02 \
+        rppd_cut_high 0.23 \
+        rppd_pad_reach 0.20]
 
     variable devices [dict create \
         n {cell sg13_hv_nmos lmin 0.45 ring ptap rail VSS well 0} \

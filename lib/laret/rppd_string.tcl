@@ -1,0 +1,144 @@
+# Laret rppd resistor string
+
+namespace eval laret {}
+
+proc laret::rppd_string_defaults {} {
+    return {w "" l "" units "" taps {} ring "" origin {0 0}}
+}
+
+proc laret::rppd_string_check {params} {
+    set p [merge_params rppd_string [rppd_string_defaults] {w l units} $params]
+
+    # Check the unit size against the kit's rppd minima
+    check_size rppd_string w [dict get $p w] [rule rppd_wmin]
+    check_size rppd_string l [dict get $p l] [rule rppd_lmin]
+    set units [dict get $p units]
+    if {![string is integer -strict $units] || $units < 1} {
+        fail rppd_string units "must be a whole number of 1 or more"
+    }
+
+    # Check that every tap names a join between two units
+    set taps [dict get $p taps]
+    if {[catch {llength $taps}]} {
+        fail rppd_string taps "must be a list of joins from 1 to [expr {$units - 1}]"
+    }
+    foreach tap $taps {
+        if {![string is integer -strict $tap] || $tap < 1 || $tap > $units - 1} {
+            fail rppd_string taps "must be a list of joins from 1 to [expr {$units - 1}]"
+        }
+    }
+    dict set p taps [lsort -integer -unique [lmap tap $taps {expr {$tap}}]]
+
+    if {[dict get $p ring] eq ""} {
+        dict set p ring [rule ptap_width]
+    }
+    check_size rppd_string ring [dict get $p ring] [rule ptap_width]
+
+    set origin [dict get $p origin]
+    if {[catch {llength $origin} count] || $count != 2
+            || ![is_number [lindex $origin 0]] || ![is_number [lindex $origin 1]]} {
+        fail rppd_string origin "must be two numbers x y"
+    }
+    return $p
+}
+
+# Place one rppd unit from the kit generator, poly at x y, and flatten it
+proc laret::rppd_unit {w l x y} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l m 1 nx 1 \
+        guard 0 bar 0 vias 0 doports 0]
+    set_box $x $y $x $y
+    set use [getcell $cell]
+
+    # Stop if the kit drew a different outline than expected
+    set saved [units]
+    units microns
+    lassign [box values] x0 y0 x1 y1
+    units {*}$saved
+    set expected [list $w [expr {$l + 2 * [rule rppd_head]}]]
+    set drawn [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    foreach want $expected got $drawn {
+        if {abs($want - $got) > 0.004} {
+            error "laret: $cell is $drawn um, expected $expected um"
+        }
+    }
+    flatten -doinplace $use
+}
+
+proc laret::rppd_string_draw {p} {
+    dict with p {}
+    set margin [rule rppd_margin]
+    set pitch [expr {$w + [rule rppd_space]}]
+    set length [expr {$l + 2 * [rule rppd_head]}]
+    set count [expr {$units + 2}]
+
+    # Frame the row of units and dummies inside the ring
+    set llx [expr {[lindex $origin 0] + $ring}]
+    set lly [expr {[lindex $origin 1] + $ring}]
+    set urx [expr {$llx + 2 * $margin + ($count - 1) * $pitch + $w}]
+    set ury [expr {$lly + 2 * $margin + $length}]
+    set bottom [expr {$lly + $margin}]
+    set top [expr {$bottom + $length}]
+    set lefts {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend lefts [expr {$llx + $margin + $i * $pitch}]
+    }
+
+    # Place the units, the dummies at both ends
+    foreach x $lefts {
+        rppd_unit $w $l $x $bottom
+    }
+
+    # Cover each head contact with a pad that reaches past the poly end
+    set inset [rule rppd_metal_inset]
+    set reach [rule rppd_pad_reach]
+    set cut_high [rule rppd_cut_high]
+    set pads [dict create \
+        bottom [list [expr {$bottom - $reach}] [expr {$bottom + $cut_high}]] \
+        top [list [expr {$top - $cut_high}] [expr {$top + $reach}]]]
+    foreach x $lefts {
+        foreach end {bottom top} {
+            lassign [dict get $pads $end] y0 y1
+            paint_rect metal1 [list [expr {$x + $inset}] $y0 [expr {$x + $w - $inset}] $y1]
+        }
+    }
+
+    # Tie both heads of each dummy to the ring
+    set first [lindex $lefts 0]
+    set last [lindex $lefts end]
+    foreach end {bottom top} {
+        lassign [dict get $pads $end] y0 y1
+        paint_rect metal1 [list $llx $y0 [expr {$first + $w - $inset}] $y1]
+        paint_rect metal1 [list [expr {$last + $inset}] $y0 $urx $y1]
+    }
+
+    # Join the units in turn at the top and the bottom
+    for {set join 1} {$join < $units} {incr join} {
+        set end [expr {$join % 2 ? "top" : "bottom"}]
+        lassign [dict get $pads $end] y0 y1
+        set x0 [expr {[lindex $lefts $join] + $inset}]
+        set x1 [expr {[lindex $lefts [expr {$join + 1}]] + $w - $inset}]
+        paint_rect metal1 [list $x0 $y0 $x1 $y1]
+        if {$join in $taps} {
+            set middle [expr {($x0 + $x1) / 2.0}]
+            port_label T$join metal1 [list [expr {$middle - 0.1}] $y0 \
+                [expr {$middle + 0.1}] $y1]
+        }
+    }
+
+    # Label both ends of the string
+    set end_last [expr {$units % 2 ? "top" : "bottom"}]
+    foreach name [list T0 T$units] unit [list 1 $units] end [list bottom $end_last] {
+        lassign [dict get $pads $end] y0 y1
+        set x [lindex $lefts $unit]
+        port_label $name metal1 [list [expr {$x + $inset}] $y0 [expr {$x + $w - $inset}] $y1]
+    }
+
+    # Draw the ring that ties the dummies and the substrate
+    return [guard_ring [list type ptap box [list $llx $lly $urx $ury] \
+        width $ring label VSS]]
+}
+
+proc laret::rppd_string {params} {
+    set p [rppd_string_check $params]
+    return [rppd_string_draw $p]
+}
