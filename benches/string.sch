@@ -41,7 +41,7 @@ set num_threads=1
 * nominal string at 260 Ohm/sq and 35 Ohm um per head, 27 C
 let unit_count = 8
 let w_um = 0.5
-let l_um = 20
+let l_um = 16
 let r_nominal = unit_count * (260 * l_um / (w_um + 0.012) + 2 * 35 / w_um)
 
 * drive the whole string from the supply, T0 at ground

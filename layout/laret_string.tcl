@@ -9,7 +9,7 @@ load laret_string
 box values 0 0 0 0
 
 # Draw eight units with every join a pin
-set outline [laret::rppd_string {w 0.5 l 20 units 8 taps {1 2 3 4 5 6 7}}]
+set outline [laret::rppd_string {w 0.5 l 16 units 8 taps {1 2 3 4 5 6 7}}]
 puts "laret_string: outline $outline"
 
 # Write the layout

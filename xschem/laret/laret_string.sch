@@ -16,7 +16,7 @@ C {devices/iopin.sym} -300 40 0 0 {name=p9 lab=T8}
 C {devices/iopin.sym} -300 70 0 0 {name=p10 lab=VSS}
 C {sg13g2_pr/rppd.sym} -100 0 0 0 {name=RD1
 w=0.5e-6
-l=20e-6
+l=16e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -29,7 +29,7 @@ N -100 30 -100 50 {lab=VSS}
 C {devices/lab_pin.sym} -100 50 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
 w=0.5e-6
-l=20e-6
+l=16e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -42,7 +42,7 @@ N 0 30 0 50 {lab=T1}
 C {devices/lab_pin.sym} 0 50 0 1 {name=l4 sig_type=std_logic lab=T1}
 C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R2
 w=0.5e-6
-l=20e-6
+l=16e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -55,7 +55,7 @@ N 100 30 100 50 {lab=T2}
 C {devices/lab_pin.sym} 100 50 0 1 {name=l6 sig_type=std_logic lab=T2}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R3
 w=0.5e-6
-l=20e-6
+l=16e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -68,7 +68,7 @@ N 200 30 200 50 {lab=T3}
 C {devices/lab_pin.sym} 200 50 0 1 {name=l8 sig_type=std_logic lab=T3}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R4
 w=0.5e-6
-l=20e-6
+l=16e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -81,7 +81,7 @@ N 300 30 300 50 {lab=T4}
 C {devices/lab_pin.sym} 300 50 0 1 {name=l10 sig_type=std_logic lab=T4}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R5
 w=0.5e-6
-l=20e-6
+l=16e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -94,7 +94,7 @@ N 400 30 400 50 {lab=T5}
 C {devices/lab_pin.sym} 400 50 0 1 {name=l12 sig_type=std_logic lab=T5}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R6
 w=0.5e-6
-l=20e-6
+l=16e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -107,7 +107,7 @@ N 500 30 500 50 {lab=T6}
 C {devices/lab_pin.sym} 500 50 0 1 {name=l14 sig_type=std_logic lab=T6}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R7
 w=0.5e-6
-l=20e-6
+l=16e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -120,7 +120,7 @@ N 600 30 600 50 {lab=T7}
 C {devices/lab_pin.sym} 600 50 0 1 {name=l16 sig_type=std_logic lab=T7}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R8
 w=0.5e-6
-l=20e-6
+l=16e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -133,7 +133,7 @@ N 700 30 700 50 {lab=T8}
 C {devices/lab_pin.sym} 700 50 0 1 {name=l18 sig_type=std_logic lab=T8}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD2
 w=0.5e-6
-l=20e-6
+l=16e-6
 model=rppd
 body=VSS
 spiceprefix=X
