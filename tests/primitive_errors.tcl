@@ -29,6 +29,9 @@ foreach {procedure params} {
     cascode_mirror {type n w 6 l 1 ratio 4 lc 1}
     cascode_mirror {type n w 0.3 l 0.45 ratio 1 lc 0.45}
     cascode_mirror {type p w 12 l 0.4 ratio 4 lc 0.4 ring 1.0}
+    rppd_string {w 0.5 l 0.5 units 1}
+    rppd_string {w 0.5 l 0.5 units 2 taps 1 ring 0.78}
+    rppd_string {w 0.5 l 16 units 8 taps {1 2 3 4 5 6 7} origin {-3 2.5}}
 } {
     incr number
     load good_$number

@@ -19,12 +19,17 @@ proc laret::rppd_string_check {params} {
 
     # Check that every tap names a join between two units
     set taps [dict get $p taps]
+    if {$units > 1} {
+        set reason "must be a list of joins from 1 to [expr {$units - 1}]"
+    } else {
+        set reason "must be empty for a single unit"
+    }
     if {[catch {llength $taps}]} {
-        fail rppd_string taps "must be a list of joins from 1 to [expr {$units - 1}]"
+        fail rppd_string taps $reason
     }
     foreach tap $taps {
         if {![string is integer -strict $tap] || $tap < 1 || $tap > $units - 1} {
-            fail rppd_string taps "must be a list of joins from 1 to [expr {$units - 1}]"
+            fail rppd_string taps $reason
         }
     }
     dict set p taps [lsort -integer -unique [lmap tap $taps {expr {$tap}}]]
