@@ -6,8 +6,8 @@ sg13_hv_pmos, rppd and cap_cmim) in Magic. Every primitive is a Tcl procedure
 in the namespace ``laret`` that draws into the current cell, and has an xschem
 symbol whose netlist lists the same devices. Transistors are drawn with the
 generator of the PDK (``magic::gencell``), so every device is the PDK's own.
-Two primitives are built so far: ``laret::guard_ring`` and
-``laret::cascode_mirror``.
+Three primitives are built so far: ``laret::guard_ring``,
+``laret::cascode_mirror`` and ``laret::rppd_string``.
 
 Loading the package
 -------------------
@@ -169,14 +169,126 @@ dogbone shapes. The following call draws the NMOS test mirror:
 
    laret::cascode_mirror {type n w 6 l 1 ratio 4 lc 1}
 
+Resistor string
+---------------
+
+``laret::rppd_string`` draws N matched rppd units of equal width and length
+in one row. The units are joined in series at alternate ends, so the string
+zigzags from T0 at the bottom of the first unit to TN at the free end of the
+last one (the bottom for an even N, the top for an odd N). A dummy unit of
+the same size is placed at each end of the row, with both heads tied to the
+ring. Every unit is drawn by the PDK generator (``sg13g2::rppd``) with
+``bar 0``, so the heads carry single contacts and no bar contacts (CntB.h1),
+and with the generator's own guard ring off. One ptap ring from
+``laret::guard_ring``, labelled VSS, surrounds the row. It ties the dummies
+and the substrate, which is the third terminal of every rppd. The procedure
+returns the outer box of the ring.
+
+.. figure:: images/laret_string.png
+   :width: 45 %
+
+   The test cell laret_string (eight units of w 0.5 um and l 16 um), with a
+   dummy at each end of the row and the joins alternating between the top
+   and the bottom.
+
+Every join carries a Metal1 bridge between the two heads that it connects,
+and each end has a Metal1 pad over its head contact. The bridges and pads
+reach 0.2 um past the poly, because the generator's Metal1 over one head
+(0.46 um by 0.16 um at w 0.5 um) is under the Metal1 minimum area of
+0.09 um2 (M1.d).
+A join listed in ``taps`` is labelled as a pin on its bridge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Function
+   * - T0
+     - First end of the string, bottom head of the first unit
+   * - T1 to TN-1
+     - Join k between units k and k + 1, a pin only when k is in ``taps``
+   * - TN
+     - Last end of the string
+   * - VSS
+     - Guard ring, dummies and substrate
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Key
+     - Default
+     - Meaning
+   * - w
+     - required
+     - Width of one unit, at least 0.5 um (the PDK's rppd minimum)
+   * - l
+     - required
+     - Length of one unit body, at least 0.5 um (the PDK's rppd minimum)
+   * - units
+     - required
+     - Whole number N of units in series, 1 or more
+   * - taps
+     - none
+     - Joins to label as pins, each a whole number from 1 to N - 1
+   * - ring
+     - 0.78
+     - Width of the ptap ring, with 0.78 um also the least value accepted
+   * - origin
+     - 0 0
+     - Lower left corner of the outer box (x y)
+
+The units are placed 0.48 um apart, the spacing of the generator's own
+arrays, and 0.6 um of clearance is kept between the poly and the inside of
+the ring. That clearance keeps the ring's pSD 0.31 um away from the EXTBlock
+(EXTB.c). The following call draws the test string:
+
+.. code-block:: tcl
+
+   laret::rppd_string {w 0.5 l 16 units 8 taps {1 2 3 4 5 6 7}}
+
+EXTBlock step
+~~~~~~~~~~~~~
+
+Magic writes rppd without the EXTBlock layer (GDS 111/0), which the mask set
+needs over every poly resistor. The KLayout script
+``layout/add_extblock.py`` adds it to the GDS after Magic has written it,
+and the Makefile runs it for every cell in ``RPPD_CELLS`` (so far only
+laret_string) with the Python of ``$PYTHON_EXE``:
+
+.. code-block:: sh
+
+   $PYTHON_EXE layout/add_extblock.py build/gds/laret_string.gds
+
+The script finds every rppd body (PolyRes with pSD and SalBlock, clear of
+Activ) and takes the whole poly of each resistor, heads included. It draws
+EXTBlock 0.18 um around that poly, which is the enclosure that the PDK's
+rule Rppd.d asks for and that the PDK's KLayout PCell for rppd draws around
+the heads. Gaps of up to 0.31 um between neighbouring shapes are filled
+(EXTB.b) by the same grow and shrink of 0.155 um as in the EXTBlock rule of
+Magic's GDS output style, so a row of units spaced 0.48 um apart gets one
+shape. The script stops with a message and a non-zero exit when it
+cannot read the file or finds no rppd body, and the Makefile then deletes
+the GDS.
+
+Note that the PDK's DRC deck passes a layout with no EXTBlock at all,
+because Rppd.d only measures EXTBlock that is present. A GDS built with the
+step left out is therefore clean in sign-off and still wrong for the mask
+shop. With the enclosure set to 0.10 um in place of 0.18 um, the deck
+reports Rppd.d at 22 places on the test string (``signoff run
+signoff/laret.toml --only drc`` on commit 63aea19, with the script edited
+for that run only).
+
 Errors
 ------
 
 Every parameter is checked first. A bad parameter stops the procedure with a Tcl error of the form
 ``laret::PROC: parameter NAME REASON``, and nothing is drawn. The checks reject
-an unknown type, a size under its minimum, a ratio that is not a whole number
-of 1 or more, a missing required parameter, an unknown key, a malformed box or
-origin and a label with spaces. A params argument that is not a dict is
+an unknown type, a size under its minimum, a ratio or a number of units that
+is not a whole number of 1 or more, a tap outside 1 to N - 1, a missing
+required parameter, an unknown key, a malformed box or origin and a label
+with spaces. A params argument that is not a dict is
 reported as parameter ``params``. For example, a mirror called without ``lc``
 stops with ``laret::cascode_mirror: parameter lc is required``. You can catch
 the error in a layout script:
@@ -191,11 +303,12 @@ Every parameter case is listed in ``tests/cases/bad_parameters.txt``, which the
 project's test driver (``tclsh tests/run.tcl``) runs in Magic. Each case must
 stop with the error that names its parameter and leave its cell empty.
 
-After the checks, one more error can occur while a mirror is drawn. If the PDK
+After the checks, one more error can occur while a mirror or a string is
+drawn. If the PDK
 generator returns a device whose outline differs from the one the routing
 expects, the procedure stops with an error that starts ``laret:`` and names
-the device cell. Part of the mirror is then already drawn, so you must discard
-the cell.
+the device cell. Part of the primitive is then already drawn, so you must
+discard the cell.
 
 Test cells
 ----------
@@ -222,6 +335,9 @@ the DRC and LVS decks of the PDK and extracts for the testbench.
    * - laret_mirror_p
      - Cascode mirror, type p, w 12 um, l 1 um, ratio 4, lc 1 um
      - IIN IOUT VCASC VDD
+   * - laret_string
+     - rppd string, w 0.5 um, l 16 um, 8 units, every join a pin
+     - T0 to T8, VSS
 
 The NMOS mirror uses l = 2 um and w = 12 um so that its 30 mismatch
 samples stay within the 3 % stretch row. With w = 6 um and l = 1 um the worst
@@ -343,9 +459,141 @@ against 0.067 % from the device currents and 0.067 % from
 (Vds2 - Vds1) gds2 / Id2. The test fails when a figure is more than 10 %
 (25 % for the drain-voltage estimate) away from its hand value.
 
+String testbench
+----------------
+
+The testbench ``benches/string.sch`` drives the whole test string from a
+source of VDD at T8, with T0 and VSS at ground, and runs one operating point.
+Its ``.control`` block prints the voltages at T8 and T4, the source current
+and the nominal resistance R(nominal), and the script
+``benches/string_figures.tcl`` computes both figures from them. The script
+checks that T8 is within 1 mV of VDD and that T4 lies between 0 V and V(T8),
+and it fails on a missing, empty or unparsed value. One run takes well under
+0.1 s, and ``signoff sim signoff/laret.toml string`` at the three corners
+on the extracted netlist takes about 1.6 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 55 20
+
+   * - Figure
+     - Measure
+     - Limit
+   * - string.ratio_err_pct
+     - 100 abs(2 V(T4) / V(T8) - 1), with T0 at 0 V
+     - at most 0.2 %
+   * - string.r_error_pct
+     - 100 abs(R / R(nominal) - 1), with R = V(T8) / I
+     - at most 12 %
+
+R(nominal) is a fixed number that the bench computes from the drawn unit,
+so each corner is compared with the same value. It is the string at the
+PDK's nominal sheet resistance and head resistance at 27 C.
+
+.. code-block:: text
+
+   R(nominal) = N (260 Ohm l / (w + 0.012 um) + 2 x 35 Ohm um / w)
+
+The width offset of 0.012 um is the sum of the 6 nm that the rppd subcircuit
+adds to w (``weff``) and the 6 nm of the r3_cmc model (``xw``). Each head
+is rzspec / w = 70 Ohm at w = 0.5 um. For the test string R(nominal) is
+66120 Ohm.
+
+Unit size
+~~~~~~~~~
+
+The string_value row cannot be met for every size, because the body and
+the heads move in opposite directions at ss_3v0_hot. At 125 C with the
+res_wcs sheet resistance of 286 Ohm/sq, the body rises by 12.26 % (286/260
+with tc1 = 170 ppm/K and tc2 = 0.4 ppm/K2), which alone is over the limit.
+The heads do not follow the sheet resistance and fall by 9.31 % (tc1rc =
+-950 ppm/K), so only their share brings the string under 12 %. A longer unit
+lowers that share. The same formula with the corner's sheet resistance and
+temperature coefficients gives the following figures for eight units of
+w 0.5 um, and it agrees with the simulation of the schematic within 0.01 %
+(``tclsh tests/run.tcl`` at commit 582b04e).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Unit l
+     - R(nominal)
+     - Head share
+     - ss_3v0_hot
+     - ff_3v6_cold
+   * - 10 um
+     - 41.7 kOhm
+     - 2.68 %
+     - 11.68 %
+     - 10.40 %
+   * - 16 um
+     - 66.1 kOhm
+     - 1.69 %
+     - 11.89 %
+     - 10.57 %
+   * - 20 um
+     - 82.4 kOhm
+     - 1.36 %
+     - 11.96 %
+     - 10.63 %
+   * - 24 um
+     - 98.6 kOhm
+     - 1.14 %
+     - 12.01 %
+     - 10.67 %
+
+The string of about 100 kOhm asked for first needs 24 um units and misses the
+row at ss_3v0_hot. The test string was first drawn with l = 20 um, and on
+the extracted netlist it gave 0.0006 % at tt, 11.96 % at ss_3v0_hot and
+10.63 % at ff_3v6_cold (``signoff run signoff/laret.toml`` at commit
+e4db3e3). That meets the row by only 0.04 %, which a head resistance
+about 13 % lower would use up. The units are therefore 16 um long, which gives
+66 kOhm and leaves 0.11 % at ss_3v0_hot. A string that must be longer is
+built from more units, not from longer ones, because each unit brings its
+own heads.
+
+String results
+~~~~~~~~~~~~~~
+
+The figures below are from ``signoff run signoff/laret.toml`` at commit
+63aea19, on the extracted netlist of laret_string. The eight units are
+drawn and extracted alike (l 16 um, w 0.5 um each), so the small ratio
+error that remains comes from the model and not from the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_3v0_hot
+     - ff_3v6_cold
+     - Limit
+   * - string.ratio_err_pct
+     - 0.00026 %
+     - 0.00023 %
+     - 0.00028 %
+     - at most 0.2 %
+   * - string.r_error_pct
+     - 0.0006 %
+     - 11.89 %
+     - 10.57 %
+     - at most 12 %
+
+The test driver compares the string with a hand calculation from
+``resistors_mod.lib`` and ``cornerRES.lib`` (``tclsh tests/run.tcl`` at
+commit 582b04e). It runs the bench on the schematic netlist at the three
+corners. At tt the string is 66120.4 Ohm against 66120.0 Ohm by hand, at
+ss_3v0_hot 73982 Ohm against 73982 Ohm and at ff_3v6_cold 59130 Ohm against
+59130 Ohm. The test fails when the resistance is more than 1 % from its hand
+value, when r_error_pct is more than 0.1 from the hand figure, or when T4 is
+more than 0.1 % from half of V(T8). No mismatch row is set for the string,
+so no mismatch samples are run.
+
 Primitives not built yet
 ------------------------
 
-The common-centroid differential pair, the rppd resistor string and the
-cap_cmim array are planned but not built yet. Their rows are already in the
-specification, and their test cells will be added with them.
+The common-centroid differential pair and the cap_cmim array are planned
+but not built yet. Their rows are already in the specification, and their
+test cells will be added with them.

@@ -2,7 +2,7 @@
 
 Laret is a Tcl library of Magic layout primitives for the 3.3 V devices of the IHP SG13G2 process (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim). Each primitive is a parameterised Tcl procedure with its own xschem symbol and a test cell that is checked for DRC and LVS, extracted and simulated again. The library is proved by one block, the differential reference buffer of a 12-bit 60 MS/s pipelined ADC, after the paper "A reference buffer used in high-speed high-precision pipelined ADC".
 
-The first primitives are `laret::guard_ring` and `laret::cascode_mirror`. Of the reference buffer, the two enhanced output followers (`refbuf_efn` and `refbuf_efp`) are sized on the schematic and proved alone by the follower testbench; their layouts are not drawn yet. The differential pair, the rppd resistor string, the cap_cmim array and the rest of the buffer are not built yet, and every row of their specification stands open in `signoff/pending`. The user guides are `doc/primitives.rst`, `doc/followers.rst` and `doc/refbuf.rst`, and the findings of the design review of the plan are in `doc/design_review.rst`.
+The first primitives are `laret::guard_ring`, `laret::cascode_mirror` and `laret::rppd_string`. Of the reference buffer, the two enhanced output followers (`refbuf_efn` and `refbuf_efp`) are sized on the schematic and proved alone by the follower testbench; their layouts are not drawn yet. The differential pair, the cap_cmim array and the rest of the buffer are not built yet, and every row of their specification stands open in `signoff/pending`. The user guides are `doc/primitives.rst`, `doc/followers.rst` and `doc/refbuf.rst`, and the findings of the design review of the plan are in `doc/design_review.rst`.
 
 ## Tools
 
@@ -12,7 +12,7 @@ The first primitives are `laret::guard_ring` and `laret::cascode_mirror`. Of the
 | Magic | layout, with the kit's magicrc |
 | xschem | schematics, symbols and testbenches, netlisted in batch |
 | ngspice | simulation with the kit's corner libraries |
-| KLayout | the kit's DRC deck, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff`, and the EXTBlock step of the rppd cells through its Python module |
 | netgen | LVS, run by `signoff` |
 | OpenVAF | the Verilog-A model of the buffer (not used yet) |
 | `signoff` | the sign-off command of the machine |
@@ -22,7 +22,7 @@ A design is signed off only when the last line of `signoff run` reads `SIGNOFF P
 
 ## Set-up
 
-Run both commands from the project root, with `PDK_ROOT` set.
+Run both commands from the project root, with `PDK_ROOT` set and `PYTHON_EXE` naming a Python that has the `klayout` module.
 
 ```
 make        # netlists every schematic and bench, builds every layout into build/
