@@ -3,9 +3,12 @@ Laret primitives
 
 Laret draws analog layout for the IHP SG13G2 3.3 V devices (sg13_hv_nmos,
 sg13_hv_pmos, rppd and cap_cmim) in Magic. Every primitive is a Tcl procedure
-in the namespace ``laret`` that draws into the current cell, and has an xschem
-symbol whose netlist lists the same devices. Transistors are drawn with the
-generator of the PDK (``magic::gencell``), so every device is the PDK's own.
+in the namespace ``laret`` that draws into the current cell. The guard ring
+and the mirror have xschem symbols whose netlists list the same devices. A
+string has as many pins as it has taps, so its schematic repeats the PDK's
+rppd symbol, one instance for each unit and each dummy. Devices are drawn
+with the generators of the PDK (``magic::gencell``), so every device is the
+PDK's own.
 Three primitives are built so far: ``laret::guard_ring``,
 ``laret::cascode_mirror`` and ``laret::rppd_string``.
 
@@ -182,7 +185,10 @@ ring. Every unit is drawn by the PDK generator (``sg13g2::rppd``) with
 and with the generator's own guard ring off. One ptap ring from
 ``laret::guard_ring``, labelled VSS, surrounds the row. It ties the dummies
 and the substrate, which is the third terminal of every rppd. The procedure
-returns the outer box of the ring.
+returns the outer box of the ring. In a schematic, draw the string with the
+PDK's symbol ``sg13g2_pr/rppd.sym``, one instance for each unit and each
+dummy, with the body on VSS and both ends of each dummy on VSS, as in
+``xschem/laret/laret_string.sch``.
 
 .. figure:: images/laret_string.png
    :width: 45 %
