@@ -49,6 +49,8 @@ proc laret::rppd_string_check {params} {
 
 # Place one rppd unit from the kit generator, poly at x y, and flatten it
 proc laret::rppd_unit {w l x y} {
+    # Ask for single head contacts (bar 0), because the kit's rules refuse
+    # bar contacts on rppd heads (CntB.h1).
     set cell [magic::gencell_makecell sg13g2::rppd w $w l $l m 1 nx 1 \
         guard 0 bar 0 vias 0 doports 0]
     set_box $x $y $x $y
