@@ -29,6 +29,10 @@ foreach {procedure params} {
     cascode_mirror {type n w 6 l 1 ratio 4 lc 1}
     cascode_mirror {type n w 0.3 l 0.45 ratio 1 lc 0.45}
     cascode_mirror {type p w 12 l 0.4 ratio 4 lc 0.4 ring 1.0}
+    diff_pair {type n w 0.3 l 0.45 fingers 2}
+    diff_pair {type p w 0.3 l 0.4 fingers 2 ring 1.0}
+    diff_pair {type p w 10 l 1 fingers 4 label B}
+    diff_pair {type n w 5 l 1 fingers 6 ring 0.78 origin {2 3} label VSUB}
 } {
     incr number
     load good_$number
