@@ -9,7 +9,7 @@ load laret_pair_p
 box values 0 0 0 0
 
 # Draw the PMOS pair in its own NWell, the ring labelled as the well net
-set outline [laret::diff_pair {type p w 10 l 1 fingers 4 label B}]
+set outline [laret::diff_pair {type p w 20 l 0.5 fingers 4 label B}]
 puts "laret_pair_p: outline $outline"
 
 # Write the layout

@@ -31,7 +31,7 @@ foreach {procedure params} {
     cascode_mirror {type p w 12 l 0.4 ratio 4 lc 0.4 ring 1.0}
     diff_pair {type n w 0.3 l 0.45 fingers 2}
     diff_pair {type p w 0.3 l 0.4 fingers 2 ring 1.0}
-    diff_pair {type p w 10 l 1 fingers 4 label B}
+    diff_pair {type p w 20 l 0.5 fingers 4 label B}
     diff_pair {type n w 5 l 1 fingers 6 ring 0.78 origin {2 3} label VSUB}
 } {
     incr number

@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname w=@w l=@l fingers=@fingers"
-template="name=x1 w=10u l=1u fingers=4"
+template="name=x1 w=20u l=0.5u fingers=4"
 }
 V {}
 S {}

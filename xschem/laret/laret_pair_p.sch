@@ -11,8 +11,8 @@ C {devices/opin.sym} -300 0 0 0 {name=p4 lab=DB}
 C {devices/iopin.sym} -300 40 0 0 {name=p5 lab=S}
 C {devices/iopin.sym} -300 80 0 0 {name=p6 lab=B}
 C {laret/diff_pair_p.sym} 0 0 0 0 {name=x1
-w=10u
-l=1u
+w=20u
+l=0.5u
 fingers=4}
 N -80 -20 -100 -20 {lab=GA}
 C {devices/lab_pin.sym} -100 -20 0 0 {name=l7 sig_type=std_logic lab=GA}
