@@ -31,7 +31,7 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 
 # Pictures for the guide, committed under doc/images
 
-PICTURES = laret_mirror_n
+PICTURES = laret_mirror_n laret_pair_n
 
 pictures: $(PICTURES:%=build/gds/%.gds)
 	@for cell in $(PICTURES); do \

@@ -145,7 +145,12 @@ status column says which covering run has been made.
        coefficients.
      - DC bench with 30 samples at tt, compared with the hand calculation
        of sigma.
-     - not yet run
+     - Run for the OTA1 input pair alone (laret_pair_p, w 20 um, l 0.5 um,
+       4 fingers a side): 1.063 mV RMS over 30 samples against 1.055 mV by
+       hand (doc/primitives.rst). Counted twice, OTA1 adds about 2.1 mV
+       (1 sigma) to the 3.3 mV of the replicas, which gives about 3.9 mV
+       and a largest of 30 samples near 8.6 mV against the 7 mV row. The DC
+       bench of the buffer is not built yet.
    * - DR-10: the second pole of the differential loop was misplaced.
      - The pole sits at the OTA1 inputs, where the divider meets about
        0.5 pF, and not at the replica outputs, which are low-impedance

@@ -6,8 +6,8 @@ sg13_hv_pmos, rppd and cap_cmim) in Magic. Every primitive is a Tcl procedure
 in the namespace ``laret`` that draws into the current cell, and has an xschem
 symbol whose netlist lists the same devices. Transistors are drawn with the
 generator of the PDK (``magic::gencell``), so every device is the PDK's own.
-Two primitives are built so far: ``laret::guard_ring`` and
-``laret::cascode_mirror``.
+Three primitives are built so far: ``laret::guard_ring``,
+``laret::cascode_mirror`` and ``laret::diff_pair``.
 
 Loading the package
 -------------------
@@ -169,14 +169,184 @@ dogbone shapes. The following call draws the NMOS test mirror:
 
    laret::cascode_mirror {type n w 6 l 1 ratio 4 lc 1}
 
+Differential pair
+-----------------
+
+``laret::diff_pair`` draws a common-centroid differential pair from unit
+fingers. Each side (A and B) has ``fingers`` fingers of width w and length l,
+spread over two rows. Row 1 reads A B B A A B B A and so on, cut off after
+``fingers`` columns, and row 2 is row 1 with A and B exchanged. A dummy finger
+is placed at both ends of each row and tied to the ring. All sources are
+joined in S. The pair has its own guard ring (ptap for type n, ntap for
+type p), and for type p the NWell of every finger is the ring net, which is
+then the body of the pair. The procedure returns the outer box of the ring.
+
+.. figure:: images/laret_pair_n.png
+   :width: 60 %
+
+   The test cell laret_pair_n (type n, 4 fingers a side), with row 1 at the
+   bottom, row 2 at the top and the drain and source tracks between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - Body
+     - Fingers
+   * - Side A
+     - DA
+     - GA
+     - S
+     - ring net
+     - fingers
+   * - Side B
+     - DB
+     - GB
+     - S
+     - ring net
+     - fingers
+   * - Dummies
+     - ring net
+     - ring net
+     - ring net
+     - ring net
+     - 4
+
+The ports are labelled on Metal2, except the ring net, which is labelled on
+the Metal1 of the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Function
+   * - GA, GB
+     - Gates of side A and side B
+   * - DA, DB
+     - Drains of side A and side B
+   * - S
+     - Common source, for the tail current
+   * - ring net
+     - Guard ring and dummies, and the body of the pair (VSS by default for
+       type n, VDD for type p)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Key
+     - Default
+     - Meaning
+   * - type
+     - required
+     - ``n`` (sg13_hv_nmos) or ``p`` (sg13_hv_pmos)
+   * - w
+     - required
+     - Width of one finger, at least 0.3 um
+   * - l
+     - required
+     - Length of every finger, at least 0.45 um (type n) or 0.40 um (type p)
+   * - fingers
+     - required
+     - Fingers a side, an even whole number of 2 or more. Each row holds
+       ``fingers`` active fingers, half of them of each side.
+   * - ring
+     - as guard_ring
+     - Width of the guard ring
+   * - origin
+     - 0 0
+     - Lower left corner of the outer box (x y)
+   * - label
+     - VSS (type n), VDD (type p)
+     - Net name of the ring, without spaces and not one of GA, GB, DA, DB
+       and S
+
+The following calls draw the two test cells:
+
+.. code-block:: tcl
+
+   laret::diff_pair {type p w 20 l 0.5 fingers 4 label B}
+   laret::diff_pair {type n w 5 l 1 fingers 4}
+
+Placement and wiring
+~~~~~~~~~~~~~~~~~~~~
+
+Every finger has its source on the left strip and its drain on the right
+strip, in both rows, so the strips of a column line up. The gate contacts of
+row 1 face down and those of row 2 face up. Metal1 runs vertically and Metal2
+horizontally, apart from the Metal2 risers, which stand outside the active
+columns. Every crossing is therefore between Metal1 and Metal2.
+
+The channel between the rows holds five Metal2 tracks, from row 1 upward DA1,
+DB1, S, DA2 and DB2. A row 1 drain runs up in Metal1 to DA1 (side A) or DB1
+(side B), and a row 2 drain runs down to DB2 (side B) or DA2 (side A). The two
+source strips of a column are one Metal1 strip across the channel. The gate
+channel below row 1 holds GA1 (near) and GB1 (far), and the channel above
+row 2 holds GB2 (near) and GA2 (far). Each gate contact has a Metal1 stub to
+its track. Every drain, source and gate stub ends in exactly one via1.
+
+The tracks are joined by Metal2 risers. Side A has its risers on the left,
+the drain riser (DA1 to DA2) inside the gate riser (GA1 to GA2), and side B
+has its risers on the right in the same order. Each track runs from its
+riser to its farthest tap and ends short of every other riser.
+
+The two sides share one centroid. Each row holds half the fingers of each
+side, so both sides have their y centroid in the middle of the channel. In
+every column one row holds A and the other B, so across both rows each side
+has one finger in every column and its x centroid is the middle column.
+
+The two sides also have the same metal lengths and via counts:
+
+* Each finger has one via1 on its drain stub and one on its gate stub, so
+  each side has ``fingers`` vias on its drain and on its gate.
+* The channel is symmetric about the S track. In row 1 side A takes the near
+  drain track and side B the far one, and in row 2 the roles are exchanged.
+  Each side thus has ``fingers`` / 2 near and ``fingers`` / 2 far drain
+  stubs. The gate stubs follow the same pattern (GA1 near row 1, GB2 near
+  row 2).
+* The DA riser spans DA1 to DA2 and the DB riser DB1 to DB2, three track
+  pitches each. The GA riser spans GA1 to GA2 and the GB riser GB1 to GB2,
+  which are equal because the two gate channels are mirror images.
+* Every pair of columns holds one A and one B finger in each row. The
+  farthest A taps from the left risers are therefore in the last two columns,
+  one in each row, and the farthest B taps from the right risers are in the
+  first two. The drain risers stand at the same distance from the outermost
+  drain taps, and the gate risers from the outermost gate contacts, so the
+  two tracks of each net have the same total length on both sides.
+
+The test group ``tests/group_pair.tcl`` measures these quantities in the GDS
+with KLayout (``tests/pair_wiring.py``). For both test cells, both pairs at
+the minimum sizes and pairs of 6 and 8 fingers, side A and side B must have
+the same Metal1 and Metal2 area, the same number of via1 and the same gate
+area and centroid. A drain riser lengthened by 0.3 um on either side must be
+found. Note that the argument covers lengths, not coupling. In the
+extraction of laret_pair_p the wiring capacitance is 14.83 fF on DA and
+14.79 fF on DB, and 16.07 fF on GA and 16.33 fF on GB (sums of the wiring
+capacitors in ``build/signoff/laret/netlists/laret_pair_p.spice`` after
+``signoff run signoff/laret.toml`` at commit a6da99f).
+
+Besides the test cells, the following pairs passed the kit's DRC in
+``signoff run signoff/laret.toml --only drc``, with the layout scripts of the
+test cells changed for the run (library as at commit dc91edb): type n with
+w 0.3 um, l 0.45 um and 2 or 8 fingers, w 2 um, l 0.45 um and 6 fingers, and
+w 5 um, l 3 um, 2 fingers and ring 2 um, and type p with w 0.3 um, l 0.4 um
+and 2 or 6 fingers, w 3 um, l 0.4 um and 8 fingers, and w 10 um, l 2.5 um,
+6 fingers and ring 1.5 um. They were not run through LVS.
+
 Errors
 ------
 
 Every parameter is checked first. A bad parameter stops the procedure with a Tcl error of the form
 ``laret::PROC: parameter NAME REASON``, and nothing is drawn. The checks reject
 an unknown type, a size under its minimum, a ratio that is not a whole number
-of 1 or more, a missing required parameter, an unknown key, a malformed box or
-origin and a label with spaces. A params argument that is not a dict is
+of 1 or more, a finger count that is not an even whole number of 2 or more, a
+missing required parameter, an unknown key, a malformed box or origin, a label
+with spaces and a pair ring labelled like one of the pair's ports. A params argument that is not a dict is
 reported as parameter ``params``. For example, a mirror called without ``lc``
 stops with ``laret::cascode_mirror: parameter lc is required``. You can catch
 the error in a layout script:
@@ -191,10 +361,10 @@ Every parameter case is listed in ``tests/cases/bad_parameters.txt``, which the
 project's test driver (``tclsh tests/run.tcl``) runs in Magic. Each case must
 stop with the error that names its parameter and leave its cell empty.
 
-After the checks, one more error can occur while a mirror is drawn. If the PDK
+After the checks, one more error can occur while a mirror or a pair is drawn. If the PDK
 generator returns a device whose outline differs from the one the routing
 expects, the procedure stops with an error that starts ``laret:`` and names
-the device cell. Part of the mirror is then already drawn, so you must discard
+the device cell. Part of the layout is then already drawn, so you must discard
 the cell.
 
 Test cells
@@ -222,6 +392,14 @@ the DRC and LVS decks of the PDK and extracts for the testbench.
    * - laret_mirror_p
      - Cascode mirror, type p, w 12 um, l 1 um, ratio 4, lc 1 um
      - IIN IOUT VCASC VDD
+   * - laret_pair_p
+     - Differential pair, type p, w 20 um, l 0.5 um, 4 fingers a side, ring
+       labelled B
+     - GA GB DA DB S B
+   * - laret_pair_n
+     - Differential pair, type n, w 5 um, l 1 um, 4 fingers a side, ring
+       labelled VSS
+     - GA GB DA DB S VSS
 
 The NMOS mirror uses l = 2 um and w = 12 um so that its 30 mismatch
 samples stay within the 3 % stretch row. With w = 6 um and l = 1 um the worst
@@ -231,6 +409,15 @@ sample was within the row, but the cascode left saturation at 0.5 V at
 ss_3v0_hot and the ratio error reached 0.96 % (``signoff sim
 signoff/laret.toml mirror --samples 30`` on commit e01ea45 with l changed in
 the layout script and the schematic).
+
+laret_pair_p is the input pair of OTA1, which needs about 0.4 mS at 30 uA a
+side. The start size of w 10 um and l 1 um gave 0.242 mS
+(the operating point of ``tests/cases/pair_op.sp`` on the schematic netlist
+of commit 022e842), so the pair
+uses w 20 um and l 0.5 um, which gives 0.408 mS at the same gate area of
+40 um2 a side and therefore the same threshold mismatch. Its ring B is a port,
+so you can tie the well to the tail or to VDD. laret_pair_n is the input pair
+of OTA2 at its start size. No testbench measures it yet.
 
 Mirror testbench
 ----------------
@@ -343,9 +530,92 @@ against 0.067 % from the device currents and 0.067 % from
 (Vds2 - Vds1) gds2 / Id2. The test fails when a figure is more than 10 %
 (25 % for the drain-voltage estimate) away from its hand value.
 
+Pair testbench
+--------------
+
+The testbench ``benches/pair.sch`` drives laret_pair_p with an ideal 60 uA tail
+from VDD into S, and ties the ring B to S, so the well follows the tail and
+the pair has no body effect (the tail sits at 1.69 V on the schematic at
+tt). The gates are
+held at 1.0 V plus and minus half of a differential input Vd, and two equal
+16.7 kOhm resistors from DA and DB to ground put both drains at 0.50 V. A DC
+sweep of Vd from -20.05 mV to 20.05 mV in 0.1 mV steps keeps every point off
+0 V, where the nominal curves cross. The deck measures the input at which
+V(DA) = V(DB) (``vcross``) and prints ``offset_mv`` as its magnitude in mV. The
+sweep spans about 19 times the mismatch sigma, and a crossing outside it fails
+the measure and voids the run. laret_pair_p is extracted with wiring
+resistance (``parasitics = "rc"``) so that the offset row also sees the
+routing.
+
+One run on the extracted netlist takes about 0.25 s (the tt deck that
+``signoff run`` wrote at commit a6da99f, run again by ngspice). The whole
+bench (three corners and 30 mismatch samples on the extracted netlist) took
+3.0 s and 3.2 s in two runs of ``signoff sim signoff/laret.toml pair`` at
+commit a6da99f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 55 20
+
+   * - Figure
+     - Measure
+     - Limit
+   * - pair.offset_mv
+     - abs(Vd) at V(DA) = V(DB), without mismatch
+     - at most 0.5 mV
+   * - pair.offset_mv, 30 mismatch samples
+     - As above, with mismatch (stretch row, printed only)
+     - at most 6 mV
+
+The figures below are from ``signoff run signoff/laret.toml`` at commit
+6fd0611, on the extracted netlist. Without mismatch the fingers are identical
+and both sides have the same wiring, so the offset is about 10 nV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_3v0_hot
+     - ff_3v6_cold
+     - Limit
+   * - pair.offset_mv
+     - 1.02e-5 mV
+     - 1.06e-5 mV
+     - 1.00e-5 mV
+     - at most 0.5 mV
+
+With mismatch, the largest of 30 samples at tt is 2.45 mV (sample 13) against
+the 6 mV stretch row. The 30 values are kept in
+``tests/cases/pair_mismatch_samples.txt``. Their RMS is 1.063 mV, and the
+sigma of the signed crossing that ``signoff sim signoff/laret.toml pair``
+prints is 1.02 mV.
+
+The test driver (``tclsh tests/run.tcl`` at commit a6da99f) compares the RMS
+with a hand calculation from the kit's mismatch coefficients
+(``sg13g2_moshv_mismatch.lib``), in which each side of area A = n w l in n
+fingers contributes
+
+.. code-block:: text
+
+   sigma(Vt)       = 4.5 mV um / sqrt(A)
+   sigma(beta)^2   = (0.4 % um)^2 / A + ((3 nm / l)^2 + (3 nm / w)^2) / n
+   sigma(offset)   = sqrt(2) sqrt(sigma(Vt)^2 + (Id / gm)^2 sigma(beta)^2)
+
+The kit varies l and w by 3 nm once for each device, independent of its area,
+so these terms average over the n finger devices of the extracted netlist.
+With A = 40 um2, n = 4 and Id / gm = 73.5 mV from the operating point of the
+schematic at tt, the hand value is 1.055 mV (1.006 mV from the threshold
+alone). The RMS of the 30 samples is 1.007 times that, and 30 samples allow
+0.748 to 1.251 times (chi-square, 95 %). The same test group runs the bench
+deck on the schematic with a 1 mV source in series with one gate. It must
+read offset_mv = 1.000, with vcross at -1 mV for a source before GA and
++1 mV for one before GB.
+
 Primitives not built yet
 ------------------------
 
-The common-centroid differential pair, the rppd resistor string and the
-cap_cmim array are planned but not built yet. Their rows are already in the
-specification, and their test cells will be added with them.
+The rppd resistor string and the cap_cmim array are planned but not built
+yet. Their rows are already in the specification, and their test cells will
+be added with them.

@@ -2,7 +2,7 @@
 
 Laret is a Tcl library of Magic layout primitives for the 3.3 V devices of the IHP SG13G2 process (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim). Each primitive is a parameterised Tcl procedure with its own xschem symbol and a test cell that is checked for DRC and LVS, extracted and simulated again. The library is proved by one block, the differential reference buffer of a 12-bit 60 MS/s pipelined ADC, after the paper "A reference buffer used in high-speed high-precision pipelined ADC".
 
-The first primitives are `laret::guard_ring` and `laret::cascode_mirror`. Of the reference buffer, the two enhanced output followers (`refbuf_efn` and `refbuf_efp`) are sized on the schematic and proved alone by the follower testbench; their layouts are not drawn yet. The differential pair, the rppd resistor string, the cap_cmim array and the rest of the buffer are not built yet, and every row of their specification stands open in `signoff/pending`. The user guides are `doc/primitives.rst`, `doc/followers.rst` and `doc/refbuf.rst`, and the findings of the design review of the plan are in `doc/design_review.rst`.
+The first primitives are `laret::guard_ring`, `laret::cascode_mirror` and the common-centroid differential pair `laret::diff_pair`. Of the reference buffer, the two enhanced output followers (`refbuf_efn` and `refbuf_efp`) are sized on the schematic and proved alone by the follower testbench; their layouts are not drawn yet. The rppd resistor string, the cap_cmim array and the rest of the buffer are not built yet, and every row of their specification stands open in `signoff/pending`. The user guides are `doc/primitives.rst`, `doc/followers.rst` and `doc/refbuf.rst`, and the findings of the design review of the plan are in `doc/design_review.rst`.
 
 ## Tools
 
