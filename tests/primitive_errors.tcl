@@ -32,6 +32,10 @@ foreach {procedure params} {
     rppd_string {w 0.5 l 0.5 units 1}
     rppd_string {w 0.5 l 0.5 units 2 taps 1 ring 0.78}
     rppd_string {w 0.5 l 16 units 8 taps {1 2 3 4 5 6 7} origin {-3 2.5}}
+    diff_pair {type n w 0.3 l 0.45 fingers 2}
+    diff_pair {type p w 0.3 l 0.4 fingers 2 ring 1.0}
+    diff_pair {type p w 20 l 0.5 fingers 4 label B}
+    diff_pair {type n w 5 l 1 fingers 6 ring 0.78 origin {2 3} label VSUB}
 } {
     incr number
     load good_$number
