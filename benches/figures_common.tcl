@@ -51,3 +51,15 @@ proc run_arguments {arguments} {
     }
     return $values
 }
+
+# Take the last printed value of a quantity from a run log
+proc logged {log name} {
+    set value ""
+    foreach line [split $log \n] {
+        regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value
+    }
+    if {$value eq ""} {
+        fail "no $name in run.log"
+    }
+    return [number $value run.log]
+}

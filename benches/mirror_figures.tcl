@@ -36,16 +36,9 @@ proc worst_error {path vdd} {
     return $worst
 }
 
-# read the last printed value of a figure from the run log
-proc logged {log name} {
-    set value ""
-    foreach line [split $log \n] {
-        regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value
-    }
-    if {$value eq ""} {
-        fail "no $name in run.log"
-    }
-    set value [number $value run.log]
+# read a resistance, which must be positive
+proc logged_resistance {log name} {
+    set value [logged $log $name]
     if {$value <= 0} {
         fail "$name is $value in run.log"
     }
@@ -64,7 +57,7 @@ foreach name {mirror_n mirror_p} {
 
 # output resistance from the deck's log
 set log [read_text [file join $folder run.log]]
-set rout [expr {min([logged $log rout_n_mohm], [logged $log rout_p_mohm])}]
+set rout [expr {min([logged_resistance $log rout_n_mohm], [logged_resistance $log rout_p_mohm])}]
 
 puts [format "ratio_err_pct = %.4g" $worst]
 puts [format "rout_mohm = %.4g" $rout]

@@ -2,18 +2,6 @@
 
 source [file join [file dirname [info script]] figures_common.tcl]
 
-# Take the last printed value of a quantity from the run log
-proc logged {log name} {
-    set value ""
-    foreach line [split $log \n] {
-        regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value
-    }
-    if {$value eq ""} {
-        fail "no $name in run.log"
-    }
-    return [number $value run.log]
-}
-
 # Parse the arguments
 lassign [run_arguments {DIR folder VDD VDD}] folder vdd
 set vdd [number $vdd "the supply"]

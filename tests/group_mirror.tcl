@@ -42,23 +42,7 @@ while {[gets $cases line] >= 0} {
     if {$log ne "missing"} {
         write_text [file join $folder run.log] "ngspice run\n[join $log \n]\n"
     }
-    if {$vdd eq "none"} {
-        lassign [run env -u SIGNOFF_DIR -u SIGNOFF_VDD tclsh $figures_script] status output
-    } else {
-        lassign [run tclsh $figures_script $folder $vdd] status output
-    }
-    if {[lindex $expect 0] eq "fail"} {
-        set words [lrange $expect 1 end]
-        report "mirror figures $name fails with '$words'" \
-            [expr {$status != 0 && [string first $words $output] >= 0}] "(exit $status: $output)"
-    } else {
-        lassign $expect ratio rout
-        set got_ratio [printed $output ratio_err_pct]
-        set got_rout [printed $output rout_mohm]
-        set ok [expr {$status == 0 && $got_ratio ne "" && $got_rout ne ""
-            && abs($got_ratio - $ratio) < 1e-3 && abs($got_rout - $rout) < 1e-3}]
-        report "mirror figures $name gives $ratio % and $rout MOhm" $ok "(exit $status: $output)"
-    }
+    judge_figures "mirror figures $name" $figures_script $folder $vdd $expect {ratio_err_pct rout_mohm}
 }
 close $cases
 

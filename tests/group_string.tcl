@@ -98,23 +98,7 @@ while {[gets $source line] >= 0} {
     if {$log ne "missing"} {
         write_text [file join $folder run.log] "[join $log \n]\n"
     }
-    if {$vdd eq "none"} {
-        lassign [run env -u SIGNOFF_DIR -u SIGNOFF_VDD tclsh $figures_script] status output
-    } else {
-        lassign [run tclsh $figures_script $folder $vdd] status output
-    }
-    if {[lindex $expect 0] eq "fail"} {
-        set words [lrange $expect 1 end]
-        report "string figures $name fails with '$words'" \
-            [expr {$status != 0 && [string first $words $output] >= 0}] "(exit $status: $output)"
-    } else {
-        lassign $expect ratio value
-        set got_ratio [printed $output ratio_err_pct]
-        set got_value [printed $output r_error_pct]
-        set ok [expr {$status == 0 && $got_ratio ne "" && $got_value ne ""
-            && abs($got_ratio - $ratio) < 1e-3 && abs($got_value - $value) < 1e-3}]
-        report "string figures $name gives $ratio % and $value %" $ok "(exit $status: $output)"
-    }
+    judge_figures "string figures $name" $figures_script $folder $vdd $expect {ratio_err_pct r_error_pct}
 }
 close $source
 

@@ -88,6 +88,29 @@ proc printed {output name} {
     return ""
 }
 
+# Run a figures script on one case folder and judge it against the expected result
+proc judge_figures {label script folder vdd expect names} {
+    if {$vdd eq "none"} {
+        lassign [run env -u SIGNOFF_DIR -u SIGNOFF_VDD tclsh $script] status output
+    } else {
+        lassign [run tclsh $script $folder $vdd] status output
+    }
+    if {[lindex $expect 0] eq "fail"} {
+        set words [lrange $expect 1 end]
+        report "$label fails with '$words'" \
+            [expr {$status != 0 && [string first $words $output] >= 0}] "(exit $status: $output)"
+        return
+    }
+    set ok [expr {$status == 0}]
+    foreach name $names want $expect {
+        set got [printed $output $name]
+        if {$got eq "" || abs($got - $want) >= 1e-3} {
+            set ok 0
+        }
+    }
+    report "$label gives [join $expect { and }]" $ok "(exit $status: $output)"
+}
+
 foreach group [lsort [glob tests/group_*.tcl]] {
     puts "== [file rootname [file tail $group]]"
     source $group

@@ -31,4 +31,4 @@ make test   # runs the tests, then signoff run on each configuration, and prints
 
 Everything built goes under `build/`, which is never committed. `make pictures` redraws the layout pictures in `doc/images` from the built GDS.
 
-CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit 4d84362 the whole run took 58 s on an 8-core machine (build 2 s, tests 28 s, `signoff run` 10 s for laret and 15 s for refbuf, which runs the follower testbench six times at about 9 s a run).
+CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit 897d6e1 the whole run took 69 s on an 8-core machine (build 4 s, tests 46 s, `signoff run` 6 s for laret and 11 s for refbuf, which runs the follower testbench six times).
