@@ -9,12 +9,19 @@ import zlib
 
 import pya
 
+
+# Print the reason and exit non-zero, because KLayout exits 0 on sys.exit("text")
+def stop(message):
+    print(f"layout_picture: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
 gds = globals().get("gds", "")
 png = globals().get("png", "")
 if not gds or not png:
-    sys.exit("layout_picture: give -rd gds=FILE -rd png=FILE")
+    stop("give -rd gds=FILE -rd png=FILE")
 if not os.path.isfile(gds):
-    sys.exit(f"layout_picture: missing {gds}")
+    stop(f"missing {gds}")
 
 # Load the layout with the kit's layer colours
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
