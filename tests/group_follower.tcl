@@ -244,10 +244,7 @@ while {[gets $cases line] >= 0} {
     } else {
         lassign [run tclsh $figures_script $folder] status output
     }
-    if {[lindex $expect 0] eq "fail"} {
-        set words [lrange $expect 1 end]
-        report "follower figures $name fails with '$words'" \
-            [expr {$status != 0 && [string first $words $output] >= 0}] "(exit $status: $output)"
+    if {[judged_failure "follower figures $name" $status $output $expect]} {
         continue
     }
     set ok [expr {$status == 0}]

@@ -88,6 +88,17 @@ proc printed {output name} {
     return ""
 }
 
+# Judge a case that expects "fail WORDS", and say whether it was one
+proc judged_failure {label status output expect} {
+    if {[lindex $expect 0] ne "fail"} {
+        return 0
+    }
+    set words [lrange $expect 1 end]
+    report "$label fails with '$words'" \
+        [expr {$status != 0 && [string first $words $output] >= 0}] "(exit $status: $output)"
+    return 1
+}
+
 # Run a figures script on one case folder and judge it against the expected result
 proc judge_figures {label script folder vdd expect names} {
     if {$vdd eq "none"} {
@@ -95,10 +106,7 @@ proc judge_figures {label script folder vdd expect names} {
     } else {
         lassign [run tclsh $script $folder $vdd] status output
     }
-    if {[lindex $expect 0] eq "fail"} {
-        set words [lrange $expect 1 end]
-        report "$label fails with '$words'" \
-            [expr {$status != 0 && [string first $words $output] >= 0}] "(exit $status: $output)"
+    if {[judged_failure $label $status $output $expect]} {
         return
     }
     set ok [expr {$status == 0}]
