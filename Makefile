@@ -11,7 +11,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 LIBRARY = $(wildcard lib/laret/*.tcl)
 CELLS = $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists benches layouts pictures test tests signoff pending clean
+.PHONY: all netlists benches layouts pictures check-guard-rings test tests signoff pending clean
 
 all: netlists benches layouts
 
@@ -46,9 +46,40 @@ pictures: $(PICTURES:%=build/gds/%.gds)
 		klayout -zz -r doc/images/layout_picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/images/$$cell.png || exit 1; \
 	done
 
+# Guard rings
+
+# The guard-ring check stops on a cell without a MOS group, so these cells
+# are named here, and each must still give exactly that stop.
+PASSIVE_CELLS = laret_string laret_cmim
+
+check-guard-rings:
+	@test -n "$(PYTHON_EXE)" || { echo "check-guard-rings: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	@failed=0; \
+	for cell in $(CELLS); do \
+		test -f build/gds/$$cell.gds || { echo "check-guard-rings: no build/gds/$$cell.gds, run make layouts"; failed=1; }; \
+	done; \
+	for gds in build/gds/*.gds; do \
+		test -f $$gds || continue; \
+		cell=$$(basename $$gds .gds); \
+		case " $(PASSIVE_CELLS) " in \
+		*" $$cell "*) \
+			output=$$($(PYTHON_EXE) checks/guard_rings.py $$gds $$cell 2>&1); \
+			if [ $$? -ne 0 ] && [[ $$output == *"no MOS group"* ]]; then \
+				echo "$$cell: no transistors (PASSIVE_CELLS), not checked for guard rings"; \
+			else \
+				echo "$$output"; \
+				echo "$$cell: listed in PASSIVE_CELLS, but the check did not stop on no MOS group"; \
+				failed=1; \
+			fi;; \
+		*) \
+			$(PYTHON_EXE) checks/guard_rings.py $$gds $$cell || failed=1;; \
+		esac; \
+	done; \
+	exit $$failed
+
 # Tests and sign-off
 
-test: all tests signoff pending
+test: all check-guard-rings tests signoff pending
 
 tests:
 	@$(call timed,tests,tclsh tests/run.tcl)
