@@ -63,6 +63,7 @@ foreach {name expect lines} [list \
         also encloses the ring at (-0.280 -0.780 4.960 4.780)" "1 of 2 MOS groups"] \
     double_ring_inner_first 0 [list "$nmos is in its own $ptap"] \
     double_ring_outer_first 0 [list "$nmos is in its own $ptap"] \
+    outer_ring_alone 0 [list "$nmos is in its own ptap ring at (-3.780 -3.780 5.460 5.780)"] \
     straddle 1 [list "MOS group 1 at (0.000 0.000 1.680 2.000) straddles the edge of NWell 31/0"] \
     no_taps 1 [list "$nmos $own" "no tap Activ in case"] \
     ring_only 1 [list "no MOS group in case"] \

@@ -119,9 +119,9 @@ def double_ring(cell, inner_first):
         ring(cell, "ptap", clear)
 
 
-def single(cell, **options):
+def single(cell, clear=(-1, -1, 2.68, 3), **options):
     mos(cell, "nmos", 0, 0)
-    ring(cell, "ptap", (-1, -1, 2.68, 3), **options)
+    ring(cell, "ptap", clear, **options)
 
 
 def straddle(cell):
@@ -150,6 +150,7 @@ CASES = {
     "nested_inner_removed": lambda cell: nested(cell, inner=(True, False)),
     "double_ring_inner_first": lambda cell: double_ring(cell, True),
     "double_ring_outer_first": lambda cell: double_ring(cell, False),
+    "outer_ring_alone": lambda cell: single(cell, clear=(-3, -3, 4.68, 5)),
     "straddle": straddle,
     "no_taps": lambda cell: mos(cell, "nmos", 0, 0),
     "ring_only": lambda cell: ring(cell, "ptap", (-1, -1, 2.68, 3)),
