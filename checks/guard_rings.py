@@ -116,7 +116,7 @@ def main(arguments):
     if len(arguments) != 2:
         print(USAGE, file=sys.stderr)
         return 2
-    path, top_name = arguments
+    path, name = arguments
     layers = read_layers(layers_path)
 
     # Read the layout
@@ -127,11 +127,10 @@ def main(arguments):
         layout.read(path)
     except RuntimeError as error:
         fail(f"cannot read {path}: {error}")
-    top = layout.cell(top_name)
+    top = layout.cell(name)
     if top is None:
-        fail(f"{path} has no cell {top_name}")
+        fail(f"{path} has no cell {name}")
     cell = Cell(layout, top, layers)
-    name = top_name
 
     # Find the MOS groups, merged Activ that carries a gate
     activ = cell.region("Activ.drawing")
@@ -158,7 +157,8 @@ def main(arguments):
     rings = []
     for kind, tap in tap_types.items():
         for ring in polygons(tap):
-            if ring.holes() and sum(piece.holes() for piece in polygons(db.Region(ring) & metal1)) < ring.holes():
+            covered = polygons(db.Region(ring) & metal1)
+            if ring.holes() and sum(piece.holes() for piece in covered) < ring.holes():
                 print(f"{name}: {kind} ring at {cell.box(ring)} is closed in Activ "
                       f"but not in Metal1, so it is not counted")
         for ring in polygons((tap & metal1).merged()):
@@ -191,7 +191,7 @@ def main(arguments):
             print(f"{line} has no {kind} ring of its own")
             missing += 1
             continue
-        area, ring, hole = min(around, key=lambda candidate: candidate[0])
+        ring, hole = min(around, key=lambda candidate: candidate[0])[1:]
         others = [other for other in closed if inside(other, hole)]
         if others:
             print(f"{line} has no {kind} ring of its own, because the nearest, at "
