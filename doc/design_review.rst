@@ -119,7 +119,19 @@ status column says which covering run has been made.
      - Tests of the check (each ring removed in turn, a wrong layer map, an
        empty cell, a missing tool) and the fault entry, whose expected
        message names the ring.
-     - not yet run
+     - Run on the primitives (doc/primitives.rst): in the test group at
+       commit 8bb7424 a cell with an NMOS and a PMOS group passes and
+       fails with either ring removed, naming that group. A 1 nm opening,
+       a side without contacts and a ring of the wrong type fail, and so
+       does a nested block with one of two inner rings removed. An empty
+       cell, a missing or garbled file, a wrong top cell, wrong layer
+       numbers and a Python without klayout fail with their messages, and
+       every built MOS cell passes. An outer ring around one group alone
+       counts as its own ring, which is kept as a case. The fault that
+       deletes the ring of laret_mirror_n is caught in signoff run at
+       commit 8bb7424, with a message that names the group, since the
+       removed ring has no label left. The buffer's fault waits for its
+       layout.
    * - DR-8: the 100 uV noise row cannot close as planned.
      - The chain's noise currents reach the output multiplied by n (576 in
        power at n = 24). A probe with CL connected gave 294 uV differential

@@ -539,6 +539,264 @@ uses w 20 um and l 0.5 um, which gives 0.408 mS at the same gate area of
 so you can tie the well to the tail or to VDD. laret_pair_n is the input pair
 of OTA2 at its start size. No testbench measures it yet.
 
+Guard-ring check
+----------------
+
+The guard-ring check ``checks/guard_rings.py`` reads a GDS with KLayout and
+requires that every MOS device group sits in a closed guard ring of its own,
+of the right type. Run it from the project root with the Python of
+``$PYTHON_EXE``, giving the GDS and its top cell:
+
+.. code-block:: sh
+
+   $PYTHON_EXE checks/guard_rings.py build/gds/laret_mirror_n.gds laret_mirror_n
+
+``make check-guard-rings`` runs the check on every GDS under ``build/gds``,
+and ``make test`` runs that target before the tests. The target does not
+build the layouts, so run ``make`` first. It fails when ``PYTHON_EXE`` is
+not set or when a cell of ``layout/`` has no GDS.
+
+The check flattens the top cell and derives the following shapes. The ptap
+and ntap derivations follow the kit's DRC deck, leaving out the block and
+DigiSub layers that the deck also reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Shape
+     - Derivation
+   * - MOS group
+     - A merged Activ region that carries a gate (Activ under GatPoly). An
+       NMOS group lies outside NWell, a PMOS group inside it.
+   * - ptap
+     - Activ without a gate, under pSD and outside NWell
+   * - ntap
+     - Activ without a gate, not under pSD and inside NWell
+   * - Ring
+     - ptap or ntap under Metal1, merged, around a hole
+
+A ring counts for a group when all of the following hold:
+
+* The group lies in a hole of the ring. Because the ring is taken as the tap
+  Activ under Metal1, both layers must be closed, and an opening of one
+  database unit in either of them leaves no hole.
+* The ring is ptap for an NMOS group and ntap for a PMOS group.
+* Each straight side of the hole has at least one contact on the ring
+  beside it. The corners need none.
+* It is the innermost counted ring of that type around the group, and its
+  hole contains no other closed ring of tap Activ, of either type and
+  whether it counts or not.
+
+The last rule makes each ring the group's own. In a block with an outer
+ring, a group whose inner ring is missing fails, because the nearest ring
+around it is the outer one, which also encloses the rings of its
+neighbours. An outer ring that encloses one group and nothing else is that
+group's own ring, so removing the inner ring there is not caught. Note that the contact rule asks for one contact a side, not for
+a density. A hole with a jog has a short side that needs its own contact,
+so draw rings as rectangles, as ``laret::guard_ring`` does. Ring width,
+spacing and enclosures are left to the kit's DRC, and the net of the ring to
+LVS.
+
+The layer numbers are kept in ``checks/sg13g2_layers.txt``, one kit layer a
+line, and the test group compares every entry with the kit's
+``sg13g2.lyp``. You can give another map with ``--layers FILE`` before the
+GDS. A map that lacks a layer or holds a line that is not a kit layer with
+two numbers stops the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Kit layer
+     - GDS
+     - Use
+   * - Activ.drawing
+     - 1/0
+     - Groups and taps
+   * - GatPoly.drawing
+     - 5/0
+     - Gates
+   * - Cont.drawing
+     - 6/0
+     - Contacts along the ring
+   * - Metal1.drawing
+     - 8/0
+     - Metal over the ring
+   * - Metal1.label, Metal1.text
+     - 8/1, 8/25
+     - Ring names
+   * - pSD.drawing
+     - 14/0
+     - ptap and ntap
+   * - NWell.drawing
+     - 31/0
+     - Group type, ptap and ntap
+
+Output
+~~~~~~
+
+The check prints one line for each group, numbered from the bottom row up
+and from left to right within a row, and a last line with the count. Boxes
+are llx lly urx ury in um. The ring's name is printed when a text label on
+Metal1 lies on the ring itself. A label elsewhere on the ring's net is not
+used. A group that has no ring of its own is named on a line of its own,
+and the check then exits with status 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Line
+     - Meaning
+   * - ``CELL: NMOS group N at (BOX) is in its own ptap ring at (BOX) named VSS``
+     - The group has its ring
+   * - ``CELL: NMOS group N at (BOX) has no ptap ring of its own``
+     - No counted ring of the type is around the group
+   * - ``CELL: NMOS group N at (BOX) has no ptap ring of its own, because the
+       nearest, at (BOX), also encloses the ring at (BOX)``
+     - The nearest ring is shared with another ring
+   * - ``CELL: MOS group N at (BOX) straddles the edge of NWell 31/0, so it has
+       no type``
+     - The group is partly in NWell, which fails
+   * - ``CELL: ptap ring at (BOX) is closed in Activ but not in Metal1, so it
+       is not counted``
+     - Note on a ring with an opening in Metal1 only
+   * - ``CELL: ptap ring at (BOX) has no contact along the side from (X Y) to
+       (X Y), so it is not counted``
+     - Note on a side without a contact
+   * - ``CELL: K of N MOS groups have a guard ring of their own``
+     - Count, printed last
+
+The check also stops with a message that starts ``guard_rings:`` and exit
+status 1 whenever it cannot judge a layout. A layout without a MOS group
+never passes, because a wrong layer number for Activ or GatPoly gives the
+same result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Message
+   * - No MOS group
+     - ``no MOS group in CELL of FILE (no Activ 1/0 under GatPoly 5/0)``
+   * - No tap Activ at all, after the group lines
+     - ``no tap Activ in CELL of FILE (no Activ 1/0 without a gate)``
+   * - Missing GDS
+     - ``cannot read FILE: no such file``
+   * - GDS that KLayout cannot read
+     - ``cannot read FILE: REASON``
+   * - Top cell not in the GDS
+     - ``FILE has no cell CELL``
+   * - Missing or bad layer map
+     - ``cannot read layer map FILE``, ``layer map FILE line N is not a known
+       layer ...`` or ``layer map FILE lacks LAYER``
+   * - No klayout module in the Python
+     - ``no KLayout module in PYTHON (REASON)``
+
+Wrong arguments print the usage and exit with status 2.
+
+Cells without transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A cell without transistors would stop the check on no MOS group. These
+cells are listed in ``PASSIVE_CELLS`` in the Makefile (laret_string now, and
+laret_cmim ahead of its layout). The target still runs the check on each of
+them, requires that stop and prints
+``CELL: no transistors (PASSIVE_CELLS), not checked for guard rings``. A
+listed cell in which the check finds a group fails the target. Every other
+GDS under ``build/gds`` is checked.
+
+Guard-ring tests
+~~~~~~~~~~~~~~~~
+
+The test group ``tests/group_guard_rings.tcl`` draws its cases with
+``tests/cases/guard_ring_cases.py`` into ``build/tests/guard_rings``. Every
+case gave the expected result in ``tclsh tests/run.tcl`` at commit 8bb7424
+(55 items of the group).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Case
+     - Layout
+     - Result
+   * - two_groups
+     - An NMOS group in a ptap ring (VSS) and a PMOS group in NWell in an
+       ntap ring (VDD)
+     - passes, both rings named
+   * - two_groups_no_ptap, two_groups_no_ntap
+     - The same with one ring removed
+     - fails, naming that group
+   * - opening_both, opening_activ, opening_metal1
+     - A ptap ring with a 1 nm opening in Activ and Metal1, in Activ only or
+       in Metal1 only
+     - fails
+   * - bare_side, one_contact_a_side
+     - A ring without contacts on one side, and one with exactly one contact
+       a side
+     - fails, passes
+   * - wrong_type_nmos, wrong_type_pmos
+     - An NMOS group in an ntap ring, a PMOS group in a ptap ring
+     - fails
+   * - wrong_type_inner
+     - An NMOS group in an ntap ring inside a ptap ring
+     - fails
+   * - nested, nested_inner_removed
+     - Two NMOS groups each in a ptap ring, inside an outer ptap ring, and
+       the same with the second inner ring removed
+     - passes, fails naming group 2
+   * - double_ring_inner_first, double_ring_outer_first
+     - One NMOS group in two ptap rings, drawn in both orders
+     - passes with the inner ring
+   * - outer_ring_alone
+     - One NMOS group in the outer ring of double_ring, its inner ring
+       removed
+     - passes (the limit noted above)
+   * - straddle, no_taps, ring_only, empty
+     - A group half in NWell, a group without any tap, a ring without a
+       group, an empty cell
+     - fails with its message
+
+The group also runs the check on a missing file, a garbled file, a wrong top
+cell name, layer maps with a wrong number for Activ, GatPoly, Cont, Metal1
+or pSD, a map without NWell, a garbled map, a missing map and a Python
+started without its site packages (no klayout module). Each fails with its
+message. It runs ``make check-guard-rings`` on the built cells, which must
+pass, and again without ``PYTHON_EXE`` and with laret_ring_p listed in
+``PASSIVE_CELLS``, which must both fail.
+
+The fault ``mirror_n_ring_removed`` in ``signoff/laret.toml`` runs
+``tests/faults/remove_mirror_n_ring.py`` in signoff's copy of the project.
+The script deletes the ring of laret_mirror_n (its Activ, pSD, contacts,
+Metal1, pin and label) from ``build/gds/laret_mirror_n.gds``, and
+``make check-guard-rings`` must then print
+``laret_mirror_n: NMOS group 1 at (1.380 1.780 4.060 13.780) has no ptap
+ring of its own``. In ``signoff run signoff/laret.toml`` at commit 8bb7424
+the faults check passed with this fault caught.
+
+Groups of the NMOS mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``laret::cascode_mirror`` places ratio + 3 columns, 7 for the test mirror
+(ratio 4), and draws one mirror finger and one cascode finger in each column
+with the kit's generator, each a single finger (nf 1) with its own Activ.
+At l = 2 um a mirror finger's Activ is 2.68 um wide and the columns are
+3.18 um apart, so neighbouring fingers are 0.5 um apart. The cascode fingers
+(lc = 1 um) are 1.68 um wide and 1.5 um apart, and the two rows are 2.7 um
+apart. No two fingers share Activ, so laret_mirror_n has 14 MOS groups, four
+of them dummies, all NMOS inside one ptap ring.
+
+The GDS agrees. Counted once with a short KLayout Python script that is not
+committed, its 18 Activ shapes merge into 15 regions, of which 14
+carry one GatPoly shape each (seven with their lower edge at 1.78 um and
+seven at 16.48 um) and one, the ring from (0, 0) to (24.52, 30.26), carries
+none. The check lists the same 14 groups, each in its own ptap ring named
+VSS (``$PYTHON_EXE checks/guard_rings.py build/gds/laret_mirror_n.gds
+laret_mirror_n`` at commit 8bb7424).
+
 Mirror testbench
 ----------------
 

@@ -12,7 +12,7 @@ The primitives are `laret::guard_ring`, `laret::cascode_mirror`, the common-cent
 | Magic | layout, with the kit's magicrc |
 | xschem | schematics, symbols and testbenches, netlisted in batch |
 | ngspice | simulation with the kit's corner libraries |
-| KLayout | the kit's DRC deck, run by `signoff`, and the EXTBlock step of the rppd cells through its Python module |
+| KLayout | the kit's DRC deck, run by `signoff`, and through its Python module the EXTBlock step of the rppd cells and the guard-ring check |
 | netgen | LVS, run by `signoff` |
 | OpenVAF | the Verilog-A model of the buffer (not used yet) |
 | `signoff` | the sign-off command of the machine |
@@ -29,6 +29,6 @@ make        # netlists every schematic and bench, builds every layout into build
 make test   # runs the tests, then signoff run on each configuration, and prints signoff/pending
 ```
 
-Everything built goes under `build/`, which is never committed. `make pictures` redraws the layout pictures in `doc/images` from the built GDS.
+`make check-guard-rings` runs the project's guard-ring check (`checks/guard_rings.py`, described in `doc/primitives.rst`) on every GDS under `build/gds`, and `make test` runs it before the tests. Everything built goes under `build/`, which is never committed. `make pictures` redraws the layout pictures in `doc/images` from the built GDS.
 
 CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit 897d6e1 the whole run took 69 s on an 8-core machine (build 4 s, tests 46 s, `signoff run` 6 s for laret and 11 s for refbuf, which runs the follower testbench six times).
