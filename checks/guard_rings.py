@@ -93,6 +93,11 @@ def inside(shape, outline):
     return (db.Region(shape) - outline).is_empty()
 
 
+# Pick the ring with the smallest hole
+def innermost(candidates):
+    return min(candidates, key=lambda candidate: candidate[1].area())
+
+
 # Find the sides of a hole that carry no contact on the ring beside them
 def bare_sides(ring, hole, contacts):
     ring_region = db.Region(ring)
@@ -184,14 +189,14 @@ def main(arguments):
             missing += 1
             continue
         kind = RING_TYPES[device]
-        around = [(hole.area(), ring, hole) for ring_kind, ring, hole in rings
+        around = [(ring, hole) for ring_kind, ring, hole in rings
                   if ring_kind == kind and inside(group, hole)]
         line = f"{name}: {device} group {number} at {cell.box(group)}"
         if not around:
             print(f"{line} has no {kind} ring of its own")
             missing += 1
             continue
-        ring, hole = min(around, key=lambda candidate: candidate[0])[1:]
+        ring, hole = innermost(around)
         others = [other for other in closed if inside(other, hole)]
         if others:
             print(f"{line} has no {kind} ring of its own, because the nearest, at "

@@ -81,6 +81,20 @@ foreach {name expect lines} [list \
         "(exit $status, missing [join $absent { | }]: $output)"
 }
 
+# Pick the smaller of two holes in either order
+set pick {
+import sys
+sys.path.insert(0, "checks")
+import klayout.db as db
+import guard_rings
+small = ("small", db.Polygon(db.Box(0, 0, 10, 10)))
+large = ("large", db.Polygon(db.Box(-5, -5, 20, 20)))
+print(guard_rings.innermost([small, large])[0], guard_rings.innermost([large, small])[0])
+}
+lassign [run $python -B -c $pick] status output
+report "guard rings pick the smaller hole in both orders" [expr {$status == 0 && $output eq "small small"}] \
+    "(exit $status: $output)"
+
 # Write layer maps with one wrong number, one missing layer and a garbled line
 proc layer_map {path change} {
     set lines {}
