@@ -120,7 +120,7 @@ status column says which covering run has been made.
        empty cell, a missing tool) and the fault entry, whose expected
        message names the ring.
      - Run on the primitives (doc/primitives.rst): in the test group at
-       commit 8bb7424 a cell with an NMOS and a PMOS group passes and
+       commit bb42e26 a cell with an NMOS and a PMOS group passes and
        fails with either ring removed, naming that group. A 1 nm opening,
        a side without contacts and a ring of the wrong type fail, and so
        does a nested block with one of two inner rings removed. An empty
@@ -129,7 +129,7 @@ status column says which covering run has been made.
        every built MOS cell passes. An outer ring around one group alone
        counts as its own ring, which is kept as a case. The fault that
        deletes the ring of laret_mirror_n is caught in signoff run at
-       commit 8bb7424, with a message that names the group, since the
+       commit bb42e26, with a message that names the group, since the
        removed ring has no label left. The buffer's fault waits for its
        layout.
    * - DR-8: the 100 uV noise row cannot close as planned.

@@ -713,8 +713,8 @@ Guard-ring tests
 
 The test group ``tests/group_guard_rings.tcl`` draws its cases with
 ``tests/cases/guard_ring_cases.py`` into ``build/tests/guard_rings``. Every
-case gave the expected result in ``tclsh tests/run.tcl`` at commit 8bb7424
-(55 items of the group).
+case gave the expected result in ``tclsh tests/run.tcl`` at commit bb42e26
+(56 items of the group).
 
 .. list-table::
    :header-rows: 1
@@ -760,13 +760,16 @@ case gave the expected result in ``tclsh tests/run.tcl`` at commit 8bb7424
        group, an empty cell
      - fails with its message
 
-The group also runs the check on a missing file, a garbled file, a wrong top
-cell name, layer maps with a wrong number for Activ, GatPoly, Cont, Metal1
-or pSD, a map without NWell, a garbled map, a missing map and a Python
-started without its site packages (no klayout module). Each fails with its
-message. It runs ``make check-guard-rings`` on the built cells, which must
-pass, and again without ``PYTHON_EXE`` and with laret_ring_p listed in
-``PASSIVE_CELLS``, which must both fail.
+KLayout returns the two rings of double_ring in the same order however they
+are drawn, so the group also calls the pick of the innermost ring directly
+with a smaller and a larger hole in both orders. It runs the check on a
+missing file, a garbled file, a wrong top cell name, layer maps with a wrong
+number for Activ, GatPoly, Cont, Metal1 or pSD, a map without NWell, a
+garbled map, a missing map and a Python started without its site packages
+(no klayout module), and each fails with its message. Last, it runs
+``make check-guard-rings`` on the built cells, which must pass, and again
+without ``PYTHON_EXE`` and with laret_ring_p listed in ``PASSIVE_CELLS``,
+which must both fail.
 
 The fault ``mirror_n_ring_removed`` in ``signoff/laret.toml`` runs
 ``tests/faults/remove_mirror_n_ring.py`` in signoff's copy of the project.
@@ -774,7 +777,7 @@ The script deletes the ring of laret_mirror_n (its Activ, pSD, contacts,
 Metal1, pin and label) from ``build/gds/laret_mirror_n.gds``, and
 ``make check-guard-rings`` must then print
 ``laret_mirror_n: NMOS group 1 at (1.380 1.780 4.060 13.780) has no ptap
-ring of its own``. In ``signoff run signoff/laret.toml`` at commit 8bb7424
+ring of its own``. In ``signoff run signoff/laret.toml`` at commit bb42e26
 the faults check passed with this fault caught.
 
 Groups of the NMOS mirror
@@ -795,7 +798,7 @@ carry one GatPoly shape each (seven with their lower edge at 1.78 um and
 seven at 16.48 um) and one, the ring from (0, 0) to (24.52, 30.26), carries
 none. The check lists the same 14 groups, each in its own ptap ring named
 VSS (``$PYTHON_EXE checks/guard_rings.py build/gds/laret_mirror_n.gds
-laret_mirror_n`` at commit 8bb7424).
+laret_mirror_n`` at commit bb42e26).
 
 Mirror testbench
 ----------------
