@@ -36,6 +36,10 @@ foreach {procedure params} {
     diff_pair {type p w 0.3 l 0.4 fingers 2 ring 1.0}
     diff_pair {type p w 20 l 0.5 fingers 4 label B}
     diff_pair {type n w 5 l 1 fingers 6 ring 0.78 origin {2 3} label VSUB}
+    cmim_array {w 7 l 7 rows 2 columns 2}
+    cmim_array {w 7 l 7 rows 2 columns 2 dummies 0}
+    cmim_array {w 75 l 7 rows 2 columns 4 label VDUM}
+    cmim_array {w 30 l 30 rows 4 columns 4 origin {-5 10}}
 } {
     incr number
     load good_$number

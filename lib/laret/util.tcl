@@ -28,7 +28,19 @@ namespace eval laret {
         rppd_margin 0.60 \
         rppd_metal_inset 0.02 \
         rppd_cut_high 0.23 \
-        rppd_pad_reach 0.20]
+        rppd_pad_reach 0.20 \
+        cmim_min 7.0 \
+        cmim_max 75.0 \
+        cmim_plate 0.60 \
+        cmim_top_inset 0.20 \
+        cmim_m5_space 0.60 \
+        cmim_m5_bus 1.0 \
+        cmim_tm1_bus 1.64 \
+        cmim_tm1_space 1.64 \
+        cmim_tm1_edge 1.0 \
+        cmim_layer_gap 0.50 \
+        cmim_strap 2.0 \
+        topvia1_pad 0.62]
 
     variable devices [dict create \
         n {cell sg13_hv_nmos lmin 0.45 ring ptap rail VSS well 0} \
