@@ -1,4 +1,4 @@
-# MIM array wiring
+# MIM array wiring, bench figures and hand calculation
 
 set work build/tests/cmim
 file delete -force $work
@@ -105,3 +105,136 @@ foreach {case gds words} {
 lassign [run klayout -zz -r tests/cmim_wiring.py] status output
 report "cmim wiring without arguments fails" \
     [expr {$status != 0 && [string first "give -rd gds" $output] >= 0}] "(exit $status: $output)"
+
+# Run the figures script on every listed case
+set figures_script benches/cmim_figures.tcl
+foreach line [read_lines tests/cases/cmim_figures.txt] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} {
+        continue
+    }
+    lassign $line name call log expect
+    set folder [file join $work figures $name]
+    file mkdir $folder
+    if {$log ne "missing"} {
+        write_text [file join $folder run.log] "[join $log \n]\n"
+    }
+    if {$call eq "none"} {
+        lassign [run env -u SIGNOFF_DIR tclsh $figures_script] status output
+    } else {
+        lassign [run tclsh $figures_script $folder] status output
+    }
+    if {[lindex $expect 0] eq "fail"} {
+        set words [lrange $expect 1 end]
+        report "cmim figures $name fails with '$words'" \
+            [expr {$status != 0 && [string first $words $output] >= 0}] "(exit $status: $output)"
+        continue
+    }
+    set ok [expr {$status == 0}]
+    foreach figure {c_error_pct ratio_err_pct} want $expect {
+        set got [printed $output $figure]
+        if {$got eq "" || abs($got - $want) >= 1e-3} {
+            set ok 0
+        }
+    }
+    report "cmim figures $name gives [join $expect { and }]" $ok "(exit $status: $output)"
+}
+
+# Read the MIM model and the corner area capacitances
+set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+set kit {}
+set handle [open $models/capacitors_mod.lib]
+set text [read $handle]
+close $handle
+if {[regexp -line {^\.model\s+cmim_core\s+C\s*\((.*)\)\s*$} $text -> fields]} {
+    foreach {name value} [regsub -all {\s*=\s*} $fields " "] {
+        dict set kit [string tolower $name] $value
+    }
+}
+set handle [open $models/cornerCAP.lib]
+set text [read $handle]
+close $handle
+foreach corner {typ wcs bcs} {
+    if {[regexp "\\.LIB cap_$corner\\n\\.param cap_carea = (\\S+)\\n" $text -> value]
+            && ![catch {expr $value} area]} {
+        dict set kit carea_$corner $area
+    }
+}
+set known [expr {[dict exists $kit cj] && [dict get $kit cj] eq "cap_carea"}]
+foreach name {cjsw tc1 tc2 tnom carea_typ carea_wcs carea_bcs} {
+    if {![dict exists $kit $name] || ![string is double -strict [dict get $kit $name]]} {
+        set known 0
+    }
+}
+report "cap_cmim model values are read from the kit" $known "($kit)"
+
+# Read the unit size from the test cell netlist
+set handle [open build/netlist/laret_cmim.spice]
+set netlist [read $handle]
+close $handle
+set sized [regexp -line {^XCA\[1\] TA BA cap_cmim w=(\S+)e-6 l=(\S+)e-6 m=1$} $netlist -> w l]
+report "laret_cmim unit size is read" $sized
+
+# Run the bench on the schematic netlist at each corner
+set runs {}
+foreach {corner lib temp} {tt typ 27 ss_3v0_hot wcs 125 ff_3v6_cold bcs -40} {
+    set folder [file join build tests cmim_$corner]
+    fresh_run_folder $folder
+    set handle [open build/benches/cmim.spice]
+    set deck [read $handle]
+    close $handle
+    set swapped [regsub -line {^\.lib cornerCAP\.lib cap_typ$} $deck \
+        ".lib cornerCAP.lib cap_$lib\n.temp $temp" deck]
+    write_text $folder/cmim.spice $deck
+    set saved [pwd]
+    cd $folder
+    lassign [run env PDK=ihp-sg13g2 ngspice -b cmim.spice] status log
+    write_text run.log $log
+    cd $saved
+    report "cmim bench runs on the schematic at $corner" [expr {$swapped == 1 && $status == 0}] \
+        "(exit $status, lib line swapped $swapped)"
+    lassign [run tclsh $figures_script $folder] status output
+    puts $output
+    report "cmim figures read the schematic run at $corner" [expr {$status == 0}] "(exit $status)"
+    dict set runs $corner [list $log $output $lib $temp]
+}
+if {!$known || !$sized} {
+    return
+}
+
+# Hand value of one half: eight units of area and perimeter, at a temperature
+proc cmim_half {carea dt} {
+    global kit w l
+    set unit [expr {$carea * $w * $l + [dict get $kit cjsw] * 2 * ($w + $l)}]
+    set scale [expr {1 + [dict get $kit tc1] * $dt + [dict get $kit tc2] * $dt * $dt}]
+    return [expr {8 * $unit * $scale}]
+}
+set nominal [expr {16 * [dict get $kit carea_typ] * $w * $l}]
+puts [format "cmim hand value of one half at tt, 27 C: %.6g F" [cmim_half [dict get $kit carea_typ] 0.0]]
+
+dict for {corner run} $runs {
+    lassign $run log output lib temp
+    set values {}
+    foreach name {c_half_a c_half_b c_array c_nominal} {
+        dict set values $name [printed $log $name]
+    }
+    set value [printed $output c_error_pct]
+    if {"" in [concat [dict values $values] [list $value]]} {
+        report "cmim $corner run printed every value" 0 "($values $value)"
+        continue
+    }
+    set hand [cmim_half [dict get $kit carea_$lib] [expr {$temp - [dict get $kit tnom]}]]
+    foreach name {c_half_a c_half_b} {
+        set got [dict get $values $name]
+        report [format "cmim %s %s %.6g F within 0.1 %% of the hand value %.6g F" $corner $name $got $hand] \
+            [expr {abs($got / $hand - 1) < 0.001}]
+    }
+    set hand_error [expr {100 * abs(2 * $hand / $nominal - 1)}]
+    report [format "cmim %s c_error_pct %.4g within 0.01 of the hand value %.4g" $corner $value $hand_error] \
+        [expr {abs($value - $hand_error) < 0.01}]
+    if {$corner eq "tt"} {
+        set printed_nominal [dict get $values c_nominal]
+        report [format "bench c_nominal %.6g F within 0.1 %% of the hand value %.6g F" $printed_nominal $nominal] \
+            [expr {abs($printed_nominal / $nominal - 1) < 0.001}]
+    }
+}
