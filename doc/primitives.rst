@@ -6,10 +6,12 @@ sg13_hv_pmos, rppd and cap_cmim) in Magic. Every primitive is a Tcl procedure
 in the namespace ``laret`` that draws into the current cell. The guard ring,
 the mirror and the pair have xschem symbols whose netlists list the same
 devices. A string has as many pins as it has taps, so its schematic repeats
-the PDK's rppd symbol, one instance for each unit and each dummy. Devices are
-drawn with the generators of the PDK (``magic::gencell``), so every device is
-the PDK's own. Four primitives are built so far: ``laret::guard_ring``,
-``laret::cascode_mirror``, ``laret::diff_pair`` and ``laret::rppd_string``.
+the PDK's rppd symbol, one instance for each unit and each dummy, and a
+capacitor array is drawn with the PDK's cap_cmim symbol in the same way.
+Devices are drawn with the generators of the PDK (``magic::gencell``), so
+every device is the PDK's own. The library is complete with five primitives:
+``laret::guard_ring``, ``laret::cascode_mirror``, ``laret::diff_pair``,
+``laret::rppd_string`` and ``laret::cmim_array``.
 
 Loading the package
 -------------------
@@ -454,15 +456,165 @@ reports Rppd.d at 22 places on the test string (``signoff run
 signoff/laret.toml --only drc`` on commit 63aea19, with the script edited
 for that run only).
 
+Capacitor array
+---------------
+
+``laret::cmim_array`` draws a matched pair of capacitors from cap_cmim units
+of equal size, set out in ``rows`` rows and ``columns`` columns and split into
+two halves A and B of equal count. Every unit is drawn by the PDK generator
+(``sg13g2::cap_cmim``) and flattened, and the procedure stops if the Metal5
+plate that the generator drew is not w + 1.2 um by l + 1.2 um. The
+generator's guard ring stays off, because with ``guard 1`` the kit draws a
+cap_rfcmim in place of a cap_cmim. By default a ring of dummy units of the
+same size surrounds the array. Both plates of every dummy are tied to the
+net ``label`` (VSS by default). The array has no substrate tap of its own.
+The procedure returns the outline (llx lly urx ury), which is the outer edge
+of the dummy plates, or of the outer channels without dummies.
+
+.. figure:: images/laret_cmim.png
+   :width: 60 %
+
+   The test cell laret_cmim (4 by 4 units of 30 um by 30 um in a ring of
+   dummies), with the collectors of A under the active rows and those of B
+   over them.
+
+In the schematic, draw the array with the PDK's symbol
+``sg13g2_pr/cap_cmim.sym``, as in ``xschem/laret/laret_cmim.sch``. Pin c0 is
+the top plate and comes first, as in the extracted netlist. The dummies are
+drawn with both pins on the ring net, which LVS drops as shorted devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Function
+   * - TA, TB
+     - Top plates (TopMetal1) of half A and half B
+   * - BA, BB
+     - Bottom plates (Metal5) of half A and half B
+   * - label (VSS)
+     - Both plates of every dummy, labelled on TopMetal1 only when
+       ``dummies`` is 1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Key
+     - Default
+     - Meaning
+   * - w
+     - required
+     - Width of one unit in x, from 7 um to 75 um in steps of 0.01 um
+   * - l
+     - required
+     - Length of one unit in y, with the same range as w
+   * - rows
+     - required
+     - Number of rows, an even whole number of 2 or more
+   * - columns
+     - required
+     - Number of columns, an even whole number of 2 or more
+   * - dummies
+     - 1
+     - 1 for a ring of dummy units, 0 for none
+   * - label
+     - VSS
+     - Net of the dummies, without spaces and not one of TA, BA, TB and BB
+   * - origin
+     - 0 0
+     - Lower left corner of the outline (x y)
+
+The upper end of the range is the side of the largest MIM that rule MIM.g
+allows (5625 um2). The lower end is the default size of the PDK's cap_cmim
+model and the lower end of the range that the PDK states for its MIM models.
+The 0.01 um step keeps every plate edge on the 5 nm grid, because the
+generator draws each plate about its centre. The following call draws the
+test cell:
+
+.. code-block:: tcl
+
+   laret::cmim_array {w 30 l 30 rows 4 columns 4}
+
+Common centroid
+~~~~~~~~~~~~~~~
+
+Row 0 reads A B B A A B B A and so on, cut off after ``columns`` units, and
+each row above is the row below it with A and B exchanged. For the test cell
+the rows read ABBA, BAAB, ABBA and BAAB from the bottom. Every row then holds
+``columns`` / 2 units of each half, so both halves have their y centroid on
+the middle row. Because the number of rows is even, every column holds
+``rows`` / 2 units of each half, so both halves also have their x centroid on
+the middle column. This is why rows and columns must both be even. An odd
+count cannot be split at all, and a shape such as 2 by 3 could be split but
+not in this way.
+
+When ``columns`` is a multiple of 4, a half turn about the centre of the
+array exchanges A and B. The routing below has the same half-turn symmetry,
+so in the test cell every wire of half A has an image of the same shape in
+half B, and the extraction gives both halves exactly the same capacitances.
+
+Routing
+~~~~~~~
+
+Each plate stays on its own layer, so the active nets have no vias. A channel
+9.12 um wide runs on the left of every column, with one more on the right of
+the last column, and the rows are 4.74 um apart. From left to right a channel holds the Metal5
+bus of B, the TopMetal1 bus of B, the TopMetal1 bus of A and the Metal5 bus
+of A. Every unit of A connects to the channel on its left and every unit of B
+to the channel on its right. The bottom plate joins its Metal5 bus along the
+whole side of the plate, and the top plate joins its TopMetal1 bus through a
+tab 1.64 um wide at half height, which crosses the Metal5 bus of the same
+half. The buses of A start at the collectors of A under row 0 and end at the
+top edge of the last row. The buses of B start at the collectors of B over
+the last row and end at the bottom edge of row 0. Under row 0 the TopMetal1
+collector lies below the Metal5 collector, and over the last row the order is
+reversed, so each TopMetal1 bus crosses the Metal5 collector of its own half.
+The pins TA, BA, TB and BB are labelled on the four collectors.
+
+For every shape the two halves therefore have the same wiring:
+
+* one Metal5 bus and one TopMetal1 bus in each of ``columns`` channels, all
+  of the same length,
+* one Metal5 collector and one TopMetal1 collector, of the same length,
+* one identical pair of tabs for each unit,
+* one crossing of TopMetal1 over its own Metal5 at each tab and each bus end,
+  and no vias.
+
+The dummies are tied to each other across every gap of the ring by a Metal5
+strap and a TopMetal1 strap 2 um wide, with one TopVia1 in the middle of the
+gap. Metal5 is kept 0.6 um from every other Metal5 (M5.f for plates wider
+than 10 um), and TopMetal1 is 1.64 um wide and 1.64 um from other TopMetal1
+(TM1.a, TM1.b).
+
+The test group ``tests/group_cmim.tcl`` measures each half in the GDS with
+KLayout (``tests/cmim_wiring.py``). For the test cell, the minimum 2 by 2
+array of 7 um units, a 2 by 4 array of 7 um units without dummies and a 4 by
+6 array of 12.5 um by 9 um units, half A and half B must have the same
+Metal5 and TopMetal1 area, the same number of TopVia1, and the same plate
+area with its centroid at the middle of the outline. The TopMetal1 collector
+of A or the Metal5 collector of B lengthened by one 5 nm grid step must be
+found, and so must the centroids of an array drawn with A on the left of
+every row.
+
+Besides the test cell, the following arrays passed the kit's DRC in
+``signoff run signoff/laret.toml --only drc``, with the layout script of the
+test cell changed for each run (library as at commit 4ea229f): 2 by 2 units
+of 7 um, 2 by 4 units of 7 um without dummies, 4 by 6 units of 12.5 um by
+9 um, 2 by 2 units of 75 um and 2 by 4 units of 7 um by 75 um without
+dummies. They were not run through LVS.
+
 Errors
 ------
 
 Every parameter is checked first. A bad parameter stops the procedure with a Tcl error of the form
 ``laret::PROC: parameter NAME REASON``, and nothing is drawn. The checks reject
 an unknown type, a size under its minimum, a ratio or a number of units that
-is not a whole number of 1 or more, a tap outside 1 to N - 1, a missing
-required parameter, an unknown key, a malformed box or origin and a label
-with spaces. A params argument that is not a dict is
+is not a whole number of 1 or more, a tap outside 1 to N - 1, a MIM unit
+outside 7 um to 75 um or off the 0.01 um step, a number of rows or columns
+that is not an even whole number of 2 or more, a missing required parameter,
+an unknown key, a malformed box or origin and a label with spaces. A params argument that is not a dict is
 reported as parameter ``params``. For example, a mirror called without ``lc``
 stops with ``laret::cascode_mirror: parameter lc is required``. You can catch
 the error in a layout script:
@@ -477,8 +629,8 @@ Every parameter case is listed in ``tests/cases/bad_parameters.txt``, which the
 project's test driver (``tclsh tests/run.tcl``) runs in Magic. Each case must
 stop with the error that names its parameter and leave its cell empty.
 
-After the checks, one more error can occur while a mirror, a pair or a string is
-drawn. If the PDK
+After the checks, one more error can occur while a mirror, a pair, a string
+or a capacitor array is drawn. If the PDK
 generator returns a device whose outline differs from the one the routing
 expects, the procedure stops with an error that starts ``laret:`` and names
 the device cell. Part of the primitive is then already drawn, so you must
@@ -520,6 +672,10 @@ the DRC and LVS decks of the PDK and extracts for the testbench.
    * - laret_string
      - rppd string, w 0.5 um, l 16 um, 8 units, every join a pin
      - T0 to T8, VSS
+   * - laret_cmim
+     - cap_cmim array, w 30 um, l 30 um, 4 rows and 4 columns (8 units a
+       half), dummies tied to VSS
+     - TA BA TB BB VSS
 
 The NMOS mirror uses l = 2 um and w = 12 um so that its 30 mismatch
 samples stay within the 3 % stretch row. With w = 6 um and l = 1 um the worst
@@ -865,8 +1021,183 @@ value, when r_error_pct is more than 0.1 from the hand figure, or when T4 is
 more than 0.1 % from half of V(T8). No mismatch row is set for the string,
 so no mismatch samples are run.
 
-Primitives not built yet
-------------------------
+MIM array testbench
+-------------------
 
-The cap_cmim array is planned but not built yet. Its rows are already in the
-specification, and its test cell will be added with it.
+The testbench ``benches/cmim.sch`` drives the top plates of laret_cmim from
+two voltage sources at VDD, each with 1 V of AC, and holds both bottom plates
+at 0 V with two more sources. VSS, and with it the dummies, is at ground, and
+sign-off ties the untapped substrate of the extracted netlist to ground as
+well. Its ``.control`` block runs three AC analyses at 1 MHz:
+
+1. Both top plates driven, which gives the whole array.
+2. TA driven and TB held at AC ground, which gives half A.
+3. TB driven and TA held at AC ground, which gives half B.
+
+Each capacitance is the imaginary part of the source current over 2 pi f. It
+is the capacitance that the driven top plates see, so it holds the plates
+and every wiring capacitance of the top plates to the nodes that are held,
+the substrate included. The MIM model has no voltage dependence, so the DC
+level of VDD only sets the operating point. The deck also prints
+C(nominal), which is fixed by the drawn plates, so every corner is compared
+with the same value:
+
+.. code-block:: text
+
+   C(nominal) = 16 x 1.5 fF/um2 x w l = 21.6 pF   (w = l = 30 um)
+
+The script ``benches/cmim_figures.tcl`` reads the four values from the run
+log and computes both figures. It fails on a missing, empty or unparsed
+value, on a value that is not positive and on a half that is not 40 % to
+60 % of the whole array, which would mean that the sources were not switched
+as intended. One run takes about 0.2 s (the tt deck that ``signoff run``
+wrote at commit 4ea229f, run again by ngspice), and ``signoff sim
+signoff/laret.toml cmim`` at the three corners, extraction included, took
+1.4 s and 1.6 s in two runs at the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 55 20
+
+   * - Figure
+     - Measure
+     - Limit
+   * - cmim.c_error_pct
+     - 100 abs(C / C(nominal) - 1) of the whole array
+     - at most 12 %
+   * - cmim.ratio_err_pct
+     - 100 abs(C(half A) / C(half B) - 1)
+     - at most 0.5 %
+
+Unit size
+~~~~~~~~~
+
+The PDK's model of one unit is 1.5 fF/um2 times the plate area plus 40 aF/um
+of perimeter, with the area term 1.1 times larger at cap_wcs and 0.9 times at
+cap_bcs, while the perimeter term stays the same. At ss_3v0_hot the area term
+alone is 10 % over C(nominal), so the perimeter, the temperature (TC1 of
+3.6 ppm/K) and the wiring must share the last 2 %. The perimeter and the
+wiring fall relative to the area as the unit grows, so a larger unit keeps
+more margin. The same test cell was extracted and simulated with 10 um to
+50 um units (``signoff sim signoff/laret.toml cmim`` at commit 4ea229f, with
+the unit size changed in the layout script, the schematic and the bench for
+each run). The model column is the array without any wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 22 16 16 16
+
+   * - Unit
+     - C(nominal)
+     - Model alone, ss_3v0_hot
+     - tt
+     - ss_3v0_hot
+     - ff_3v6_cold
+   * - 10 um
+     - 2.4 pF
+     - 11.11 %
+     - 4.63 %
+     - 14.67 %
+     - 5.39 %
+   * - 20 um
+     - 9.6 pF
+     - 10.57 %
+     - 1.99 %
+     - 12.03 %
+     - 8.03 %
+   * - 30 um
+     - 21.6 pF
+     - 10.40 %
+     - 1.25 %
+     - 11.29 %
+     - 8.77 %
+   * - 40 um
+     - 38.4 pF
+     - 10.31 %
+     - 0.91 %
+     - 10.95 %
+     - 9.11 %
+   * - 50 um
+     - 60.0 pF
+     - 10.25 %
+     - 0.72 %
+     - 10.76 %
+     - 9.31 %
+
+Units of 20 um miss the row at ss_3v0_hot by 0.03 %, and most of their excess
+over the model is wiring. The test cell uses 30 um units, which leave 0.71 %
+of margin. Units of 40 um would add only 0.34 % more margin for 1.8 times the
+plate area, and the reference buffer has little area to spare (DR-11).
+
+MIM array results
+~~~~~~~~~~~~~~~~~
+
+The figures below are from ``signoff run signoff/laret.toml`` at commit
+4ea229f, on the extracted netlist of laret_cmim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_3v0_hot
+     - ff_3v6_cold
+     - Limit
+   * - cmim.c_error_pct
+     - 1.25 %
+     - 11.29 %
+     - 8.77 %
+     - at most 12 %
+   * - cmim.ratio_err_pct
+     - 0 %
+     - 0 %
+     - 0 %
+     - at most 0.5 %
+
+The ratio error is exactly zero because the test cell maps onto itself under
+a half turn with A and B exchanged, so Magic extracts the same wiring
+capacitances for both halves. The extraction
+(``build/signoff/laret/netlists/laret_cmim.spice``, same run) holds the
+following capacitances of half A, and the same values for half B.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Between
+     - Capacitance
+     - Counted in
+   * - TA and BA
+     - 53.6 fF
+     - both figures
+   * - TA and the substrate
+     - 24.7 fF
+     - both figures
+   * - TA and VSS
+     - 12.6 fF
+     - both figures
+   * - TA and BB
+     - 5.9 fF
+     - both figures
+   * - TA and TB
+     - 73.1 fF
+     - the halves only
+
+Most of the capacitance between TA and BA is the fringe from the edge of each
+top plate to the Metal5 around its MIM, about 6.7 fF for a 30 um unit, which
+Magic extracts on top of the model's own perimeter term. At tt the whole
+array is 21.870 pF, which is the 21.677 pF of the model and 193.6 fF of
+wiring.
+
+The test driver compares the array with a hand calculation from
+``capacitors_mod.lib`` and ``cornerCAP.lib`` (``tclsh tests/run.tcl`` at
+commit 4ea229f). It runs the bench on the schematic netlist at the three
+corners. One unit is 1.5 fF/um2 x 900 um2 + 40 aF/um x 120 um = 1354.8 fF
+at 27 C, so a half is 10838.4 fF, and the bench reads 10838.4 fF for each
+half. At ss_3v0_hot (cap_wcs, 125 C) and ff_3v6_cold (cap_bcs, -40 C) the
+halves are 11922.8 fF and 9756.1 fF by hand and in the bench. The test fails
+when a half is more than 0.1 % from its hand value or when c_error_pct is
+more than 0.01 from the hand figure (0.36 % at tt, 10.40 % at ss_3v0_hot and
+9.67 % at ff_3v6_cold on the schematic). No mismatch row is set for the
+array, so no mismatch samples are run.
