@@ -9,7 +9,7 @@ proc laret::cmim_array_defaults {} {
 proc laret::cmim_array_check {params} {
     set p [merge_params cmim_array [cmim_array_defaults] {w l rows columns} $params]
 
-    # Check the unit size against the range of the kit's MIM model
+    # Check the unit size against the kit's MIM range
     set low [rule cmim_min]
     set high [rule cmim_max]
     foreach key {w l} {
@@ -127,9 +127,8 @@ proc laret::cmim_array_draw {p} {
     set gap [rule cmim_layer_gap]
     set edge [rule cmim_tm1_edge]
 
-    # Size the channels: Metal5 and TopMetal1 buses of B on the left of a
-    # column channel and of A on the right, collectors of A under the array
-    # and of B over it
+    # Size the column channels for four buses, B on the left and A on the
+    # right, and the lanes between rows for the collectors
     set channel [expr {2 * ($space + $m5 + $gap + $tm1) + [rule cmim_tm1_space]}]
     set lane [expr {$edge + $tm1 + $gap + $m5 + $space}]
     set pitch_x [expr {$width + $channel}]
