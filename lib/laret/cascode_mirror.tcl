@@ -34,11 +34,7 @@ proc laret::cascode_mirror_check {params} {
     }
     check_size cascode_mirror ring [dict get $p ring] $ring_min
 
-    set origin [dict get $p origin]
-    if {[catch {llength $origin} count] || $count != 2
-            || ![is_number [lindex $origin 0]] || ![is_number [lindex $origin 1]]} {
-        fail cascode_mirror origin "must be two numbers x y"
-    }
+    check_origin cascode_mirror [dict get $p origin]
     return $p
 }
 

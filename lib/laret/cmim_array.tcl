@@ -46,11 +46,7 @@ proc laret::cmim_array_check {params} {
         fail cmim_array label "must differ from the ports TA BA TB BB"
     }
 
-    set origin [dict get $p origin]
-    if {[catch {llength $origin} count] || $count != 2
-            || ![is_number [lindex $origin 0]] || ![is_number [lindex $origin 1]]} {
-        fail cmim_array origin "must be two numbers x y"
-    }
+    check_origin cmim_array [dict get $p origin]
     return $p
 }
 
@@ -70,22 +66,9 @@ proc laret::cmim_unit {w l x y} {
     # into a cap_rfcmim.
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l nx 1 ny 1 \
         guard 0 doports 0]
-    set_box $x $y $x $y
-    set use [getcell $cell]
-
-    # Stop if the kit drew a different outline than expected
-    set saved [units]
-    units microns
-    lassign [box values] x0 y0 x1 y1
-    units {*}$saved
     set plate [expr {2 * [rule cmim_plate]}]
     set expected [list [expr {$w + $plate}] [expr {$l + $plate}]]
-    set drawn [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
-    foreach want $expected got $drawn {
-        if {abs($want - $got) > 0.004} {
-            error "laret: $cell is $drawn um, expected $expected um"
-        }
-    }
+    set use [place_generated $cell $x $y $expected]
     flatten -doinplace $use
 }
 

@@ -29,11 +29,7 @@ proc laret::diff_pair_check {params} {
     }
     check_size diff_pair ring [dict get $p ring] $ring_min
 
-    set origin [dict get $p origin]
-    if {[catch {llength $origin} count] || $count != 2
-            || ![is_number [lindex $origin 0]] || ![is_number [lindex $origin 1]]} {
-        fail diff_pair origin "must be two numbers x y"
-    }
+    check_origin diff_pair [dict get $p origin]
 
     # A ring named like a pair port would join the two nets through the labels.
     if {[dict get $p label] eq ""} {

@@ -39,11 +39,7 @@ proc laret::rppd_string_check {params} {
     }
     check_size rppd_string ring [dict get $p ring] [rule ptap_width]
 
-    set origin [dict get $p origin]
-    if {[catch {llength $origin} count] || $count != 2
-            || ![is_number [lindex $origin 0]] || ![is_number [lindex $origin 1]]} {
-        fail rppd_string origin "must be two numbers x y"
-    }
+    check_origin rppd_string [dict get $p origin]
     return $p
 }
 
@@ -53,21 +49,8 @@ proc laret::rppd_unit {w l x y} {
     # bar contacts on rppd heads (CntB.h1).
     set cell [magic::gencell_makecell sg13g2::rppd w $w l $l m 1 nx 1 \
         guard 0 bar 0 vias 0 doports 0]
-    set_box $x $y $x $y
-    set use [getcell $cell]
-
-    # Stop if the kit drew a different outline than expected
-    set saved [units]
-    units microns
-    lassign [box values] x0 y0 x1 y1
-    units {*}$saved
     set expected [list $w [expr {$l + 2 * [rule rppd_head]}]]
-    set drawn [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
-    foreach want $expected got $drawn {
-        if {abs($want - $got) > 0.004} {
-            error "laret: $cell is $drawn um, expected $expected um"
-        }
-    }
+    set use [place_generated $cell $x $y $expected]
     flatten -doinplace $use
 }
 

@@ -86,6 +86,13 @@ proc laret::check_size {proc_name key value minimum} {
     }
 }
 
+proc laret::check_origin {proc_name origin} {
+    if {[catch {llength $origin} count] || $count != 2
+            || ![is_number [lindex $origin 0]] || ![is_number [lindex $origin 1]]} {
+        fail $proc_name origin "must be two numbers x y"
+    }
+}
+
 proc laret::snap {value} {
     variable grid
     return [format %.3f [expr {round($value / $grid) * $grid}]]
@@ -135,6 +142,24 @@ proc laret::port_label {name layer rect} {
     select clear
 }
 
+# Place a generated cell with its lower left corner at x y, and stop if the
+# kit drew a different outline (width height) than the routing expects
+proc laret::place_generated {cell x y expected} {
+    set_box $x $y $x $y
+    set use [getcell $cell]
+    set saved [units]
+    units microns
+    lassign [box values] x0 y0 x1 y1
+    units {*}$saved
+    set drawn [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    foreach want $expected got $drawn {
+        if {abs($want - $got) > 0.004} {
+            error "laret: $cell is $drawn um, expected $expected um"
+        }
+    }
+    return $use
+}
+
 # Place one finger from the kit generator and flatten it in place
 proc laret::finger {type w l gate_side x y} {
     variable devices
@@ -159,23 +184,9 @@ proc laret::finger {type w l gate_side x y} {
     }
     set width [expr {$l + 2 * [rule diff_extension]}]
     lassign $offset left bottom right top
-    set_box [expr {$x - $left}] [expr {$y - $bottom}] \
-        [expr {$x - $left}] [expr {$y - $bottom}]
-    set use [getcell $cell]
-
-    # Stop if the kit drew a different outline than expected
-    set saved [units]
-    units microns
-    lassign [box values] x0 y0 x1 y1
-    units {*}$saved
     set expected [list [expr {$width + $left + $right}] \
         [expr {$w + $bottom + $top}]]
-    set drawn [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
-    foreach want $expected got $drawn {
-        if {abs($want - $got) > 0.004} {
-            error "laret: $cell is $drawn um, expected $expected um"
-        }
-    }
+    set use [place_generated $cell [expr {$x - $left}] [expr {$y - $bottom}] $expected]
 
     # Flatten the finger so that the thick-oxide marker is generated once
     # over the whole cell rather than per subcell.
