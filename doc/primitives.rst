@@ -324,7 +324,7 @@ The two sides also have the same metal lengths and via counts:
   two tracks of each net have the same total length on both sides.
 
 The test group ``tests/group_pair.tcl`` measures these quantities in the GDS
-with KLayout (``tests/pair_wiring.py``). For both test cells, both pairs at
+with KLayout (``tests/wiring_balance.py``). For both test cells, both pairs at
 the minimum sizes and pairs of 6 and 8 fingers, side A and side B must have
 the same Metal1 and Metal2 area, the same number of via1 and the same gate
 area and centroid. A drain riser lengthened by 0.3 um on either side must be
@@ -589,7 +589,7 @@ than 10 um), and TopMetal1 is 1.64 um wide and 1.64 um from other TopMetal1
 (TM1.a, TM1.b).
 
 The test group ``tests/group_cmim.tcl`` measures each half in the GDS with
-KLayout (``tests/cmim_wiring.py``). For the test cell, the minimum 2 by 2
+KLayout (``tests/wiring_balance.py``). For the test cell, the minimum 2 by 2
 array of 7 um units, a 2 by 4 array of 7 um units without dummies and a 4 by
 6 array of 12.5 um by 9 um units, half A and half B must have the same
 Metal5 and TopMetal1 area, the same number of TopVia1, and the same plate

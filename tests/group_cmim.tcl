@@ -21,43 +21,15 @@ foreach line [split $output \n] {
 report "magic drew every array for the wiring check" \
     [expr {$status == 0 && [dict size $drawn] == 7}] "(exit $status, drew [dict keys $drawn])"
 
-# Measure one GDS, or return the error
-proc cmim_wiring {gds} {
-    lassign [run klayout -zz -r tests/cmim_wiring.py -rd gds=$gds] status output
-    if {$status != 0} {
-        return [list $status $output]
-    }
-    set nets {}
-    foreach line [split [string trim $output] \n] {
-        if {[llength $line] == 13 && [lindex $line 1] eq "m5"} {
-            dict set nets [lindex $line 0] [lrange $line 1 end]
-        }
-    }
-    return [list 0 $nets]
-}
-
-# List the quantities in which half A and half B differ
-proc cmim_unequal {nets} {
-    set differ {}
-    foreach {a b} {TA TB BA BB} {
-        foreach key {m5 tm1 topvia1 mim x y} {
-            if {abs([dict get $nets $a $key] - [dict get $nets $b $key]) > 1e-4} {
-                lappend differ "$a/$b $key"
-            }
-        }
-    }
-    return $differ
-}
-
 # Compare both halves of every array
 dict for {name drawing} $drawn {
     lassign $drawing params outline
-    lassign [cmim_wiring [file join $work $name.gds]] status nets
+    lassign [measure_balance cmim [file join $work $name.gds]] status nets
     if {$status != 0 || [dict size $nets] != 4} {
         report "cmim $name wiring is measured" 0 "(exit $status: $nets)"
         continue
     }
-    set differ [cmim_unequal $nets]
+    set differ [unequal_halves $nets {TA TB BA BB} {m5 tm1 topvia1 mim x y}]
     puts "  $name: TA [dict get $nets TA]"
     puts "  $name: BA [dict get $nets BA]"
     switch -glob -- $name {
@@ -98,13 +70,16 @@ foreach {case gds words} {
     garbled build/tests/cmim/garbled.gds "cannot read"
     no_array build/gds/laret_ring_p.gds "no m5"
 } {
-    lassign [run klayout -zz -r tests/cmim_wiring.py -rd gds=$gds] status output
+    lassign [run klayout -zz -r tests/wiring_balance.py -rd kind=cmim -rd gds=$gds] status output
     report "cmim wiring fails on $case input" \
         [expr {$status != 0 && [string first $words $output] >= 0}] "(exit $status: $output)"
 }
-lassign [run klayout -zz -r tests/cmim_wiring.py] status output
+lassign [run klayout -zz -r tests/wiring_balance.py -rd kind=cmim] status output
 report "cmim wiring without arguments fails" \
-    [expr {$status != 0 && [string first "give -rd gds" $output] >= 0}] "(exit $status: $output)"
+    [expr {$status != 0 && [string first "give -rd kind" $output] >= 0}] "(exit $status: $output)"
+lassign [run klayout -zz -r tests/wiring_balance.py -rd kind=nokind -rd gds=build/gds/laret_cmim.gds] status output
+report "wiring balance of an unknown kind fails" \
+    [expr {$status != 0 && [string first "give -rd kind" $output] >= 0}] "(exit $status: $output)"
 
 # Run the figures script on every listed case
 set figures_script benches/cmim_figures.tcl

@@ -18,42 +18,14 @@ foreach line [split $output \n] {
 report "magic drew every pair for the wiring check" \
     [expr {$status == 0 && [dict size $drawn] == 8}] "(exit $status, drew [dict keys $drawn])"
 
-# Measure one GDS, or return the error
-proc wiring {gds} {
-    lassign [run klayout -zz -r tests/pair_wiring.py -rd gds=$gds] status output
-    if {$status != 0} {
-        return [list $status $output]
-    }
-    set nets {}
-    foreach line [split [string trim $output] \n] {
-        if {[llength $line] == 13 && [lindex $line 1] eq "m1"} {
-            dict set nets [lindex $line 0] [lrange $line 1 end]
-        }
-    }
-    return [list 0 $nets]
-}
-
-# List the quantities in which side A and side B differ
-proc unequal {nets} {
-    set differ {}
-    foreach {a b} {GA GB DA DB} {
-        foreach key {m1 m2 via1 gate x y} {
-            if {abs([dict get $nets $a $key] - [dict get $nets $b $key]) > 1e-4} {
-                lappend differ "$a/$b $key"
-            }
-        }
-    }
-    return $differ
-}
-
 # Compare both sides of every balanced pair
 dict for {name params} $drawn {
-    lassign [wiring [file join $work $name.gds]] status nets
+    lassign [measure_balance pair [file join $work $name.gds]] status nets
     if {$status != 0 || [dict size $nets] != 5} {
         report "pair $name wiring is measured" 0 "(exit $status: $nets)"
         continue
     }
-    set differ [unequal $nets]
+    set differ [unequal_halves $nets {GA GB DA DB} {m1 m2 via1 gate x y}]
     set fingers [dict get $params fingers]
     set area [expr {$fingers * [dict get $params w] * [dict get $params l]}]
     puts "  $name: GA [dict get $nets GA]"
@@ -77,7 +49,7 @@ foreach {case gds words} {
     missing build/tests/pair/none.gds "missing"
     no_pair build/gds/laret_ring_p.gds "no via1"
 } {
-    lassign [run klayout -zz -r tests/pair_wiring.py -rd gds=$gds] status output
+    lassign [run klayout -zz -r tests/wiring_balance.py -rd kind=pair -rd gds=$gds] status output
     report "pair wiring fails on $case input" \
         [expr {$status != 0 && [string first $words $output] >= 0}] "(exit $status: $output)"
 }

@@ -88,6 +88,34 @@ proc printed {output name} {
     return ""
 }
 
+# Measure the wiring of each half of a drawn pair or MIM array, or return the error
+proc measure_balance {kind gds} {
+    lassign [run klayout -zz -r tests/wiring_balance.py -rd kind=$kind -rd gds=$gds] status output
+    if {$status != 0} {
+        return [list $status $output]
+    }
+    set nets {}
+    foreach line [split [string trim $output] \n] {
+        if {[llength $line] == 13} {
+            dict set nets [lindex $line 0] [lrange $line 1 end]
+        }
+    }
+    return [list 0 $nets]
+}
+
+# List the quantities in which the two halves differ
+proc unequal_halves {nets pairs keys} {
+    set differ {}
+    foreach {a b} $pairs {
+        foreach key $keys {
+            if {abs([dict get $nets $a $key] - [dict get $nets $b $key]) > 1e-4} {
+                lappend differ "$a/$b $key"
+            }
+        }
+    }
+    return $differ
+}
+
 # Judge a case that expects "fail WORDS", and say whether it was one
 proc judged_failure {label status output expect} {
     if {[lindex $expect 0] ne "fail"} {
