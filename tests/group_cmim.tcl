@@ -154,20 +154,7 @@ report "laret_cmim unit size is read" $sized
 set runs {}
 foreach {corner lib temp} {tt typ 27 ss_3v0_hot wcs 125 ff_3v6_cold bcs -40} {
     set folder [file join build tests cmim_$corner]
-    fresh_run_folder $folder
-    set handle [open build/benches/cmim.spice]
-    set deck [read $handle]
-    close $handle
-    set swapped [regsub -line {^\.lib cornerCAP\.lib cap_typ$} $deck \
-        ".lib cornerCAP.lib cap_$lib\n.temp $temp" deck]
-    write_text $folder/cmim.spice $deck
-    set saved [pwd]
-    cd $folder
-    lassign [run env PDK=ihp-sg13g2 ngspice -b cmim.spice] status log
-    write_text run.log $log
-    cd $saved
-    report "cmim bench runs on the schematic at $corner" [expr {$swapped == 1 && $status == 0}] \
-        "(exit $status, lib line swapped $swapped)"
+    set log [run_bench_at_corner cmim $folder cornerCAP.lib cap_typ cap_$lib $temp]
     lassign [run tclsh $figures_script $folder] status output
     puts $output
     report "cmim figures read the schematic run at $corner" [expr {$status == 0}] "(exit $status)"

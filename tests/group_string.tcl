@@ -157,20 +157,7 @@ set units 8
 set vdd 3.3
 foreach {corner lib temp} {tt typ 27 ss_3v0_hot wcs 125 ff_3v6_cold bcs -40} {
     set folder [file join build tests string_$corner]
-    fresh_run_folder $folder
-    set handle [open build/benches/string.spice]
-    set deck [read $handle]
-    close $handle
-    set swapped [regsub -line {^\.lib cornerRES\.lib res_typ$} $deck \
-        ".lib cornerRES.lib res_$lib\n.temp $temp" deck]
-    write_text $folder/string.spice $deck
-    set saved [pwd]
-    cd $folder
-    lassign [run env PDK=ihp-sg13g2 ngspice -b string.spice] status log
-    write_text run.log $log
-    cd $saved
-    report "string bench runs on the schematic at $corner" [expr {$swapped == 1 && $status == 0}] \
-        "(exit $status, lib line swapped $swapped)"
+    set log [run_bench_at_corner string $folder cornerRES.lib res_typ res_$lib $temp]
     lassign [run tclsh $figures_script $folder $vdd] status output
     puts $output
     report "string figures read the schematic run at $corner" [expr {$status == 0}] "(exit $status)"

@@ -88,6 +88,26 @@ proc printed {output name} {
     return ""
 }
 
+# Run a bench deck on the schematic netlists in a folder of its own, with one
+# corner library of the deck swapped and the temperature set, report it and
+# return its log
+proc run_bench_at_corner {bench folder library from to temp} {
+    fresh_run_folder $folder
+    set handle [open build/benches/$bench.spice]
+    set deck [read $handle]
+    close $handle
+    set swapped [regsub -line "^\\.lib $library $from\$" $deck ".lib $library $to\n.temp $temp" deck]
+    write_text $folder/$bench.spice $deck
+    set saved [pwd]
+    cd $folder
+    lassign [run env PDK=ihp-sg13g2 ngspice -b $bench.spice] status log
+    write_text run.log $log
+    cd $saved
+    report "$bench bench runs on the schematic at [file tail $folder]" [expr {$swapped == 1 && $status == 0}] \
+        "(exit $status, lib line swapped $swapped)"
+    return $log
+}
+
 # Measure the wiring of each half of a drawn pair or MIM array, or return the error
 proc measure_balance {kind gds} {
     lassign [run klayout -zz -r tests/wiring_balance.py -rd kind=$kind -rd gds=$gds] status output
