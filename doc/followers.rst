@@ -32,8 +32,9 @@ How the chain works
 In ``refbuf_efn`` the follower M1 has its gate on VG and its source on OUT.
 The diode-connected PMOS M3 in its drain carries the follower current I1. M4
 copies k I1 into the diode M5, and M6 takes that current out of the M7 node.
-The cascoded source MB1 and MB3 feeds the fixed current IFIX into the same
-node, so the diode M7 carries IFIX - k I1, and the sink M2, n times M7, pulls
+The source MB1, whose gate is filtered from IBIAS by MR and MC, feeds the
+fixed current IFIX into the same node, so the diode M7 carries IFIX - k I1,
+and the sink M2, n times M7, pulls
 
     I2 = n (IFIX - k I1)
 
