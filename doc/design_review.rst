@@ -182,7 +182,12 @@ status column says which covering run has been made.
      - MOS gate capacitance may share CF. The size of CF is weighed against
        DR-5, where a larger CF halves the kickback shift.
      - refbuf.area_um2 from the LVS check, compared with this calculation.
-     - not yet run
+     - Not yet run for the buffer. The test array laret_cmim takes
+       49,098 um2 (laret_cmim.area_um2 from ``signoff run
+       signoff/laret.toml`` at commit 0a2a783) for 36 units of 30 um by
+       30 um, or 32,400 um2 of plate, so the array pitch adds about 52 % to
+       the plate area. At that pitch two 50 pF arrays need about
+       101,000 um2 without dummies, above the 83,200 um2 row.
    * - DR-12: CI can run out of time.
      - Without a maximum step, ngspice steps at the print step, and 10 ps
        through 10 us of power-up takes 20 to 30 minutes a run. With about
