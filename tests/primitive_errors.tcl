@@ -29,6 +29,16 @@ foreach {procedure params} {
     cascode_mirror {type n w 6 l 1 ratio 4 lc 1}
     cascode_mirror {type n w 0.3 l 0.45 ratio 1 lc 0.45}
     cascode_mirror {type p w 12 l 0.4 ratio 4 lc 0.4 ring 1.0}
+    cascode_mirror {type p w 2 l 0.4 ratio 8:4 cascode 0}
+    cascode_mirror {type n w 10 l 0.45 ratio 2:1 wout 11 lc 0.45}
+    cascode_mirror {type n w 10 l 0.45 ratio 2:1 wout 11 cascode 0 labels {IIN d1 IOUT x5} ports {} ring_name M3M4}
+    cascode_mirror {type n w 1.5 l 0.45 ratio 1:1 cascode 0 labels {IIN x5 IOUT x7 VSS {}} ports IIN}
+    cascode_mirror {type n w 1 l 0.45 ratio 1:5 cascode 0 labels {IIN x7 IOUT OUT} ring_name M2M7}
+    cascode_mirror {type p w 0.35 l 0.7 ratio 1:14 cascode 0 origin {3 -2}}
+    cascode_mirror {type p w 4 l 0.45 ratio 2:2 cascode 0 labels {IIN x5 IOUT x7}}
+    cascode_mirror {type p w 6 l 0.45 ratio 1:3 cascode 0 labels {IIN x7 IOUT OUT}}
+    cascode_mirror {type n w 2 l 1 ratio 1:29 cascode 0 labels {IIN nb1 IOUT nb3}}
+    cascode_mirror {type n w 4 l 1 ratio 3:5 lc 1 wout 2}
     rppd_string {w 0.5 l 0.5 units 1}
     rppd_string {w 0.5 l 0.5 units 2 taps 1 ring 0.78}
     rppd_string {w 0.5 l 16 units 8 taps {1 2 3 4 5 6 7} origin {-3 2.5}}

@@ -3,13 +3,72 @@
 namespace eval laret {}
 
 proc laret::cascode_mirror_defaults {} {
-    return {type "" w "" l "" ratio "" lc "" ring "" origin {0 0}}
+    return {type "" w "" l "" ratio "" lc "" ring "" origin {0 0} cascode 1
+        wout "" labels {} ports all ring_name ""}
+}
+
+# Read a ratio N (1:N) or A:B as reference and output finger counts
+proc laret::mirror_ratio {ratio} {
+    if {[string is integer -strict $ratio] && $ratio >= 1} {
+        return [list 1 $ratio]
+    }
+    if {[regexp {^([0-9]+):([0-9]+)$} $ratio -> refs outs]} {
+        scan $refs %d refs
+        scan $outs %d outs
+        if {$refs >= 1 && $outs >= 1} {
+            return [list $refs $outs]
+        }
+    }
+    fail cascode_mirror ratio "must be a whole number of 1 or more, or A:B with whole numbers of 1 or more"
+}
+
+# Order the active columns as a mirror image about the middle column. Each
+# half spreads its references evenly among its outputs, and a kind with an
+# odd count puts one finger in the middle.
+proc laret::mirror_pattern {refs outs} {
+    set middle {}
+    if {$refs % 2} {
+        lappend middle ref
+    }
+    if {$outs % 2} {
+        lappend middle out
+    }
+    set half_refs [expr {$refs / 2}]
+    set total [expr {$half_refs + $outs / 2}]
+    set half {}
+    set placed 0
+    for {set i 1} {$i <= $total} {incr i} {
+        if {(2 * $i * $half_refs + $total) / (2 * $total) > $placed} {
+            lappend half ref
+            incr placed
+        } else {
+            lappend half out
+        }
+    }
+    return [concat $half $middle [lreverse $half]]
+}
+
+proc laret::is_net_name {name} {
+    return [regexp {^[A-Za-z_][A-Za-z0-9_\[\]<>.]*$} $name]
+}
+
+# Write a label as a port or as plain text, or not at all for an empty name
+proc laret::mirror_label {name layer rect port} {
+    if {$name eq ""} {
+        return
+    }
+    if {$port} {
+        port_label $name $layer $rect
+    } else {
+        set_box {*}$rect
+        label $name c $layer
+    }
 }
 
 proc laret::cascode_mirror_check {params} {
     variable devices
     set p [merge_params cascode_mirror [cascode_mirror_defaults] \
-        {type w l ratio lc} $params]
+        {type w l ratio} $params]
 
     # Check the type first because the minimum lengths depend on it
     set type [dict get $p type]
@@ -23,11 +82,22 @@ proc laret::cascode_mirror_check {params} {
     # assumes the generator's straight contacts rather than its dogbones.
     check_size cascode_mirror w [dict get $p w] [rule wmin]
     check_size cascode_mirror l [dict get $p l] $lmin
-    check_size cascode_mirror lc [dict get $p lc] $lmin
-    set ratio [dict get $p ratio]
-    if {![string is integer -strict $ratio] || $ratio < 1} {
-        fail cascode_mirror ratio "must be a whole number of 1 or more"
+    if {[dict get $p cascode] ni {0 1}} {
+        fail cascode_mirror cascode "must be 0 or 1"
     }
+    if {[dict get $p cascode] && [dict get $p lc] eq ""} {
+        fail cascode_mirror lc "is required"
+    }
+    if {[dict get $p lc] ne ""} {
+        check_size cascode_mirror lc [dict get $p lc] $lmin
+    }
+    lassign [mirror_ratio [dict get $p ratio]] refs outs
+    dict set p refs $refs
+    dict set p outs $outs
+    if {[dict get $p wout] eq ""} {
+        dict set p wout [dict get $p w]
+    }
+    check_size cascode_mirror wout [dict get $p wout] [rule wmin]
     set ring_min [rule [dict get $device ring]_width]
     if {[dict get $p ring] eq ""} {
         dict set p ring $ring_min
@@ -35,6 +105,54 @@ proc laret::cascode_mirror_check {params} {
     check_size cascode_mirror ring [dict get $p ring] $ring_min
 
     check_origin cascode_mirror [dict get $p origin]
+
+    # Check the net names of the labels and the ports
+    set drawn [list [dict get $device rail] IIN IOUT]
+    if {[dict get $p cascode]} {
+        lappend drawn VCASC
+    }
+    set labels [dict get $p labels]
+    if {[catch {dict size $labels}]} {
+        fail cascode_mirror labels "must be a dict of label and net name pairs"
+    }
+    set nets {}
+    foreach name $drawn {
+        dict set nets $name $name
+    }
+    dict for {name net} $labels {
+        if {$name ni $drawn} {
+            fail cascode_mirror labels "names $name, which is not one of the drawn labels $drawn"
+        }
+        if {$net ne "" && ![is_net_name $net]} {
+            fail cascode_mirror labels "gives $name the net \"$net\", which is not a net name without spaces"
+        }
+        dict set nets $name $net
+    }
+    set named [lsearch -all -inline -not -exact [dict values $nets] ""]
+    if {[llength [lsort -unique $named]] != [llength $named]} {
+        fail cascode_mirror labels "gives one net to two labels"
+    }
+    dict set p nets $nets
+    set ports [dict get $p ports]
+    if {$ports eq "all"} {
+        set ports $drawn
+    }
+    if {[catch {llength $ports}]} {
+        fail cascode_mirror ports "must be a list of labels"
+    }
+    foreach name $ports {
+        if {![dict exists $nets $name] || [dict get $nets $name] eq ""} {
+            fail cascode_mirror ports "names $name, which is not a drawn label"
+        }
+    }
+    dict set p ports $ports
+    set ring_name [dict get $p ring_name]
+    if {$ring_name ne "" && ![is_net_name $ring_name]} {
+        fail cascode_mirror ring_name "must be a name without spaces"
+    }
+    if {$ring_name in $named} {
+        fail cascode_mirror ring_name "must differ from the nets of the mirror"
+    }
     return $p
 }
 
@@ -47,14 +165,23 @@ proc laret::cascode_mirror_draw {p} {
     set half [expr {[rule track] / 2.0}]
     set pitch [rule track_pitch]
 
+    # Order the columns, a dummy at each end
+    set kinds [concat dummy [mirror_pattern $refs $outs] dummy]
+    set widths {}
+    foreach kind $kinds {
+        lappend widths [expr {$kind eq "out" ? $wout : $w}]
+    }
+    lset widths 0 [lindex $widths 1]
+    lset widths end [lindex $widths end-1]
+    set wmax [expr {max($w, $wout)}]
+
     # Space the finger columns
     set gap 0.5
     set margin 0.6
-    set lmax [expr {max($l, $lc)}]
+    set lmax [expr {$cascode ? max($l, $lc) : $l}]
     set span [expr {$lmax + 2 * [rule diff_extension]}]
     set step [expr {$span + $gap}]
-    set count [expr {$ratio + 3}]
-    set ref [expr {1 + $ratio / 2}]
+    set count [llength $kinds]
     set last [expr {$count - 1}]
     set llx [expr {[lindex $origin 0] + $ring + $well}]
     set lly [expr {[lindex $origin 1] + $ring + $well}]
@@ -63,36 +190,62 @@ proc laret::cascode_mirror_draw {p} {
         lappend centres [expr {$llx + $margin + $span / 2.0 + $i * $step}]
     }
 
+    # Take the input riser beside the reference nearest the middle
+    set ref 0
+    foreach i [lsearch -all $kinds ref] {
+        if {$ref == 0 || abs(2 * $i - $last) < abs(2 * $ref - $last)} {
+            set ref $i
+        }
+    }
+
     # Stack the rows and channel tracks
     set mirror_low [expr {$lly + 1.0}]
-    set mirror_high [expr {$mirror_low + $w}]
+    set mirror_high [expr {$mirror_low + $wmax}]
     set rail_y [expr {$mirror_high + 0.45}]
     set in_y [expr {$rail_y + $pitch}]
-    set mid_y [expr {$in_y + $pitch}]
-    set out_y [expr {$mid_y + $pitch}]
-    set cascode_low [expr {$out_y + 0.45}]
-    set cascode_high [expr {$cascode_low + $w}]
+    if {$cascode} {
+        set mid_y [expr {$in_y + $pitch}]
+        set out_y [expr {$mid_y + $pitch}]
+        set cascode_low [expr {$out_y + 0.45}]
+        set cascode_high [expr {$cascode_low + $wmax}]
+        set top $cascode_high
+    } else {
+        set out_y [expr {$in_y + $pitch}]
+        set top $out_y
+    }
     set urx [expr {[lindex $centres end] + $span / 2.0 + $margin}]
-    set ury [expr {$cascode_high + 1.0}]
+    set ury [expr {$top + 1.0}]
 
     # Place mirror and cascode fingers
     set mirror {}
-    set cascode {}
-    foreach centre $centres {
-        lappend mirror [finger $type $w $l bottom \
+    set cascode_row {}
+    foreach centre $centres width $widths {
+        lappend mirror [finger $type $width $l bottom \
             [expr {$centre - $l / 2.0 - [rule diff_extension]}] $mirror_low]
-        lappend cascode [finger $type $w $lc top \
-            [expr {$centre - $lc / 2.0 - [rule diff_extension]}] $cascode_low]
+        if {$cascode} {
+            lappend cascode_row [finger $type $width $lc top \
+                [expr {$centre - $lc / 2.0 - [rule diff_extension]}] \
+                [expr {$cascode_high - $width}]]
+        }
     }
 
     # Draw the guard ring as the rail
     set outer [guard_ring [list type [dict get $device ring] \
-        box [list $llx $lly $urx $ury] width $ring label $rail]]
+        box [list $llx $lly $urx $ury] width $ring label ""]]
+    set middle [expr {($llx + $urx) / 2.0}]
+    mirror_label [dict get $nets $rail] metal1 [list [expr {$middle - 0.1}] \
+        [expr {$lly - $ring}] [expr {$middle + 0.1}] $lly] [expr {$rail in $ports}]
+
+    # Name the ring on its upper side with plain text
+    if {$ring_name ne ""} {
+        mirror_label $ring_name metal1 [list [expr {$middle - 0.1}] $ury \
+            [expr {$middle + 0.1}] [expr {$ury + $ring}]] 0
+    }
 
     # Tie each dummy column to the ring
     set reach [expr {$lmax / 2.0 + [rule strip_offset] + [rule strip_half]}]
     set block_low [expr {$mirror_low - 0.5}]
-    set block_high [expr {$cascode_high + 0.5}]
+    set block_high [expr {$top + 0.5}]
     paint_rect metal1 [list $llx $block_low \
         [expr {[lindex $centres 0] + $reach}] $block_high]
     paint_rect metal1 [list [expr {[lindex $centres end] - $reach}] $block_low \
@@ -104,22 +257,37 @@ proc laret::cascode_mirror_draw {p} {
     set gate_bar [list [expr {$first - $l / 2.0 + 0.02}] $block_low \
         [expr {$final + $l / 2.0 - 0.02}] [expr {$mirror_low - [rule gate_pad_offset]}]]
     paint_rect metal1 $gate_bar
-    set cascode_bar [list [expr {$first - $lc / 2.0 + 0.02}] \
-        [expr {$cascode_high + [rule gate_pad_offset]}] \
-        [expr {$final + $lc / 2.0 - 0.02}] $block_high]
-    paint_rect metal1 $cascode_bar
+    if {$cascode} {
+        set cascode_bar [list [expr {$first - $lc / 2.0 + 0.02}] \
+            [expr {$cascode_high + [rule gate_pad_offset]}] \
+            [expr {$final + $lc / 2.0 - 0.02}] $block_high]
+        paint_rect metal1 $cascode_bar
+    }
 
     # Connect sources and drains of the active fingers
-    set bias {}
+    set inputs {}
     set outputs {}
     set tail {}
     for {set i 1} {$i < $last} {incr i} {
         set lower [lindex $mirror $i]
-        set upper [lindex $cascode $i]
         strip_to $lower right [expr {$rail_y + $half}]
         via1_at [dict get $lower right] $rail_y
 
+        # Take the drain straight to its track without a cascode
+        if {!$cascode} {
+            set y [expr {[lindex $kinds $i] eq "ref" ? $in_y : $out_y}]
+            strip_to $lower left [expr {$y + $half}]
+            via1_at [dict get $lower left] $y
+            if {[lindex $kinds $i] eq "ref"} {
+                lappend inputs [dict get $lower left]
+            } else {
+                lappend outputs [dict get $lower left]
+            }
+            continue
+        }
+
         # Join mirror drain and cascode source
+        set upper [lindex $cascode_row $i]
         strip_to $lower left [expr {$mid_y + $half}]
         strip_to $upper left [expr {$mid_y - $half}]
         set x0 [expr {min([dict get $lower left], [dict get $upper left])}]
@@ -127,9 +295,10 @@ proc laret::cascode_mirror_draw {p} {
         paint_rect metal1 [list [expr {$x0 - [rule strip_half]}] [expr {$mid_y - $half}] \
             [expr {$x1 + [rule strip_half]}] [expr {$mid_y + $half}]]
 
-        if {$i == $ref} {
+        if {[lindex $kinds $i] eq "ref"} {
             strip_to $upper right [expr {$in_y - $half}]
             via1_at [dict get $upper right] $in_y
+            lappend inputs [dict get $upper right]
         } else {
             strip_to $upper right [expr {$out_y - $half}]
             via1_at [dict get $upper right] $out_y
@@ -153,17 +322,22 @@ proc laret::cascode_mirror_draw {p} {
     via1_at $riser $bar_y
     paint_rect metal2 [list [expr {$riser - $half}] [expr {$bar_y - 0.15}] \
         [expr {$riser + $half}] [expr {$in_y + $half}]]
-    set input [track metal2 [dict get [lindex $cascode $ref] right] $riser $in_y]
+    set input [track metal2 [tcl::mathfunc::min $riser {*}$inputs] \
+        [tcl::mathfunc::max $riser {*}$inputs] $in_y]
 
     # Draw the tail and output tracks
-    track metal2 [tcl::mathfunc::min {*}$tail] [tcl::mathfunc::max {*}$tail] $mid_y
+    if {$cascode} {
+        track metal2 [tcl::mathfunc::min {*}$tail] [tcl::mathfunc::max {*}$tail] $mid_y
+    }
     set output [track metal2 [tcl::mathfunc::min {*}$outputs] \
         [tcl::mathfunc::max {*}$outputs] $out_y]
 
-    # Label ports
-    port_label IIN metal2 $input
-    port_label IOUT metal2 $output
-    port_label VCASC metal1 $cascode_bar
+    # Label the nets
+    mirror_label [dict get $nets IIN] metal2 $input [expr {"IIN" in $ports}]
+    mirror_label [dict get $nets IOUT] metal2 $output [expr {"IOUT" in $ports}]
+    if {$cascode} {
+        mirror_label [dict get $nets VCASC] metal1 $cascode_bar [expr {"VCASC" in $ports}]
+    }
 
     return $outer
 }
