@@ -164,6 +164,10 @@ foreach gds [lsort [glob -nocomplain build/gds/*.gds]] {
 set groups [regexp -all -line {^laret_mirror_n: NMOS group \d+ at .* is in its own ptap ring .* named VSS$} $output]
 report "laret_mirror_n has 14 NMOS groups, each in the VSS ring" [expr {$groups == 14}] "(got $groups)"
 
+# Find the ring name of the mirror without cascode beside its rail
+set groups [regexp -all -line {^laret_mirror_simple: NMOS group \d+ at .* is in its own ptap ring .* named M3M4,VSS$} $output]
+report "laret_mirror_simple has 5 NMOS groups, each in the ring named M3M4 and VSS" [expr {$groups == 5}] "(got $groups)"
+
 # Refuse a missing tool and a passive cell that holds transistors
 lassign [run make -s check-guard-rings PYTHON_EXE=] status output
 report "make check-guard-rings fails without PYTHON_EXE" \
