@@ -68,15 +68,16 @@ The following call places a substrate ring labelled VSS around a 10 um by
 Cascode mirror
 --------------
 
-``laret::cascode_mirror`` draws a wide-swing 1:N cascode current mirror whose
-cascode gates are biased from outside. The mirror row holds one reference
-finger among N output fingers, and the cascode row is placed above it in the
-same columns, with the routing tracks between the rows. For N = 4 each row
-reads dummy, out, out, ref, out, out, dummy. For an odd N the reference finger
-has one more output finger on its right than on its left. Every dummy is tied
-to the rail. The mirror has its own guard ring (ptap for type n, ntap for
-type p), which carries the rail. The procedure returns the outer box of the
-ring.
+``laret::cascode_mirror`` draws a wide-swing cascode current mirror whose
+cascode gates are biased from outside. The mirror row holds the reference and
+output fingers, and the cascode row is placed above it in the same columns,
+with the routing tracks between the rows. For a 1:4 mirror each row reads
+dummy, out, out, ref, out, out, dummy. Every dummy is tied to the rail. The
+mirror has its own guard ring (ptap for type n, ntap for type p), which
+carries the rail. The procedure returns the outer box of the ring. A mirror
+can also be drawn without its cascode row, with several reference fingers
+and with output fingers of another width, as described under `Ratios and
+mirrors without cascode`_.
 
 .. figure:: images/laret_mirror_n.png
    :width: 60 %
@@ -154,16 +155,34 @@ The ports are labelled on metal (IIN and IOUT on Metal2, VCASC on Metal1).
        0.40 um (type p)
    * - ratio
      - required
-     - Whole number N of the 1:N mirror, 1 or more
+     - Whole number N of a 1:N mirror, or A:B with A reference and B output
+       fingers, each a whole number of 1 or more
    * - lc
-     - required
+     - required with a cascode
      - Length of the cascode devices M3 and M4, with the same minimum as l
+   * - cascode
+     - 1
+     - 1 draws the cascode row, 0 leaves it out
+   * - wout
+     - w
+     - Width of one output finger (M2 and M4), at least 0.3 um
    * - ring
      - as guard_ring
      - Width of the guard ring
    * - origin
      - 0 0
      - Lower left corner of the outer box (x y)
+   * - labels
+     - none
+     - Dict from the drawn labels (IIN, IOUT, VCASC and VSS or VDD) to nets of
+       the enclosing cell. A label renamed to an empty name is not written.
+   * - ports
+     - all
+     - Drawn labels, by their names in the table above, that are made ports.
+       The others are written as plain labels.
+   * - ring_name
+     - none
+     - Plain text on the Metal1 of the ring that names the ring
 
 Note that the finger width has a higher minimum than the PDK's 0.15 um because
 the routing relies on the straight contacts of the generator and not on its
@@ -172,6 +191,125 @@ dogbone shapes. The following call draws the NMOS test mirror:
 .. code-block:: tcl
 
    laret::cascode_mirror {type n w 6 l 1 ratio 4 lc 1}
+
+Ratios and mirrors without cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A ratio A:B places A reference and B output fingers between the two
+dummies, and a plain N is read as 1:N. The fingers are ordered as a mirror
+image about the middle column. Each kind with an odd count puts one finger
+in the middle (the reference first when both counts are odd), and the
+columns on either side of the middle hold half of the remaining fingers of
+each kind, with the reference fingers spread evenly among the output
+fingers. Because the order reads the same from both ends, each kind has its
+x centroid on the middle column. Only when both counts are odd is this not
+possible. The reference centroid then lies 1/(2A) of a column pitch left of
+the middle and the output centroid 1/(2B) right of it, which keeps the
+earlier order of a 1:N mirror with an odd N. The following orders result:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Ratio
+     - Order between the dummies
+   * - 4 or 1:4
+     - out out ref out out
+   * - 5 or 1:5
+     - out out ref out out out
+   * - 2:1
+     - ref out ref
+   * - 2:2
+     - ref out out ref
+   * - 8:4
+     - ref out ref ref out ref ref out ref ref out ref
+   * - 3:5
+     - out ref out ref out out ref out
+
+With ``wout`` the output fingers (and their cascodes) have their own width,
+for example 2 x 10 um : 1 x 11 um for k = 0.55. The mirror fingers are
+aligned at their gate side and the cascode fingers at theirs, so the x
+centroids stay in the middle but the y centroid of the wider kind is higher
+in the mirror row. Each dummy takes the width of the finger beside it.
+
+With ``cascode 0`` the cascode row, the tail track and VCASC are left out.
+Each reference drain is joined to the gates as the diode at IIN, and each
+output drain goes to IOUT. The mirrors in the chain of an enhanced source
+follower are drawn in this way, because each node of the chain adds a pole
+to the follower's feedback loop and a cascode node would add one more.
+``lc`` is then not needed. The devices of a mirror without cascode are connected as follows,
+for type n:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - Fingers
+   * - M1, reference
+     - IIN
+     - IIN
+     - VSS
+     - A
+   * - M2, output
+     - IOUT
+     - IIN
+     - VSS
+     - B
+
+Several mirrors can be drawn into one cell. ``labels`` then names each
+mirror's nets after the nets of that cell, and ``ports`` keeps the labels
+that are not pins of the cell as plain labels, for example:
+
+.. code-block:: tcl
+
+   laret::cascode_mirror {type n w 1 l 0.45 ratio 1:5 cascode 0
+       labels {IIN x7 IOUT OUT} ports {IOUT VSS} ring_name M2M7 origin {0 20}}
+
+``ring_name`` writes a plain label on the upper side of the ring, and the
+rail label stays on its lower side. The guard-ring check reads both from the
+Metal1 text layer and prints both (``named M2M7,VSS``), so a later step can
+find that ring by its name. Magic's extraction keeps the rail name for the
+ring's net, whether the rail label is a port or a plain label. This was
+found with ``extract all`` and ``ext2spice`` in Magic on mirrors with the
+ring names M3M4 and A, and the test cell laret_mirror_simple passes LVS
+with its ring named M3M4 and the port VSS. A ring name must differ from the
+mirror's nets, and a label renamed to an empty name is not written.
+
+Besides the test cells, the following mirrors passed the kit's DRC in
+``signoff run signoff/laret.toml --only drc``, with the layout script of
+laret_mirror_simple changed for each run (library as at commit c497812).
+They were not run through LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Mirror
+     - Use
+   * - type p, w 2 um, l 0.4 um, ratio 8:4, cascode 0
+     - M3 to M4 of refbuf_efn
+   * - type n, w 1.5 um, l 0.45 um, ratio 1:1, cascode 0
+     - M5 to M6 of refbuf_efn
+   * - type n, w 1 um, l 0.45 um, ratio 1:5, cascode 0
+     - M7 to M2 of refbuf_efn
+   * - type p, w 0.35 um, l 0.7 um, ratio 1:14, cascode 0
+     - sizes of MB0 and MB1 of refbuf_efn
+   * - type n, w 10 um, l 0.45 um, ratio 2:1, wout 11 um, lc 0.45 um
+     - 2:1 with wout and its cascode row
+   * - type p, w 4 um, l 0.45 um, ratio 2:2, cascode 0
+     - M5 to M6 of refbuf_efp
+   * - type p, w 6 um, l 0.45 um, ratio 1:3, cascode 0
+     - M7 to M2 of refbuf_efp
+   * - type n, w 2 um, l 1 um, ratio 1:29, cascode 0
+     - MB0 to MB1 of refbuf_efp
+   * - type p, w 4 um, l 1 um, ratio 3:5, wout 2 um, lc 1 um
+     - both counts odd, with a cascode row
+   * - type n, w 0.3 um, l 0.45 um, ratio 1, cascode 0
+     - smallest mirror without cascode
 
 Differential pair
 -----------------
@@ -614,7 +752,8 @@ an unknown type, a size under its minimum, a ratio or a number of units that
 is not a whole number of 1 or more, a tap outside 1 to N - 1, a MIM unit
 outside 7 um to 75 um or off the 0.01 um step, a number of rows or columns
 that is not an even whole number of 2 or more, a missing required parameter,
-an unknown key, a malformed box or origin and a label with spaces. A params argument that is not a dict is
+an unknown key, a malformed box or origin, a label with spaces, a cascode
+other than 0 or 1, and a label or port that the mirror does not draw. A params argument that is not a dict is
 reported as parameter ``params``. For example, a mirror called without ``lc``
 stops with ``laret::cascode_mirror: parameter lc is required``. You can catch
 the error in a layout script:
@@ -661,6 +800,10 @@ the DRC and LVS decks of the PDK and extracts for the testbench.
    * - laret_mirror_p
      - Cascode mirror, type p, w 12 um, l 1 um, ratio 4, lc 1 um
      - IIN IOUT VCASC VDD
+   * - laret_mirror_simple
+     - Mirror without cascode, type n, w 10 um, l 0.45 um, ratio 2:1, wout
+       11 um, ring named M3M4
+     - IIN IOUT VSS
    * - laret_pair_p
      - Differential pair, type p, w 20 um, l 0.5 um, 4 fingers a side, ring
        labelled B
