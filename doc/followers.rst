@@ -536,3 +536,231 @@ mirror.
 
 The figures are from ``tclsh tests/run.tcl`` at commit 4d84362. Both ring
 as expected, well past the 5 % limit.
+
+refbuf_efp layout
+-----------------
+
+``layout/refbuf_efp.tcl`` draws the cell from the Laret primitives, and
+``make`` writes it to ``build/gds/refbuf_efp.gds``. Every group of devices
+has a guard ring of its own, and the guard-ring check finds all 102 MOS
+groups in their own rings.
+
+.. figure:: images/refbuf_efp.png
+   :width: 70 %
+
+   refbuf_efp. The chain is at the top: MB2 and MB3, M7:M2 and M5:M6 in the
+   upper row, M1 and M3:M4 below them. MB0:MB1 runs under the chain, and the
+   three rows of bypass capacitors (MC2, then MC1 in two rows) are at the
+   bottom.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Group
+     - Ring
+     - Drawing
+   * - M1
+     - ntap, OUT
+     - 12 fingers of 10 um with a dummy at each end, in an NWell of its own
+       that holds no other device. Sources, body and dummies are OUT.
+   * - M3:M4
+     - ptap, VSS
+     - ``laret::cascode_mirror``, ``cascode 0``, ``ratio 2:1``, w 10 um,
+       ``wout 11``
+   * - M5:M6
+     - ntap, VDD
+     - ``laret::cascode_mirror``, ``cascode 0``, ``ratio 2:2``, w 4 um
+   * - M7:M2
+     - ntap, VDD
+     - ``laret::cascode_mirror``, ``cascode 0``, ``ratio 1:3``, w 6 um
+   * - MB0:MB1
+     - ptap, VSS
+     - ``laret::cascode_mirror``, ``cascode 0``, ``ratio 1:29``, w 2 um,
+       l 1 um
+   * - MB2, MB3
+     - ptap, VSS
+     - One finger of 3 um and two of 6 um in one row, gates joined on IBIAS
+   * - MC2, MC1
+     - ptap, VSS
+     - Rows of 12 fingers of 10 um by 5 um, one row for MC2 and two for MC1,
+       each row in its own ring
+
+The chain runs around the four chain groups in order, so each of its nodes
+crosses only one gap: d1 from M1 to M3:M4, x5 from M3:M4 up to M5:M6, x7
+from M5:M6 to M7:M2 and on to MB3, and OUT from M2 back down to the source
+track of M1 on Metal3. The chain nodes run on Metal2. IBIAS, nb1 and nb3 run
+on Metal3 trunks down the left edge to MB0:MB1 and the capacitor rows. The
+pins are labelled as ports on metal: VG on Metal2 at the left of M1, IBIAS on
+its Metal3 trunk, OUT on the ring of M1, VDD and VSS on the rings.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+The follower bench instantiates both cells, so ``signoff run`` measures the
+follower rows on the extracted netlists only once refbuf_efn has a layout
+too. Until then, the figures below come from ``signoff sim
+signoff/refbuf.toml follower --corner CORNER``, which runs the bench on the
+extracted refbuf_efp and the schematic of refbuf_efn. The tt run was made at
+commit cc41ac8 and the two ss runs at commit 6ae889b, which draws the same
+layout. The schematic figures are those of the Results section.
+
+.. list-table:: REFP, schematic against extracted
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - ss_3v0_cold, schematic
+     - ss_3v0_cold, extracted
+     - ss_3v0_hot, schematic
+     - ss_3v0_hot, extracted
+   * - err_p_uv, 2 pF
+     - 7.9
+     - 5.06
+     - 6.2
+     - 3.46
+     - 10.0
+     - 5.76
+   * - settle_p_ns, 2 pF
+     - 3.47
+     - 3.51
+     - 3.39
+     - 3.43
+     - 4.01
+     - 4.04
+   * - os_p_pct, 2 pF
+     - 2.62
+     - 2.80
+     - 2.14
+     - 2.39
+     - 2.09
+     - 2.47
+   * - os_p_pct, 4 pF
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - os0_p_pct
+     - 3.43
+     - 5.80
+     - 3.26
+     - 5.47
+     - 3.11
+     - 5.22
+   * - err_p_uv, 4 pF
+     - 112.8
+     - 100.8
+     - 95.5
+     - 82.0
+     - 550.4
+     - 487.2
+
+Every REFP row holds on the extracted cell: the error at 2 pF is at most
+5.76 uV against 341.8 uV, the overshoot with CL at most 2.80 % against 5 %,
+and the overshoot with CL disconnected at most 5.80 % against 20 %. Two
+figures move by more than 20 %: os0_p_pct rises by about 70 % at every
+corner, and err_p_uv falls by 36 % to 44 %.
+
+The node capacitances below are at tt, from the operating point of each
+netlist with OUT held at 2.0 V (``follower::op_deck`` and
+``follower::node_capacitance`` of ``benches/follower_lib.tcl``, called from a
+scratch script that is not kept). The device part counts every gate, drain,
+overlap and junction on the node, and the wiring part adds the extracted
+capacitors from the node to every other net.
+
+.. list-table:: Node capacitance at tt (fF)
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Node
+     - Schematic
+     - Extracted, devices
+     - Extracted, wiring
+     - Extracted, total
+   * - d1
+     - 83.1
+     - 72.0
+     - 31.9
+     - 103.9
+   * - x5
+     - 30.7
+     - 30.4
+     - 10.4
+     - 40.8
+   * - x7
+     - 47.5
+     - 40.7
+     - 14.5
+     - 55.2
+   * - OUT
+     - 153.3
+     - 141.2
+     - 39.7
+     - 180.9
+
+To find the node that moves os0_p_pct, the tt deck with 2 pF that signoff
+wrote was run again with the wiring capacitors of one node removed from the
+extracted netlist at a time (the same commit):
+
+.. list-table:: tt, 2 pF, extracted refbuf_efp
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Wiring capacitors removed
+     - os0_p_pct
+     - os_p_pct
+     - err_p_uv
+   * - none
+     - 5.80
+     - 2.80
+     - 5.06
+   * - all
+     - 5.20
+     - 0.29
+     - 6.06
+   * - every one on OUT
+     - 3.49
+     - 2.47
+     - 4.60
+   * - OUT to d1 only (20.2 fF)
+     - 4.31
+     - 2.70
+     - 5.07
+   * - OUT to VG only (10.9 fF)
+     - 5.76
+     - 2.86
+     - 5.06
+   * - every one on d1
+     - 4.45
+     - 2.33
+     - 5.07
+   * - every one on x5
+     - 6.57
+     - 1.66
+     - 5.03
+   * - every one on x7
+     - 6.83
+     - 1.03
+     - 4.18
+
+The rise of os0_p_pct comes from the wiring on OUT. With it removed the
+figure is 3.49 %, as on the schematic. The largest single part is the
+20.2 fF between OUT and d1, where the source track of M1 (OUT) runs beside
+its drain track (d1) over all 12 fingers, so the output step couples into the
+sensing node of the chain. That capacitor alone accounts for 1.5 of
+the 2.4 points. Removing the wiring on x5 or x7 raises the figure instead.
+With all wiring removed the figure is 5.20 %, and there the extracted devices
+put about 12 fF less on OUT and 11 fF less on d1 than the schematic model of
+the multi-finger devices. The fall of err_p_uv, a residual of a few
+microvolts, comes mostly from the devices as extracted (6.06 uV without any
+wiring against 7.9 uV on the schematic), and no single node's wiring moves it
+by more than 0.9 uV.
+
+Note that Magic extracts no junction capacitance between the NWell of M1 and
+the substrate (OUT has 1.67 fF to VSS in all), so the well of about 440 um2
+that now hangs on OUT is not in these figures. The schematic has no such
+capacitance either.
