@@ -345,8 +345,8 @@ signoff/refbuf.toml`` runs it at tt, ss_3v0_cold and ss_3v0_hot with 2 pF and
 
 The project's own rows in ``signoff/refbuf.toml`` hold each side's error at
 2 pF to 341.8 uV, its overshoot to 5 % at 2 pF and 4 pF and to 20 % with CL
-disconnected, at tt, ss_3v0_cold and ss_3v0_hot. Until the layouts exist,
-each row is held on the schematic by a goal.
+disconnected, at tt, ss_3v0_cold and ss_3v0_hot. Until the layouts of both
+cells exist, each row is held on the schematic by a goal.
 
 Results
 -------
@@ -495,6 +495,217 @@ largest value is a shallow rise of a few percent at 2 MHz to 5 MHz, where the
 bias filter acts (161 Ohm on REFN and 189 Ohm on REFP at tt). REFP also shows
 a peak of 189.3 Ohm at 174 MHz at tt, less than 1 % above its low-frequency
 value.
+
+Layout of refbuf_efn
+--------------------
+
+``layout/refbuf_efn.tcl`` draws the cell into ``build/gds/refbuf_efn.gds``
+from the laret primitives. The bottom row holds the follower M1, the mirrors
+M5:M6 and M7:M2 and the filter resistor MR, each in its own ptap ring, and
+the filter capacitor MC in an ntap ring. The top row holds the mirror M3:M4
+above M1 and the bias row MB0 and MB1 above M7:M2 and MR, each in an ntap
+ring. The VSS rings are joined in Metal1 across the gaps of the bottom row,
+and the VDD rings across the gaps between them.
+
+.. figure:: images/refbuf_efn.png
+   :width: 90 %
+
+   refbuf_efn, with M1, M5:M6, M7:M2, MR and MC along the bottom (left to
+   right) and M3:M4 and the bias row MB1, MB0 along the top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Devices
+     - Drawing
+   * - M1
+     - Four fingers of 8 um by 0.45 um between two dummies tied to VSS,
+       drawn with ``laret::finger``. Sources on OUT and drains on d1 run to
+       two Metal2 tracks above the row, and the gates are joined below it.
+   * - M3:M4
+     - ``laret::cascode_mirror`` with ``cascode 0`` and ``ratio 8:4``,
+       fingers of 2 um by 0.4 um, labels IIN as d1 and IOUT as x5
+   * - M5:M6
+     - ``cascode 0``, ``ratio 1:1``, 1.5 um by 0.45 um, IIN as x5 and IOUT
+       as x7
+   * - M7:M2
+     - ``cascode 0``, ``ratio 1:5``, 1 um by 0.45 um, IIN as x7 and IOUT as
+       OUT, with the ring named M2M7
+   * - MB0, MB1
+     - One row of 0.35 um by 0.7 um fingers from ``laret::finger``: a
+       dummy, 14 fingers of MB1, MB0 and a dummy. The mirror primitive joins
+       every gate of a row, and MB1 takes its gate from b1 while MB0 is a
+       diode on IBIAS, so the row is drawn by hand.
+   * - MR
+     - One finger of 0.3 um by 10 um with its gate tied to the VDD ring of MC
+   * - MC
+     - Two fingers of 10 um by 10 um, so that the block is closer to
+       square. Sources and drains are tied to the ring, and LVS merges the
+       fingers into the 20 um device of the schematic.
+
+The chain nets d1, x5 and x7 run in Metal3 between the mirror tracks. OUT
+runs in Metal3 under the cell from the M1 sources to the M2 drains, and b1
+and IBIAS run in Metal3 between MR, the bias row and MC. The pins VDD and
+VSS are the ring labels, VG is labelled on Metal2 at the left edge, and OUT
+and IBIAS are labelled on their Metal3. The guard-ring check
+(``make check-guard-rings``) finds all 52 MOS groups in a ring of their own
+and prints the ring of M7:M2 as ``named M2M7,VSS``.
+
+``signoff run signoff/refbuf.toml`` at commit 005e707 passes drc, lvs (11
+devices and 5 ports) and pex on the cell, with an area of 1985.4 um2 and
+95.4 fF of wiring capacitance.
+
+Extracted results
+~~~~~~~~~~~~~~~~~
+
+The follower bench instantiates both cells. With refbuf_efn drawn and
+refbuf_efp not, sign-off simulates the extracted refbuf_efn beside the
+schematic refbuf_efp, and files every REFN row as held on the schematic
+until refbuf_efp has a layout too. The REFN figures below are therefore the
+extracted cell's, from ``signoff run signoff/refbuf.toml`` at commit 005e707.
+The schematic figures are from ``signoff sim signoff/refbuf.toml follower
+--schematic`` on the same commit, and match the table under Results.
+
+.. list-table:: refbuf_efn, schematic and extracted, CL = 2 pF
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt
+     - tt, extracted
+     - ss_3v0_cold
+     - ss_3v0_cold, extracted
+     - ss_3v0_hot
+     - ss_3v0_hot, extracted
+   * - err_n_uv
+     - 4.1
+     - 5.6
+     - 4.8
+     - 6.2
+     - 6.4
+     - 7.8
+   * - settle_n_ns
+     - 3.24
+     - 4.38
+     - 3.16
+     - 4.23
+     - 3.60
+     - 5.15
+   * - os_n_pct
+     - 0.68
+     - 7.81
+     - 0.69
+     - 8.03
+     - 0.28
+     - 6.57
+   * - os0_n_pct
+     - 2.81
+     - 2.55
+     - 2.86
+     - 2.57
+     - 2.59
+     - 2.36
+   * - rec_n_pct
+     - 1.93
+     - 14.25
+     - 3.32
+     - 18.01
+     - 0.67
+     - 11.62
+
+.. list-table:: refbuf_efn, schematic and extracted, CL = 4 pF
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt
+     - tt, extracted
+     - ss_3v0_cold
+     - ss_3v0_cold, extracted
+     - ss_3v0_hot
+     - ss_3v0_hot, extracted
+   * - err_n_uv
+     - 122.9
+     - 12.9
+     - 70.9
+     - 14.6
+     - 908.7
+     - 129.2
+   * - settle_n_ns
+     - 7.02
+     - 6.12
+     - 6.79
+     - 5.95
+     - 8.08
+     - 7.18
+   * - os_n_pct
+     - 0.00
+     - 0.01
+     - 0.00
+     - 0.01
+     - 0.00
+     - 0.00
+
+The error at 2 pF stays far inside the 341.8 uV of its row, and the open
+overshoot stays near 2.5 % against 20 %. The overshoot with CL held on the
+output misses its 5 % limit at every corner with 2 pF (8.03 % at worst, at
+ss_3v0_cold), and the recovery overshoot and settle_n_ns grow with it. With
+4 pF the chain is damped by the load, and the faster pull-down of the
+underdamped chain brings the error at ss_3v0_hot down from 909 uV to
+129 uV.
+
+The chain node that moved the overshoot was found by taking the wiring
+capacitors of one node out of the extracted netlist and running the deck of
+the ss_3v0_cold, 2 pF run again (ngspice and ``benches/follower_figures.tcl``
+by hand in a scratch folder, same commit). The device capacitance of each
+node is the schematic estimate from the operating point (``tclsh
+tests/run.tcl``, group ``chain``, at tt).
+
+.. list-table:: Chain nodes at ss_3v0_cold, 2 pF
+   :header-rows: 1
+   :widths: 16 20 20 22 22
+
+   * - Node
+     - Devices (fF)
+     - Wiring (fF)
+     - os_n_pct without this wiring
+     - rec_n_pct without this wiring
+   * - d1
+     - 44.2
+     - 21.3
+     - 5.08
+     - 15.05
+   * - x5
+     - 7.7
+     - 8.3
+     - 4.96
+     - 14.69
+   * - x7
+     - 13.0
+     - 15.0
+     - 2.61
+     - 5.00
+   * - OUT
+     - 2 pF load
+     - 12.4
+     - 7.48
+     - 16.97
+   * - every node
+     - (all)
+     - 95.4 in the cell
+     - 0.03
+     - 1.06
+
+x7 is the node that did it. It is the slowest pole of the chain (1.77 GHz
+at tt on the schematic), and its wiring more than doubles its capacitance.
+Most of that wiring is the Metal2 track that joins the 14 drains of MB1
+along the bias row, beside the VDD rail track, and the Metal3 riser from
+M7:M2 up to that row (x7 has 7.3 fF to VDD and 5.4 fF to VSS). A bias row
+folded next to M7:M2, so that x7 stays short, is the layout change that this
+points to. Note that with every wiring capacitor taken out the overshoot is
+0.03 %, below the schematic's 0.69 %, so the unshared diffusions of the
+drawn fingers do not cost damping.
 
 Recovery
 --------
