@@ -206,9 +206,51 @@ set mr_gate_y [expr {$pad_y1 + 0.3}]
 laret::paint_rect metal1 [list [expr {$mr_gate_x - 0.5}] $pad_y0 [expr {$mr_gate_x + 0.5}] [expr {$mr_gate_y + 0.2}]]
 laret::via1_at $mr_gate_x $mr_gate_y
 
-# Draw MC, the 20 um by 10 um PMOS capacitor, as two fingers of 10 um
+# Draw M3:M4, 8:4, above M1 and M5:M6
+set bottom_high [tcl::mathfunc::max [lindex $m1_ring 3] [lindex $m56_ring 3] [lindex $m72_ring 3]]
+set m34_origin [list 0 [expr {$bottom_high + $space}]]
+set m34_ring [laret::cascode_mirror [list type p w 2 l 0.4 ratio 8:4 cascode 0 \
+    origin $m34_origin labels {IIN d1 IOUT x5} ports VDD]]
+set m34 [mirror_tracks p 2 0.4 8:4 $m34_origin]
+
+# Draw MB1 (14 fingers) and MB0 in one row between dummies, just above M7:M2
+set lb 0.7
+set wb 0.35
+set spanb [expr {$lb + 2 * [laret::rule diff_extension]}]
+set llx [expr {[lindex $m34_ring 2] + $space + $ntap}]
+set lly [expr {[tcl::mathfunc::max [lindex $m72_ring 3] [lindex $mr_ring 3]] + $space + $ntap}]
+set row_low [expr {$lly + 1.0}]
+set bias [finger_row p $wb $lb bottom $llx $row_low 17]
+set x7_y [expr {$row_low + $wb + 0.45}]
+set ibias_y [expr {$x7_y + 3 * $pitch}]
+set urx [expr {[dict get [lindex $bias end] centre] + $spanb / 2.0 + $margin}]
+set ury [expr {max($ibias_y + 1.0, [lindex $m34_ring 1] + 1.0)}]
+set mb_ring [laret::guard_ring [list type ntap box [list $llx $lly $urx $ury] label VDD]]
+tie_dummies $bias $lb $llx $urx [expr {$row_low - 0.5}] [expr {$ibias_y + 0.5}]
+set mb1 [lrange $bias 1 14]
+set mb0 [lindex $bias 15]
+
+# Run the MB sources up to the ring in Metal1
+foreach finger [concat $mb1 [list $mb0]] {
+    laret::strip_to $finger right $ury
+}
+
+# Join the MB1 drains on x7 and its gates on b1
+set drains {}
+foreach finger $mb1 {
+    laret::strip_to $finger left [expr {$x7_y + $half}]
+    laret::via1_at [dict get $finger left] $x7_y
+    lappend drains [dict get $finger left]
+}
+laret::track metal2 [lindex $drains 0] [lindex $drains end] $x7_y
+set mb_bar_y [expr {$row_low - 0.32}]
+laret::paint_rect metal1 [list [expr {[dict get [lindex $mb1 0] centre] - $lb / 2.0 + 0.02}] \
+    [expr {$row_low - 0.5}] [expr {[dict get [lindex $mb1 end] centre] + $lb / 2.0 - 0.02}] \
+    [expr {$row_low - [laret::rule gate_pad_offset]}]]
+
+# Draw MC, the 20 um by 10 um PMOS capacitor, as two fingers of 10 um, right of the bias row
 set lc 10
-set llx [expr {[lindex $mr_ring 2] + $space + $ntap}]
+set llx [expr {max([lindex $mr_ring 2], [lindex $mb_ring 2]) + $space + $ntap}]
 set lly $ntap
 set row_low [expr {$lly + 1.0}]
 set capacitor [finger_row p 10 $lc bottom $llx $row_low 2]
@@ -232,56 +274,6 @@ set mc_side_x [expr {[lindex $mc_ring 0] + [laret::rule ntap_well] + [laret::rul
 laret::via1_at $mc_side_x $mr_gate_y
 laret::track metal2 $mr_gate_x $mc_side_x $mr_gate_y
 
-# Draw M3:M4, 8:4, above M1 and M5:M6
-set bottom_high [tcl::mathfunc::max [lindex $m1_ring 3] [lindex $m56_ring 3] [lindex $m72_ring 3]]
-set m34_origin [list 0 [expr {$bottom_high + $space}]]
-set m34_ring [laret::cascode_mirror [list type p w 2 l 0.4 ratio 8:4 cascode 0 \
-    origin $m34_origin labels {IIN d1 IOUT x5} ports VDD]]
-set m34 [mirror_tracks p 2 0.4 8:4 $m34_origin]
-
-# Draw MB1 (14 fingers) and MB0 in one row between dummies
-set lb 0.7
-set wb 0.35
-set spanb [expr {$lb + 2 * [laret::rule diff_extension]}]
-set llx [expr {[lindex $m34_ring 2] + $space + $ntap}]
-set lly [expr {[tcl::mathfunc::max [lindex $m72_ring 3] [lindex $mr_ring 3] [lindex $mc_ring 3]] \
-    + $space + $ntap}]
-set row_low [expr {$lly + 1.0}]
-set bias [finger_row p $wb $lb bottom $llx $row_low 17]
-set rail_y [expr {$row_low + $wb + 0.45}]
-set x7_y [expr {$rail_y + $pitch}]
-set ibias_y [expr {$x7_y + $pitch}]
-set urx [expr {[dict get [lindex $bias end] centre] + $spanb / 2.0 + $margin}]
-set ury [expr {$ibias_y + 1.0}]
-set mb_ring [laret::guard_ring [list type ntap box [list $llx $lly $urx $ury] label VDD]]
-tie_dummies $bias $lb $llx $urx [expr {$row_low - 0.5}] [expr {$ibias_y + 0.5}]
-set mb1 [lrange $bias 1 14]
-set mb0 [lindex $bias 15]
-
-# Tie the MB sources to the ring through the dummy columns
-set dummy_left [dict get [lindex $bias 0] centre]
-set dummy_right [dict get [lindex $bias end] centre]
-laret::via1_at $dummy_left $rail_y
-laret::via1_at $dummy_right $rail_y
-laret::track metal2 $dummy_left $dummy_right $rail_y
-foreach finger [concat $mb1 [list $mb0]] {
-    laret::strip_to $finger right [expr {$rail_y + $half}]
-    laret::via1_at [dict get $finger right] $rail_y
-}
-
-# Join the MB1 drains on x7 and its gates on b1
-set drains {}
-foreach finger $mb1 {
-    laret::strip_to $finger left [expr {$x7_y + $half}]
-    laret::via1_at [dict get $finger left] $x7_y
-    lappend drains [dict get $finger left]
-}
-laret::track metal2 [lindex $drains 0] [lindex $drains end] $x7_y
-set mb_bar_y [expr {$row_low - 0.32}]
-laret::paint_rect metal1 [list [expr {[dict get [lindex $mb1 0] centre] - $lb / 2.0 + 0.02}] \
-    [expr {$row_low - 0.5}] [expr {[dict get [lindex $mb1 end] centre] + $lb / 2.0 - 0.02}] \
-    [expr {$row_low - [laret::rule gate_pad_offset]}]]
-
 # Make MB0 a diode and take its drain up to IBIAS
 lassign [dict get $mb0 pad] pad_x0 pad_y0 pad_x1 pad_y1
 laret::strip_to $mb0 left $pad_y0
@@ -295,7 +287,7 @@ bridge $m1_ring $m56_ring 0 0
 bridge $m56_ring $m72_ring 0 0
 bridge $m72_ring $mr_ring 0 0
 bridge $m34_ring $mb_ring [laret::rule ntap_well] [laret::rule ntap_well]
-bridge $mc_ring $mb_ring [laret::rule ntap_well] [laret::rule ntap_well]
+bridge $mb_ring $mc_ring [laret::rule ntap_well] [laret::rule ntap_well]
 
 # Route d1 from the M1 drains up to the M3 input
 set x [dict get [lindex $active 2] right]
