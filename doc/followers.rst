@@ -501,17 +501,19 @@ Layout of refbuf_efn
 
 ``layout/refbuf_efn.tcl`` draws the cell into ``build/gds/refbuf_efn.gds``
 from the laret primitives. The bottom row holds the follower M1, the mirrors
-M5:M6 and M7:M2 and the filter resistor MR, each in its own ptap ring, and
-the filter capacitor MC in an ntap ring. The top row holds the mirror M3:M4
-above M1 and the bias row MB0 and MB1 above M7:M2 and MR, each in an ntap
-ring. The VSS rings are joined in Metal1 across the gaps of the bottom row,
-and the VDD rings across the gaps between them.
+M5:M6 and M7:M2 and the filter resistor MR, each in its own ptap ring. The
+mirror M3:M4 is placed above M1 and M5:M6, and the bias row MB0 and MB1 sits
+one ring gap above M7:M2 and MR, so that the x7 riser from the M7 input to
+the MB1 drains stays short. The filter capacitor MC is placed at the right
+end, beside the bias row. M3:M4, the bias row and MC each have an ntap ring.
+The VSS rings are joined in Metal1 across the gaps of the bottom row, and the
+VDD rings across the gaps between them.
 
 .. figure:: images/refbuf_efn.png
    :width: 90 %
 
-   refbuf_efn, with M1, M5:M6, M7:M2, MR and MC along the bottom (left to
-   right) and M3:M4 and the bias row MB1, MB0 along the top.
+   refbuf_efn, with M1, M5:M6, M7:M2 and MR along the bottom (left to
+   right), M3:M4 and the bias row MB1, MB0 above them, and MC at the right.
 
 .. list-table::
    :header-rows: 1
@@ -536,7 +538,8 @@ and the VDD rings across the gaps between them.
      - One row of 0.35 um by 0.7 um fingers from ``laret::finger``: a
        dummy, 14 fingers of MB1, MB0 and a dummy. The mirror primitive joins
        every gate of a row, and MB1 takes its gate from b1 while MB0 is a
-       diode on IBIAS, so the row is drawn by hand.
+       diode on IBIAS, so the row is drawn by hand. The sources run up to
+       the ring in Metal1, so no VDD track lies beside the x7 track.
    * - MR
      - One finger of 0.3 um by 10 um with its gate tied to the VDD ring of MC
    * - MC
@@ -552,9 +555,9 @@ and IBIAS are labelled on their Metal3. The guard-ring check
 (``make check-guard-rings``) finds all 52 MOS groups in a ring of their own
 and prints the ring of M7:M2 as ``named M2M7,VSS``.
 
-``signoff run signoff/refbuf.toml`` at commit 005e707 passes drc, lvs (11
-devices and 5 ports) and pex on the cell, with an area of 1985.4 um2 and
-95.4 fF of wiring capacitance.
+``signoff run signoff/refbuf.toml -j 4`` at commit ccb5599 passes drc, lvs
+(11 devices and 5 ports) and pex on the cell, with an area of 2152.4 um2 and
+91.3 fF of wiring capacitance.
 
 Extracted results
 ~~~~~~~~~~~~~~~~~
@@ -563,9 +566,9 @@ The follower bench instantiates both cells. With refbuf_efn drawn and
 refbuf_efp not, sign-off simulates the extracted refbuf_efn beside the
 schematic refbuf_efp, and files every REFN row as held on the schematic
 until refbuf_efp has a layout too. The REFN figures below are therefore the
-extracted cell's, from ``signoff run signoff/refbuf.toml`` at commit 005e707.
-The schematic figures are from ``signoff sim signoff/refbuf.toml follower
---schematic`` on the same commit, and match the table under Results.
+extracted cell's, from ``signoff run signoff/refbuf.toml -j 4`` at commit
+ccb5599. The schematic figures are from ``signoff sim signoff/refbuf.toml
+follower --schematic`` at commit 005e707, and match the table under Results.
 
 .. list-table:: refbuf_efn, schematic and extracted, CL = 2 pF
    :header-rows: 1
@@ -580,39 +583,39 @@ The schematic figures are from ``signoff sim signoff/refbuf.toml follower
      - ss_3v0_hot, extracted
    * - err_n_uv
      - 4.1
-     - 5.6
+     - 6.1
      - 4.8
-     - 6.2
+     - 7.2
      - 6.4
-     - 7.8
+     - 9.0
    * - settle_n_ns
      - 3.24
-     - 4.38
-     - 3.16
      - 4.23
+     - 3.16
+     - 4.09
      - 3.60
-     - 5.15
+     - 4.95
    * - os_n_pct
      - 0.68
-     - 7.81
+     - 6.48
      - 0.69
-     - 8.03
+     - 6.69
      - 0.28
-     - 6.57
+     - 5.30
    * - os0_n_pct
      - 2.81
-     - 2.55
+     - 2.99
      - 2.86
-     - 2.57
+     - 2.98
      - 2.59
-     - 2.36
+     - 2.76
    * - rec_n_pct
      - 1.93
-     - 14.25
+     - 11.31
      - 3.32
-     - 18.01
+     - 14.62
      - 0.67
-     - 11.62
+     - 8.88
 
 .. list-table:: refbuf_efn, schematic and extracted, CL = 4 pF
    :header-rows: 1
@@ -627,42 +630,45 @@ The schematic figures are from ``signoff sim signoff/refbuf.toml follower
      - ss_3v0_hot, extracted
    * - err_n_uv
      - 122.9
-     - 12.9
+     - 12.6
      - 70.9
-     - 14.6
+     - 14.7
      - 908.7
-     - 129.2
+     - 282.2
    * - settle_n_ns
      - 7.02
-     - 6.12
+     - 6.37
      - 6.79
-     - 5.95
+     - 6.18
      - 8.08
-     - 7.18
+     - 7.48
    * - os_n_pct
      - 0.00
-     - 0.01
      - 0.00
-     - 0.01
+     - 0.00
+     - 0.00
      - 0.00
      - 0.00
 
 The error at 2 pF stays far inside the 341.8 uV of its row, and the open
-overshoot stays near 2.5 % against 20 %. The overshoot with CL held on the
-output misses its 5 % limit at every corner with 2 pF (8.03 % at worst, at
-ss_3v0_cold), and the recovery overshoot and settle_n_ns grow with it. With
-4 pF the chain is damped by the load, and the faster pull-down of the
-underdamped chain brings the error at ss_3v0_hot down from 909 uV to
-129 uV.
+overshoot stays near 3 % against 20 %. The overshoot with CL held on the
+output still misses its 5 % limit at every corner with 2 pF (6.69 % at
+worst, at ss_3v0_cold), and the recovery overshoot and settle_n_ns grow with
+it. With 4 pF the chain is damped by the load, and the faster pull-down of
+the underdamped chain brings the error at ss_3v0_hot down from 909 uV to
+282 uV.
 
-The chain node that moved the overshoot was found by taking the wiring
-capacitors of one node out of the extracted netlist and running the deck of
-the ss_3v0_cold, 2 pF run again (ngspice and ``benches/follower_figures.tcl``
-by hand in a scratch folder, same commit). The device capacitance of each
-node is the schematic estimate from the operating point (``tclsh
-tests/run.tcl``, group ``chain``, at tt).
+Chain node wiring
+~~~~~~~~~~~~~~~~~
 
-.. list-table:: Chain nodes at ss_3v0_cold, 2 pF
+The first layout (commit 005e707) was probed by taking the wiring capacitors
+of one node out of the extracted netlist and running the deck of the
+ss_3v0_cold, 2 pF run again (ngspice and ``benches/follower_figures.tcl`` by
+hand in a scratch folder, same commit). The device capacitance of each node
+is the schematic estimate from the operating point (``tclsh tests/run.tcl``,
+group ``chain``, at tt).
+
+.. list-table:: Chain nodes of the first layout at ss_3v0_cold, 2 pF
    :header-rows: 1
    :widths: 16 20 20 22 22
 
@@ -697,15 +703,70 @@ tests/run.tcl``, group ``chain``, at tt).
      - 0.03
      - 1.06
 
-x7 is the node that did it. It is the slowest pole of the chain (1.77 GHz
-at tt on the schematic), and its wiring more than doubles its capacitance.
-Most of that wiring is the Metal2 track that joins the 14 drains of MB1
-along the bias row, beside the VDD rail track, and the Metal3 riser from
-M7:M2 up to that row (x7 has 7.3 fF to VDD and 5.4 fF to VSS). A bias row
-folded next to M7:M2, so that x7 stays short, is the layout change that this
-points to. Note that with every wiring capacitor taken out the overshoot is
-0.03 %, below the schematic's 0.69 %, so the unshared diffusions of the
-drawn fingers do not cost damping.
+x7 is the slowest pole of the chain (1.77 GHz at tt on the schematic), and
+its wiring more than doubled its capacitance. In the same way, with only the
+x7 capacitors scaled, os_n_pct at ss_3v0_cold was 4.11 % at a quarter of
+them, 5.55 % at a half and 6.86 % at three quarters. With d1 and x5 as drawn,
+x7 must therefore carry less than about 6 fF of wiring. Note that with every
+wiring capacitor taken out the overshoot is 0.03 %, below the schematic's
+0.69 %, so the unshared diffusions of the drawn fingers do not cost damping.
+
+The floor plan was changed to shorten x7. The wiring of each node is the sum
+of its wiring capacitors in the netlist that ``signoff extract
+signoff/refbuf.toml refbuf_efn`` writes.
+
+.. list-table:: Floor plans, wiring in fF and os_n_pct at 2 pF
+   :header-rows: 1
+   :widths: 34 8 8 8 14 14 14
+
+   * - Floor plan
+     - d1
+     - x5
+     - x7
+     - tt
+     - ss_3v0_cold
+     - ss_3v0_hot
+   * - First layout, bias row above MC with a VDD track beside x7 (commit
+       005e707)
+     - 21.3
+     - 8.3
+     - 15.0
+     - 7.81
+     - 8.03
+     - 6.57
+   * - Bias row one ring gap above M7:M2, MC moved to the right end, MB
+       sources to the ring in Metal1 (commit ccb5599)
+     - 21.3
+     - 8.3
+     - 10.6
+     - 6.48
+     - 6.69
+     - 5.30
+   * - As above, with the d1 track of M1 one more pitch from the OUT track
+       (not kept)
+     - 21.0
+     - 8.4
+     - 10.6
+     - not run
+     - 6.68
+     - not run
+
+The third row was run by hand with the ss_3v0_cold, 2 pF deck of the second
+and its extracted cell in place, and it gained only 0.01 %, because most of
+the coupling from d1 to OUT lies between the interleaved source and drain
+strips of M1. It was therefore not kept.
+
+Of the 10.6 fF that remain on x7, 4.9 fF are to VSS, 3.3 fF to VDD, 1.1 fF
+to b1 and 0.9 fF to OUT. The VSS part lies in the two mirrors (the gate bar
+of M7:M2, its input track beside the rail track and the M6 output track) and
+in the 11 um of Metal3 from the M6 output to the M7 input, none of which this
+floor plan moved. Its split between them was not measured. The VDD and b1
+parts lie in the bias row, along the 24 um Metal2 track that joins the 14
+drains of MB1 above their gate bar. To bring x7
+under about 6 fF, MB1 would have to be split into two rows of seven fingers
+facing a shared x7 track, which halves that track, and the M6 to M7 link
+would have to rise to a higher metal. The follower_overshoot_n row therefore
+stays open, with 6.69 % at ss_3v0_cold as its best figure.
 
 Recovery
 --------
