@@ -1036,3 +1036,45 @@ Note that Magic extracts no junction capacitance between the NWell of M1 and
 the substrate (OUT has 1.67 fF to VSS in all), so the well of about 440 um2
 that now hangs on OUT is not in these figures. The schematic has no such
 capacitance either.
+
+Both followers extracted
+------------------------
+
+With both layouts drawn, ``signoff run signoff/refbuf.toml -j 3`` (at the
+merge of both layouts, commit MERGE) runs the follower bench on both extracted
+netlists at tt, ss_3v0_cold and ss_3v0_hot. The worst figure of each row is
+listed below. The figures equal those of the runs above, in which the other
+cell was the schematic, because the two followers share no node in the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Worst
+     - Limit
+     - Result
+   * - follower_error_n (2 pF)
+     - 9.04 uV
+     - 341.8 uV
+     - met
+   * - follower_error_p (2 pF)
+     - 5.76 uV
+     - 341.8 uV
+     - met
+   * - follower_overshoot_n (2 pF and 4 pF)
+     - 6.69 % (ss_3v0_cold, 2 pF)
+     - 5 %
+     - missed, listed in signoff/pending
+   * - follower_overshoot_p (2 pF and 4 pF)
+     - 2.80 %
+     - 5 %
+     - met
+   * - follower_overshoot_open_n
+     - 3.00 %
+     - 20 %
+     - met
+   * - follower_overshoot_open_p
+     - 5.80 %
+     - 20 %
+     - met
