@@ -1040,8 +1040,8 @@ capacitance either.
 Both followers extracted
 ------------------------
 
-With both layouts drawn, ``signoff run signoff/refbuf.toml -j 3`` (at the
-merge of both layouts, commit MERGE) runs the follower bench on both extracted
+With both layouts drawn, ``signoff run signoff/refbuf.toml -j 3`` (at commit
+f854aab) runs the follower bench on both extracted
 netlists at tt, ss_3v0_cold and ss_3v0_hot. The worst figure of each row is
 listed below. The figures equal those of the runs above, in which the other
 cell was the schematic, because the two followers share no node in the bench.
