@@ -213,40 +213,75 @@ set m34_ring [laret::cascode_mirror [list type p w 2 l 0.4 ratio 8:4 cascode 0 \
     origin $m34_origin labels {IIN d1 IOUT x5} ports VDD]]
 set m34 [mirror_tracks p 2 0.4 8:4 $m34_origin]
 
-# Draw MB1 (14 fingers) and MB0 in one row between dummies, just above M7:M2
+# Draw MB1 as two rows of seven fingers that face a shared x7 track, with MB0 in the upper row
 set lb 0.7
 set wb 0.35
 set spanb [expr {$lb + 2 * [laret::rule diff_extension]}]
 set llx [expr {[lindex $m34_ring 2] + $space + $ntap}]
 set lly [expr {[tcl::mathfunc::max [lindex $m72_ring 3] [lindex $mr_ring 3]] + $space + $ntap}]
 set row_low [expr {$lly + 1.0}]
-set bias [finger_row p $wb $lb bottom $llx $row_low 17]
 set x7_y [expr {$row_low + $wb + 0.45}]
-set ibias_y [expr {$x7_y + 3 * $pitch}]
-set urx [expr {[dict get [lindex $bias end] centre] + $spanb / 2.0 + $margin}]
+set vdd_y [expr {$x7_y + 2 * $pitch}]
+set upper_low [expr {$vdd_y + 0.45}]
+set lower [finger_row p $wb $lb bottom $llx $row_low 9]
+set upper [finger_row p $wb $lb top $llx $upper_low 10]
+set upper_bar_y [expr {$upper_low + $wb + 0.32}]
+set ibias_y [expr {$upper_bar_y + 1.5 * $pitch}]
+set urx [expr {[dict get [lindex $upper end] centre] + $spanb / 2.0 + $margin}]
 set ury [expr {max($ibias_y + 1.0, [lindex $m34_ring 1] + 1.0)}]
 set mb_ring [laret::guard_ring [list type ntap box [list $llx $lly $urx $ury] label VDD]]
-tie_dummies $bias $lb $llx $urx [expr {$row_low - 0.5}] [expr {$ibias_y + 0.5}]
-set mb1 [lrange $bias 1 14]
-set mb0 [lindex $bias 15]
+set urx_bias $urx
+set mb1 [concat [lrange $lower 1 7] [lrange $upper 1 7]]
+set mb0 [lindex $upper 8]
 
-# Run the MB sources up to the ring in Metal1
-foreach finger [concat $mb1 [list $mb0]] {
-    laret::strip_to $finger right $ury
+# Tie the dummies to the ring
+set reach [expr {$lb / 2.0 + [laret::rule strip_offset] + [laret::rule strip_half]}]
+laret::paint_rect metal1 [list $llx [expr {$row_low - 0.5}] \
+    [expr {[dict get [lindex $upper 0] centre] + $reach}] [expr {$ibias_y + 0.5}]]
+laret::paint_rect metal1 [list [expr {[dict get [lindex $lower end] centre] - $reach}] \
+    [expr {$row_low - 0.5}] $urx [expr {$x7_y + 0.3}]]
+laret::paint_rect metal1 [list [expr {[dict get [lindex $upper end] centre] - $reach}] \
+    [expr {$row_low - 0.5}] $urx [expr {$ibias_y + 0.5}]]
+
+# Join the MB sources on a VDD track between the rows
+foreach finger [lrange $lower 1 7] {
+    laret::strip_to $finger right [expr {$vdd_y + $half}]
 }
+foreach finger [concat [lrange $upper 1 7] [list $mb0]] {
+    laret::strip_to $finger right [expr {$vdd_y - $half}]
+}
+set sources {}
+foreach finger [concat [lrange $upper 1 7] [list $mb0]] {
+    laret::via1_at [dict get $finger right] $vdd_y
+    lappend sources [dict get $finger right]
+}
+set tie_x [dict get [lindex $upper 0] centre]
+laret::via1_at $tie_x $vdd_y
+laret::track metal2 $tie_x [lindex $sources end] $vdd_y
 
-# Join the MB1 drains on x7 and its gates on b1
+# Join the MB1 drains on x7
 set drains {}
 foreach finger $mb1 {
-    laret::strip_to $finger left [expr {$x7_y + $half}]
+    laret::strip_to $finger left $x7_y
+}
+foreach finger [lrange $upper 1 7] {
     laret::via1_at [dict get $finger left] $x7_y
     lappend drains [dict get $finger left]
 }
 laret::track metal2 [lindex $drains 0] [lindex $drains end] $x7_y
+
+# Draw the gate bars of both rows on b1
 set mb_bar_y [expr {$row_low - 0.32}]
-laret::paint_rect metal1 [list [expr {[dict get [lindex $mb1 0] centre] - $lb / 2.0 + 0.02}] \
-    [expr {$row_low - 0.5}] [expr {[dict get [lindex $mb1 end] centre] + $lb / 2.0 - 0.02}] \
+set bar_low [expr {[dict get [lindex $upper 1] centre] - $lb / 2.0 + 0.02}]
+set bar_high [expr {[dict get [lindex $upper 7] centre] + $lb / 2.0 - 0.02}]
+laret::paint_rect metal1 [list $bar_low [expr {$row_low - 0.5}] $bar_high \
     [expr {$row_low - [laret::rule gate_pad_offset]}]]
+laret::paint_rect metal1 [list $bar_low [expr {$upper_low + $wb + [laret::rule gate_pad_offset]}] \
+    $bar_high [expr {$upper_low + $wb + 0.5}]]
+set link_x [dict get [lindex $upper 7] centre]
+stack_at $link_x $mb_bar_y
+stack_at $link_x $upper_bar_y
+wire metal3 [list $link_x $mb_bar_y $link_x $upper_bar_y]
 
 # Draw MC, the 20 um by 10 um PMOS capacitor, as two fingers of 10 um, right of the bias row
 set lc 10
@@ -330,13 +365,13 @@ wire metal3 [list $x $out_y $x $under $high $under $high $y]
 laret::port_label OUT metal3 [list [expr {$x + 1.0}] [expr {$under - $half}] \
     [expr {$x + 1.6}] [expr {$under + $half}]]
 
-# Route b1 from MR down the gate bar of MB1 to the gate of MC
+# Route b1 from MR along the lower gate bar of MB1 to the gate of MC
 set b1_x [dict get $resistor right]
-if {$b1_x < [dict get [lindex $mb1 0] centre] || $b1_x > [dict get [lindex $mb1 end] centre]} {
-    error "refbuf_efn: b1 riser at $b1_x misses the MB1 gates"
+if {$b1_x < $urx_bias} {
+    error "refbuf_efn: b1 riser at $b1_x lies under the bias row"
 }
-stack_at $b1_x $mb_bar_y
-wire metal3 [list $b1_x $mb_bar_y $b1_x $mr_track $mc_gate_x $mr_track $mc_gate_x $mc_bar_y]
+wire metal3 [list $link_x $mb_bar_y $b1_x $mb_bar_y $b1_x $mr_track $mc_gate_x $mr_track \
+    $mc_gate_x $mc_bar_y]
 
 # Route IBIAS from the MR source up to MB0
 set ibias_x [dict get $resistor left]
