@@ -502,9 +502,9 @@ Layout of refbuf_efn
 ``layout/refbuf_efn.tcl`` draws the cell into ``build/gds/refbuf_efn.gds``
 from the laret primitives. The bottom row holds the follower M1, the mirrors
 M5:M6 and M7:M2 and the filter resistor MR, each in its own ptap ring. The
-mirror M3:M4 is placed above M1 and M5:M6, and the bias row MB0 and MB1 sits
-one ring gap above M7:M2 and MR, so that the x7 riser from the M7 input to
-the MB1 drains stays short. The filter capacitor MC is placed at the right
+mirror M3:M4 is placed above M1 and M5:M6, and the bias block with MB0 and MB1
+sits one ring gap above M7:M2 and MR, so that the x7 riser from the M7 input
+to the MB1 drains stays short. The filter capacitor MC is placed at the right
 end, beside the bias row. M3:M4, the bias row and MC each have an ntap ring.
 The VSS rings are joined in Metal1 across the gaps of the bottom row, and the
 VDD rings across the gaps between them.
@@ -513,7 +513,8 @@ VDD rings across the gaps between them.
    :width: 90 %
 
    refbuf_efn, with M1, M5:M6, M7:M2 and MR along the bottom (left to
-   right), M3:M4 and the bias row MB1, MB0 above them, and MC at the right.
+   right), M3:M4 and the two rows of MB1 and MB0 above them, and MC at the
+   right.
 
 .. list-table::
    :header-rows: 1
@@ -535,11 +536,15 @@ VDD rings across the gaps between them.
      - ``cascode 0``, ``ratio 1:5``, 1 um by 0.45 um, IIN as x7 and IOUT as
        OUT, with the ring named M2M7
    * - MB0, MB1
-     - One row of 0.35 um by 0.7 um fingers from ``laret::finger``: a
-       dummy, 14 fingers of MB1, MB0 and a dummy. The mirror primitive joins
-       every gate of a row, and MB1 takes its gate from b1 while MB0 is a
-       diode on IBIAS, so the row is drawn by hand. The sources run up to
-       the ring in Metal1, so no VDD track lies beside the x7 track.
+     - Two rows of 0.35 um by 0.7 um fingers from ``laret::finger`` that
+       face each other, with their gates on the outer side. The lower row
+       holds a dummy, seven fingers of MB1 and a dummy, and the upper row a
+       dummy, seven fingers of MB1, MB0 and a dummy. The drains of MB1 meet
+       on a 12 um Metal2 x7 track between the rows, and the sources on a
+       Metal2 VDD track two pitches above it. The two gate bars are joined
+       in Metal3 at the right end. The mirror primitive joins every gate of
+       a row, and MB1 takes its gate from b1 while MB0 is a diode on IBIAS,
+       so the rows are drawn by hand.
    * - MR
      - One finger of 0.3 um by 10 um with its gate tied to the VDD ring of MC
    * - MC
@@ -549,15 +554,15 @@ VDD rings across the gaps between them.
 
 The chain nets d1, x5 and x7 run in Metal3 between the mirror tracks. OUT
 runs in Metal3 under the cell from the M1 sources to the M2 drains, and b1
-and IBIAS run in Metal3 between MR, the bias row and MC. The pins VDD and
+and IBIAS run in Metal3 between MR, the bias block and MC. The pins VDD and
 VSS are the ring labels, VG is labelled on Metal2 at the left edge, and OUT
 and IBIAS are labelled on their Metal3. The guard-ring check
-(``make check-guard-rings``) finds all 52 MOS groups in a ring of their own
+(``make check-guard-rings``) finds all 54 MOS groups in a ring of their own
 and prints the ring of M7:M2 as ``named M2M7,VSS``.
 
-``signoff run signoff/refbuf.toml -j 4`` at commit ccb5599 passes drc, lvs
-(11 devices and 5 ports) and pex on the cell, with an area of 2152.4 um2 and
-91.3 fF of wiring capacitance.
+``signoff run signoff/refbuf.toml -j 4`` at commit 88c6a5a passes drc, lvs
+(11 devices and 5 ports) and pex on the cell, with an area of 1906.4 um2 and
+89.0 fF of wiring capacitance.
 
 Extracted results
 ~~~~~~~~~~~~~~~~~
@@ -567,7 +572,8 @@ refbuf_efp not, sign-off simulates the extracted refbuf_efn beside the
 schematic refbuf_efp, and files every REFN row as held on the schematic
 until refbuf_efp has a layout too. The REFN figures below are therefore the
 extracted cell's, from ``signoff run signoff/refbuf.toml -j 4`` at commit
-ccb5599. The schematic figures are from ``signoff sim signoff/refbuf.toml
+ccb5599. They belong to the second floor plan, and the overshoot of the
+kept third floor plan is given under Chain node wiring. The schematic figures are from ``signoff sim signoff/refbuf.toml
 follower --schematic`` at commit 005e707, and match the table under Results.
 
 .. list-table:: refbuf_efn, schematic and extracted, CL = 2 pF
@@ -750,23 +756,47 @@ signoff/refbuf.toml refbuf_efn`` writes.
      - not run
      - 6.68
      - not run
+   * - MB1 split into two rows of seven facing a 12 um x7 track, with the
+       VDD track two pitches above it (commit 88c6a5a, kept)
+     - 21.3
+     - 8.3
+     - 10.5
+     - 6.43
+     - 6.65
+     - 5.26
 
 The third row was run by hand with the ss_3v0_cold, 2 pF deck of the second
 and its extracted cell in place, and it gained only 0.01 %, because most of
 the coupling from d1 to OUT lies between the interleaved source and drain
 strips of M1. It was therefore not kept.
 
-Of the 10.6 fF that remain on x7, 4.9 fF are to VSS, 3.3 fF to VDD, 1.1 fF
-to b1 and 0.9 fF to OUT. The VSS part lies in the two mirrors (the gate bar
-of M7:M2, its input track beside the rail track and the M6 output track) and
-in the 11 um of Metal3 from the M6 output to the M7 input, none of which this
-floor plan moved. Its split between them was not measured. The VDD and b1
-parts lie in the bias row, along the 24 um Metal2 track that joins the 14
-drains of MB1 above their gate bar. To bring x7
-under about 6 fF, MB1 would have to be split into two rows of seven fingers
-facing a shared x7 track, which halves that track, and the M6 to M7 link
-would have to rise to a higher metal. The follower_overshoot_n row therefore
-stays open, with 6.69 % at ss_3v0_cold as its best figure.
+Of the 10.6 fF on x7 in the second floor plan, 4.9 fF were to VSS, 3.3 fF
+to VDD, 1.1 fF to b1 and 0.9 fF to OUT. The VDD and b1 parts lay in the bias
+row, along the 24 um Metal2 track that joined the 14 drains of MB1 above
+their gate bar. The third floor plan therefore splits MB1 into two rows of
+seven that face a shared x7 track of 12 um. The os_n_pct figures of the last
+row are from ``signoff sim signoff/refbuf.toml follower --corner NAME`` for
+each of the three corners at commit 88c6a5a.
+
+The split gains only 0.1 fF. The b1 part falls to 0.9 fF, but the VDD part
+rises to 3.8 fF, because the sources of the two rows must now meet on a VDD
+track in the channel and the drain and source strips of MB1 run side by side
+across it. With the VDD track one pitch above x7 the wiring of x7 was 11.0
+fF, and with three pitches 10.8 fF, so two pitches are drawn. The VSS part
+(4.6 fF) did not move with the M6 to M7 link either. With the link and the
+x7 riser lifted to Metal5 the wiring of x7 was still 10.3 fF (extracted, not
+simulated), and that variant failed the minimum area of its Metal3 and
+Metal4 via pads, so it was not kept. Most of the VSS part therefore lies
+inside the mirror primitives, in the gate bar of M7:M2 that joins six
+fingers and in its input track beside the rail track, which the floor plan
+cannot change.
+
+The third floor plan is kept, because its worst overshoot (6.65 % at
+ss_3v0_cold) is the lowest of the three. Three recorded floor plans leave
+the follower_overshoot_n row unmet at 2 pF, with 6.43 % at tt and 5.26 % at
+ss_3v0_hot. The x7 wiring would have to fall from 10.5 fF to under about 6
+fF, which needs a mirror primitive of M7:M2 with less input wiring to VSS
+rather than another placement.
 
 Recovery
 --------
