@@ -1071,10 +1071,10 @@ Both followers extracted
 ------------------------
 
 With both layouts drawn, ``signoff run signoff/refbuf.toml -j 3`` (at commit
-f854aab) runs the follower bench on both extracted
+5c0acfb, with the third floor plan of refbuf_efn) runs the follower bench on both extracted
 netlists at tt, ss_3v0_cold and ss_3v0_hot. The worst figure of each row is
-listed below. The figures equal those of the runs above, in which the other
-cell was the schematic, because the two followers share no node in the bench.
+listed below. The REFP figures equal those of the run above, in which refbuf_efn was the
+schematic, because the two followers share no node in the bench.
 
 .. list-table::
    :header-rows: 1
@@ -1085,7 +1085,7 @@ cell was the schematic, because the two followers share no node in the bench.
      - Limit
      - Result
    * - follower_error_n (2 pF)
-     - 9.04 uV
+     - 7.97 uV
      - 341.8 uV
      - met
    * - follower_error_p (2 pF)
@@ -1093,7 +1093,7 @@ cell was the schematic, because the two followers share no node in the bench.
      - 341.8 uV
      - met
    * - follower_overshoot_n (2 pF and 4 pF)
-     - 6.69 % (ss_3v0_cold, 2 pF)
+     - 6.65 % (ss_3v0_cold, 2 pF)
      - 5 %
      - missed, listed in signoff/pending
    * - follower_overshoot_p (2 pF and 4 pF)
@@ -1101,7 +1101,7 @@ cell was the schematic, because the two followers share no node in the bench.
      - 5 %
      - met
    * - follower_overshoot_open_n
-     - 3.00 %
+     - 3.02 %
      - 20 %
      - met
    * - follower_overshoot_open_p
