@@ -1070,7 +1070,7 @@ capacitance either.
 Both followers extracted
 ------------------------
 
-With both layouts drawn, ``signoff run signoff/refbuf.toml -j 3`` (at commit
+With both layouts drawn, ``signoff run signoff/refbuf.toml -j 4`` (at commit
 5c0acfb, with the third floor plan of refbuf_efn) runs the follower bench on both extracted
 netlists at tt, ss_3v0_cold and ss_3v0_hot. The worst figure of each row is
 listed below. The REFP figures equal those of the run above, in which refbuf_efn was the
