@@ -83,11 +83,7 @@ report "wiring balance of an unknown kind fails" \
 
 # Run the figures script on every listed case
 set figures_script benches/cmim_figures.tcl
-foreach line [read_lines tests/cases/cmim_figures.txt] {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "#"} {
-        continue
-    }
+foreach line [case_lines tests/cases/cmim_figures.txt] {
     lassign $line name call log expect
     set folder [file join $work figures $name]
     file mkdir $folder

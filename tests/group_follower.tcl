@@ -229,12 +229,7 @@ proc figure_meets {value conditions} {
 }
 
 # Run the figures script on every synthetic case
-set cases [open tests/cases/follower_figures.txt]
-while {[gets $cases line] >= 0} {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "#"} {
-        continue
-    }
+foreach line [case_lines tests/cases/follower_figures.txt] {
     lassign $line name settings expect
     set folder [file join $work $name]
     file mkdir $folder
@@ -258,7 +253,6 @@ while {[gets $cases line] >= 0} {
     }
     report "follower figures $name gives $expect" $ok "(exit $status, got [join $seen {, }]: $output)"
 }
-close $cases
 
 # Run the bench deck in a folder of its own, with some subcircuits replaced
 proc run_bench {folder replacements} {

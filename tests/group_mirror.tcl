@@ -22,12 +22,7 @@ proc write_sweep {path start stop step low high {garble ""}} {
 }
 
 # Run the figures script on every listed case
-set cases [open tests/cases/mirror_figures.txt]
-while {[gets $cases line] >= 0} {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "#"} {
-        continue
-    }
+foreach line [case_lines tests/cases/mirror_figures.txt] {
     lassign $line name vdd sweep_n sweep_p log expect
     set folder [file join $work $name]
     file mkdir $folder
@@ -44,7 +39,6 @@ while {[gets $cases line] >= 0} {
     }
     judge_figures "mirror figures $name" $figures_script $folder $vdd $expect {ratio_err_pct rout_mohm}
 }
-close $cases
 
 # Run the bench on the schematic at tt, outside signoff
 set hand [file join build tests mirror_hand]

@@ -86,12 +86,7 @@ report "laret_string.gds has one EXTBlock 0.18 um round its poly" $ok "(got $cou
 
 # Run the figures script on every listed case
 set figures_script benches/string_figures.tcl
-set source [open tests/cases/string_figures.txt]
-while {[gets $source line] >= 0} {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "#"} {
-        continue
-    }
+foreach line [case_lines tests/cases/string_figures.txt] {
     lassign $line name vdd log expect
     set folder [file join $work figures $name]
     file mkdir $folder
@@ -100,7 +95,6 @@ while {[gets $source line] >= 0} {
     }
     judge_figures "string figures $name" $figures_script $folder $vdd $expect {ratio_err_pct r_error_pct}
 }
-close $source
 
 # Take one parameter from a block of a model file
 proc model_value {path start end name} {

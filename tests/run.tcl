@@ -80,6 +80,22 @@ proc read_lines {path} {
     return $lines
 }
 
+# Read the cases of a committed case file, skipping blank lines and comments
+proc case_lines {path} {
+    if {![file isfile $path]} {
+        report "case file $path is there" 0
+        return {}
+    }
+    set cases {}
+    foreach line [read_lines $path] {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend cases $line
+        }
+    }
+    return $cases
+}
+
 # Read a figure that a script printed as "name = value"
 proc printed {output name} {
     if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
