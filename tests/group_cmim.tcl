@@ -5,21 +5,7 @@ file delete -force $work
 file mkdir $work
 
 # Draw the arrays for the wiring check
-set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc]
-lassign [run {*}$magic tests/cmim_layouts.tcl] status output
-set drawn {}
-foreach line [split $output \n] {
-    if {[catch {lindex $line 0} tag]} {
-        continue
-    }
-    if {$tag eq "WROTE"} {
-        dict set drawn [lindex $line 1] [lrange $line 2 end]
-    } elseif {$tag eq "FAILED"} {
-        puts "  $line"
-    }
-}
-report "magic drew every array for the wiring check" \
-    [expr {$status == 0 && [dict size $drawn] == 7}] "(exit $status, drew [dict keys $drawn])"
+set drawn [draw_layouts array tests/cmim_layouts.tcl 7]
 
 # Compare both halves of every array
 dict for {name drawing} $drawn {

@@ -5,18 +5,7 @@ file delete -force $work
 file mkdir $work
 
 # Draw the pairs for the wiring check
-set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc]
-lassign [run {*}$magic tests/pair_layouts.tcl] status output
-set drawn {}
-foreach line [split $output \n] {
-    if {[lindex $line 0] eq "WROTE"} {
-        dict set drawn [lindex $line 1] [lrange $line 2 end]
-    } elseif {[lindex $line 0] eq "FAILED"} {
-        puts "  $line"
-    }
-}
-report "magic drew every pair for the wiring check" \
-    [expr {$status == 0 && [dict size $drawn] == 8}] "(exit $status, drew [dict keys $drawn])"
+set drawn [draw_layouts pair tests/pair_layouts.tcl 8]
 
 # Compare both sides of every balanced pair
 dict for {name params} $drawn {

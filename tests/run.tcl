@@ -80,6 +80,28 @@ proc read_lines {path} {
     return $lines
 }
 
+# Draw test layouts with a Magic script that prints "WROTE NAME DETAILS" for
+# each cell, report whether it drew the expected count, and return the cells
+proc draw_layouts {label script count} {
+    global env
+    set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc]
+    lassign [run {*}$magic $script] status output
+    set drawn {}
+    foreach line [split $output \n] {
+        if {[catch {lindex $line 0} tag]} {
+            continue
+        }
+        if {$tag eq "WROTE"} {
+            dict set drawn [lindex $line 1] [lrange $line 2 end]
+        } elseif {$tag eq "FAILED"} {
+            puts "  $line"
+        }
+    }
+    report "magic drew every $label for the wiring check" \
+        [expr {$status == 0 && [dict size $drawn] == $count}] "(exit $status, drew [dict keys $drawn])"
+    return $drawn
+}
+
 # Read the cases of a committed case file, skipping blank lines and comments
 proc case_lines {path} {
     if {![file isfile $path]} {
