@@ -51,7 +51,13 @@ status column says which covering run has been made.
        kept as a listed case. The design is not weakened to catch the fault.
      - Schematic sweep of nominal, n / 2 and k / 2 at six corners, recording
        which corner catches each, then the fault entry in sign-off. A halved
-       n that no corner catches is a listed miss.
+       n that no corner catches is a listed miss. The follower bench alone
+       was swept by ``benches/ratio_study.sh`` at commit bdb92be
+       (doc/followers.rst, Halved ratios). Halved n raises the error at the
+       end of phase 2 most at ss_3v0_hot, to 384.1 uV on REFN and 235.0 uV
+       on REFP, and halved k lowers it at every corner. That bench does not
+       judge the settling row, so the fault entry waits for the settle
+       bench.
      - not yet run
    * - DR-3: the common-mode loop oscillates with a high-gain OTA2.
      - A single-stage OTA2 at 40 uA has a gain near 100 and a pole near

@@ -496,6 +496,210 @@ bias filter acts (161 Ohm on REFN and 189 Ohm on REFP at tt). REFP also shows
 a peak of 189.3 Ohm at 174 MHz at tt, less than 1 % above its low-frequency
 value.
 
+Halved ratios
+-------------
+
+The planted fault of DR-2 (doc/design_review.rst) halves n in both followers
+and leaves IFIX and k as they are. The patch
+``tests/faults/halve_n_followers.patch`` narrows every finger of M2 in the
+schematic and the layout together, to five fingers of 0.5 um on ``refbuf_efn``
+(n = 2.5) and three copies of 3 um on ``refbuf_efp`` (n = 1.5). Both patched
+cells pass the drc and lvs checks (``signoff run signoff/refbuf.toml --only
+drc,lvs`` on the patched copy of commit bdb92be). The study case
+``tests/cases/halve_k_followers.patch`` halves k in the schematics only
+(k = 1/4 on ``refbuf_efn`` and 0.275 on ``refbuf_efp``), and LVS fails on a
+tree that carries it.
+
+To run the study, enter this from the project root::
+
+    benches/ratio_study.sh
+
+For each variant the script copies the committed tree to
+build/ratio_study/VARIANT, applies the patch, builds the netlists and benches,
+and runs the follower bench on the schematic at the six corners with 2 pF,
+four runs at a time. It prints the table below and exits with an error when a
+run fails or a figure is missing. A missed follower row still counts as a good
+run. The study took 49 s, and the figures are from its run at commit bdb92be.
+
+.. list-table:: Follower bench on the schematic, 2 pF (uV and uA)
+   :header-rows: 1
+   :widths: 12 14 12 12 13 13 12 12
+
+   * - Variant
+     - Corner
+     - err_n_uv
+     - err_p_uv
+     - err4n4_n_uv
+     - err4n4_p_uv
+     - iq_n_ua
+     - iq_p_ua
+   * - Nominal
+     - tt
+     - 4.133
+     - 7.949
+     - 1.761
+     - 90.04
+     - 455.2
+     - 776.8
+   * - Nominal
+     - ss_3v0_hot
+     - 6.358
+     - 9.951
+     - 22.83
+     - 87.16
+     - 451.0
+     - 779.6
+   * - Nominal
+     - ss_3v0_cold
+     - 4.757
+     - 6.221
+     - 3.823
+     - 50.53
+     - 453.6
+     - 780.0
+   * - Nominal
+     - ss_3v6_hot
+     - 4.689
+     - 11.05
+     - 2.841
+     - 211.0
+     - 453.7
+     - 778.8
+   * - Nominal
+     - ff_3v6_hot
+     - 4.047
+     - 9.424
+     - 0.8999
+     - 226.1
+     - 457.5
+     - 773.0
+   * - Nominal
+     - ff_3v6_cold
+     - 2.896
+     - 5.737
+     - 2.797
+     - 22.52
+     - 457.9
+     - 767.6
+   * - n halved
+     - tt
+     - 44.45
+     - 39.4
+     - 26,710
+     - 10,110
+     - 381.8
+     - 653.1
+   * - n halved
+     - ss_3v0_hot
+     - 384.1
+     - 235.0
+     - 50,190
+     - 23,180
+     - 376.8
+     - 646.0
+   * - n halved
+     - ss_3v0_cold
+     - 27.49
+     - 31.53
+     - 27,220
+     - 9503.0
+     - 377.6
+     - 650.9
+   * - n halved
+     - ss_3v6_hot
+     - 246.1
+     - 128.6
+     - 41,320
+     - 17,050
+     - 380.8
+     - 652.9
+   * - n halved
+     - ff_3v6_hot
+     - 121.3
+     - 79.59
+     - 30,280
+     - 13,910
+     - 386.3
+     - 652.1
+   * - n halved
+     - ff_3v6_cold
+     - 7.494
+     - 15.35
+     - 16,530
+     - 5502.0
+     - 384.9
+     - 653.5
+   * - k halved
+     - tt
+     - 3.632
+     - 6.608
+     - 27.84
+     - 3.578
+     - 537.3
+     - 859.6
+   * - k halved
+     - ss_3v0_hot
+     - 6.039
+     - 7.427
+     - 655.7
+     - 56.54
+     - 528.5
+     - 859.5
+   * - k halved
+     - ss_3v0_cold
+     - 4.442
+     - 5.248
+     - 25.24
+     - 10.56
+     - 536.1
+     - 853.5
+   * - k halved
+     - ss_3v6_hot
+     - 4.079
+     - 8.846
+     - 182.1
+     - 14.72
+     - 533.1
+     - 867.1
+   * - k halved
+     - ff_3v6_hot
+     - 3.466
+     - 7.488
+     - 98.54
+     - 22.48
+     - 537.8
+     - 861.9
+   * - k halved
+     - ff_3v6_cold
+     - 2.542
+     - 4.996
+     - 3.873
+     - 8.534
+     - 542.5
+     - 846.3
+
+Halving n lowers the peak pull-down or pull-up n IFIX and the quiescent
+current, by 71 uA to 76 uA on REFN and by 114 uA to 134 uA on REFP. Both
+outputs are still slewing 4.4 ns into phase 2, with errors of 5.5 mV to 50 mV.
+The error at the end of phase 2 grows most at ss_3v0_hot on both sides, from
+6.4 uV to 384.1 uV on REFN (by 377.7 uV) and from 10.0 uV to 235.0 uV on REFP
+(by 225.0 uV). The REFN figure is above 341.8 uV, and ``signoff sim`` reports
+the row follower_error_n as missed at that corner. The next largest errors are
+at ss_3v6_hot (246.1 uV and 128.6 uV), and at ff_3v6_cold the error rises by
+less than 10 uV.
+
+Halving k raises the quiescent current by 73 uA to 89 uA and keeps the peak
+pull at n IFIX. The error at the end of phase 2 grows at no corner. It falls
+by 0.3 uV to 0.6 uV on REFN and by 0.7 uV to 2.5 uV on REFP, least at
+ss_3v0_cold and ss_3v0_hot on REFN (0.3 uV each) and at ff_3v6_cold on REFP
+(0.7 uV). The REFN error at 4.4 ns grows instead, most at ss_3v0_hot (from
+22.8 uV to 655.7 uV).
+
+Note that the follower bench drives each follower alone from an ideal gate
+source. It does not judge the settling row, which holds REFP - REFN of the
+whole buffer, so the fault entry for the halved n will be written together
+with the buffer's settle bench.
+
 Layout of refbuf_efn
 --------------------
 
