@@ -32,6 +32,11 @@ foreach line [split $output "\n"] {
             set ok [expr {$caught && !$drawn && [regexp -- $pattern $message]}]
             report "bad parameter $name" $ok "(error $caught, drawn $drawn, message: $message)"
         }
+        TRACKS {
+            lassign $line - key net labels metal same
+            report "mirror $key track carries only the label $net" \
+                [expr {$labels eq [list $net] && $metal && $same}] "(labels $labels, metal2 $metal, outer $same)"
+        }
         GOOD {
             lassign $line - procedure params caught message
             report "good call $procedure $params" [expr {!$caught && [llength $message] == 4}] "(returned: $message)"

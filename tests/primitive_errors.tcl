@@ -56,5 +56,16 @@ foreach {procedure params} {
     set failed [catch {laret::$procedure $params} message]
     puts [list GOOD $procedure $params $failed $message]
 }
+# Find the labels on the tracks that a mirror gives
+load tracks_case
+set outer [laret::cascode_mirror {type n w 2 l 1 ratio 1:21 cascode 0 origin {1 2} labels {IIN g2 IOUT OUT}} tracks]
+foreach {key net} {in g2 out OUT} {
+    laret::set_box {*}[dict get $tracks $key]
+    select area
+    lassign [what -list] layers labels
+    select clear
+    puts [list TRACKS $key $net [lmap label $labels {lindex $label 0}] [expr {"metal2" in $layers}] \
+        [expr {[dict get $tracks outer] eq $outer}]]
+}
 puts "END"
 quit -noprompt

@@ -339,10 +339,20 @@ proc laret::cascode_mirror_draw {p} {
         mirror_label [dict get $nets VCASC] metal1 $cascode_bar [expr {"VCASC" in $ports}]
     }
 
-    return $outer
+    # Give the Metal2 tracks as rectangles and the gate bar height
+    set tracks [dict create outer $outer in $input out $output rail_y $rail_y bar_y $bar_y]
+    return $tracks
 }
 
-proc laret::cascode_mirror {params} {
+# Draw a mirror and return its outer box. A variable named as the second
+# argument receives the outer box, the Metal2 rectangles of the input and
+# output tracks (in, out) and the heights of the rail track and the gate bar.
+proc laret::cascode_mirror {params {tracks_name ""}} {
     set p [cascode_mirror_check $params]
-    return [cascode_mirror_draw $p]
+    set tracks [cascode_mirror_draw $p]
+    if {$tracks_name ne ""} {
+        upvar 1 $tracks_name result
+        set result $tracks
+    }
+    return [dict get $tracks outer]
 }

@@ -11,8 +11,8 @@ C {devices/ipin.sym} -600 -280 0 0 {name=p3 lab=IBIAS}
 C {devices/iopin.sym} -600 -240 0 0 {name=p4 lab=OUT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1
 l=0.45u
-w=64u
-ng=8
+w=152u
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -59,8 +59,8 @@ N 500 30 540 30 {lab=VSS}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MC
 l=5u
-w=20u
-ng=2
+w=60u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

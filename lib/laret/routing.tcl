@@ -1,0 +1,87 @@
+# Routing helpers for cells drawn from the primitives
+
+namespace eval laret {}
+
+# Draw one via2 centred on a point with square Metal2 and Metal3 pads
+proc laret::via2_at {x y} {
+    set size [expr {[rule via_size] / 2.0}]
+    set pad [expr {$size + [rule via_endcap]}]
+    paint_rect via2 [list [expr {$x - $size}] [expr {$y - $size}] \
+        [expr {$x + $size}] [expr {$y + $size}]]
+    paint_rect metal2 [list [expr {$x - $pad}] [expr {$y - $pad}] \
+        [expr {$x + $pad}] [expr {$y + $pad}]]
+    paint_rect metal3 [list [expr {$x - $pad}] [expr {$y - $pad}] \
+        [expr {$x + $pad}] [expr {$y + $pad}]]
+}
+
+# Stack via1 and via2 on a Metal1 strip, with Metal2 large enough to stand alone
+proc laret::stack_at {x y} {
+    via1_at $x $y
+    via2_at $x $y
+    paint_rect metal2 [list [expr {$x - 0.21}] [expr {$y - 0.21}] \
+        [expr {$x + 0.21}] [expr {$y + 0.21}]]
+}
+
+# Paint a Manhattan wire of track width through a list of points
+proc laret::wire {layer points} {
+    set half [expr {[rule track] / 2.0}]
+    foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
+        if {$x1 eq ""} {
+            break
+        }
+        paint_rect $layer [list [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+            [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]]
+    }
+}
+
+# Place a row of fingers in columns from the inner left edge of a ring
+proc laret::finger_row {type w l gate_side llx y count} {
+    set span [expr {$l + 2 * [rule diff_extension]}]
+    set row {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$llx + 0.6 + $i * ($span + 0.5)}]
+        lappend row [finger $type $w $l $gate_side $x $y]
+    }
+    return $row
+}
+
+# Give the inner right edge of a ring around a finger row
+proc laret::row_end {row l} {
+    set span [expr {$l + 2 * [rule diff_extension]}]
+    return [expr {[dict get [lindex $row end] centre] + $span / 2.0 + 0.6}]
+}
+
+# Tie the dummy fingers at both ends of a row to the ring beside them
+proc laret::tie_dummies {row l llx urx low high} {
+    set reach [expr {$l / 2.0 + [rule strip_offset] + [rule strip_half]}]
+    paint_rect metal1 [list $llx $low [expr {[dict get [lindex $row 0] centre] + $reach}] $high]
+    paint_rect metal1 [list [expr {[dict get [lindex $row end] centre] - $reach}] $low $urx $high]
+}
+
+# Join the gates of the active fingers of a row with a Metal1 bar below them
+proc laret::gate_bar {row l row_low} {
+    set first [dict get [lindex $row 1] centre]
+    set final [dict get [lindex $row end-1] centre]
+    paint_rect metal1 [list [expr {$first - $l / 2.0 + 0.02}] [expr {$row_low - 0.5}] \
+        [expr {$final + $l / 2.0 - 0.02}] [expr {$row_low - [rule gate_pad_offset]}]]
+    return [expr {$row_low - 0.32}]
+}
+
+# Bridge two rings that face each other across a gap with Metal1
+proc laret::bridge {outer_a outer_b inset_a inset_b} {
+    lassign $outer_a ax0 ay0 ax1 ay1
+    lassign $outer_b bx0 by0 bx1 by1
+    set ax0 [expr {$ax0 + $inset_a}]; set ay0 [expr {$ay0 + $inset_a}]
+    set ax1 [expr {$ax1 - $inset_a}]; set ay1 [expr {$ay1 - $inset_a}]
+    set bx0 [expr {$bx0 + $inset_b}]; set by0 [expr {$by0 + $inset_b}]
+    set bx1 [expr {$bx1 - $inset_b}]; set by1 [expr {$by1 - $inset_b}]
+    if {$ax1 <= $bx0} {
+        set low [expr {max($ay0, $by0)}]
+        set high [expr {min($ay1, $by1)}]
+        paint_rect metal1 [list [expr {$ax1 - 0.3}] $low [expr {$bx0 + 0.3}] $high]
+    } else {
+        set low [expr {max($ax0, $bx0)}]
+        set high [expr {min($ax1, $bx1)}]
+        paint_rect metal1 [list $low [expr {$ay1 - 0.3}] $high [expr {$by0 + 0.3}]]
+    }
+}
