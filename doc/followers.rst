@@ -512,10 +512,10 @@ tree that carries it.
 
 To run the study, enter this from the project root::
 
-    benches/ratio_study.sh
+    benches/study.sh ratio
 
 For each variant the script copies the committed tree to
-build/ratio_study/VARIANT, applies the patch, builds the netlists and benches,
+build/study/ratio/VARIANT, applies the patch, builds the netlists and benches,
 and runs the follower bench on the schematic at the six corners with 2 pF,
 four runs at a time. It prints the table below and exits with an error when a
 run fails or a figure is missing. A missed follower row still counts as a good

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Halved-ratio study of the followers
+# Bench study over patched variants
 
 set -u -o pipefail
 
@@ -7,20 +7,20 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root" || exit 1
 export PDK=ihp-sg13g2
 
-study=build/ratio_study
-variants=(nominal n_halved k_halved)
-declare -A patches=(
-    [nominal]=""
-    [n_halved]=tests/faults/halve_n_followers.patch
-    [k_halved]=tests/cases/halve_k_followers.patch
-)
-corners=(tt ss_3v0_hot ss_3v0_cold ss_3v6_hot ff_3v6_hot ff_3v6_cold)
-figures=(err_n_uv err_p_uv err4n4_n_uv err4n4_p_uv iq_n_ua iq_p_ua)
+# Read the study: bench, at, corners, figures, variants and their patches
+name=${1:-}
+if [ -z "$name" ] || [ ! -f "benches/studies/$name.sh" ]; then
+    echo "usage: benches/study.sh NAME, with NAME one of: $(cd benches/studies && ls *.sh | sed 's/\.sh$//' | tr '\n' ' ')"
+    exit 2
+fi
+declare -A patches
+source "benches/studies/$name.sh"
+study=build/study/$name
 parallel=4
 
 # Name the commit under study
 commit=$(git rev-parse --short HEAD) || exit 1
-echo "ratio study of commit $commit"
+echo "$name study of commit $commit"
 if [ -n "$(git status --porcelain --untracked-files=no)" ]; then
     echo "note: the work tree has uncommitted changes, which the study leaves out"
 fi
@@ -46,19 +46,19 @@ for variant in "${variants[@]}"; do
     fi
 done
 
-# Run the follower bench at one corner of one variant
+# Run the bench at one corner of one variant
 run_corner() {
     local variant=$1 corner=$2
     local folder=$study/$variant
-    (cd "$folder" && signoff sim signoff/refbuf.toml follower --corner "$corner" --schematic \
-        --at cload=2p -j 1 --out "build/signoff/$corner") > "$folder/$corner.log" 2>&1
+    (cd "$folder" && signoff sim signoff/refbuf.toml "$bench" --corner "$corner" --schematic \
+        ${at:+--at "$at"} -j 1 --out "build/signoff/$corner") > "$folder/$corner.log" 2>&1
     local status=$?
     echo $status > "$folder/$corner.status"
     echo "   $variant $corner finished (exit $status)"
 }
 
 # Start every run, a few at a time
-echo "== run the follower bench at ${#corners[@]} corners with 2 pF, $parallel at once"
+echo "== run the $bench bench at ${#corners[@]} corners${at:+ with $at}, $parallel at once"
 for variant in "${variants[@]}"; do
     for corner in "${corners[@]}"; do
         while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do
@@ -71,7 +71,7 @@ done
 wait
 
 # Judge each run and collect its figures. signoff sim exits 1 when a row is
-# missed, which a halved ratio may well do, so exit 1 counts as a good run
+# missed, which a variant may well do, so exit 1 counts as a good run
 # only when every row line is met or missed.
 failed=0
 table=()
@@ -89,7 +89,7 @@ for variant in "${variants[@]}"; do
         elif [ "$status" = 1 ] && ! grep -q '^row .*, missed on ' "$log"; then
             problem="exit 1 without a missed row"
         fi
-        line=$(grep "^follower $corner cload=2p: " "$log")
+        line=$(grep "^$bench $corner${at:+ $at}: " "$log")
         row="$variant $corner"
         for figure in "${figures[@]}"; do
             value=$(sed -n "s/.*[:,] $figure=\([^,]*\).*/\1/p" <<< "$line")
@@ -108,18 +108,23 @@ for variant in "${variants[@]}"; do
 done
 
 # Print the table
-format="%-9s %-12s %9s %9s %12s %12s %8s %8s\n"
 {
     echo
-    echo "commit $commit, schematic netlists, CL = 2 pF"
-    printf "$format" variant corner "${figures[@]}"
+    echo "commit $commit, schematic netlists${at:+, $at}"
+    printf "%-12s %-12s" variant corner
+    printf " %12s" "${figures[@]}"
+    echo
     for row in "${table[@]}"; do
-        printf "$format" $row
+        set -- $row
+        printf "%-12s %-12s" "$1" "$2"
+        shift 2
+        printf " %12s" "$@"
+        echo
     done
 } | tee "$study/table.txt"
 
 if [ $failed -ne 0 ]; then
-    echo "ratio study failed"
+    echo "$name study failed"
     exit 1
 fi
-echo "ratio study done, table in $study/table.txt"
+echo "$name study done, table in $study/table.txt"
