@@ -52,7 +52,7 @@ status column says which covering run has been made.
      - Schematic sweep of nominal, n / 2 and k / 2 at six corners, recording
        which corner catches each, then the fault entry in sign-off. A halved
        n that no corner catches is a listed miss. The follower bench alone
-       was swept by ``benches/study.sh ratio`` at commit bdb92be
+       was swept by ``benches/study.sh ratio`` at commit 1d43239
        (doc/followers.rst, Halved ratios). Halved n raises the error at the
        end of phase 2 most at ss_3v0_hot, to 384.1 uV on REFN and 235.0 uV
        on REFP, and halved k lowers it at every corner. That bench does not

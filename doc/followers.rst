@@ -78,11 +78,11 @@ totals over the fingers (ng) and copies (m) of each device.
      - Follower, I1 = 200 uA
    * - M3
      - sg13_hv_pmos
-     - 32 / 0.4, 8 fingers
+     - 16 / 0.4, 8 fingers
      - Diode that senses I1
    * - M4
      - sg13_hv_pmos
-     - 16 / 0.4, 4 fingers
+     - 8 / 0.4, 4 fingers
      - Copies k I1 with k = 1/2
    * - M5, M6
      - sg13_hv_nmos
@@ -519,7 +519,7 @@ build/study/ratio/VARIANT, applies the patch, builds the netlists and benches,
 and runs the follower bench on the schematic at the six corners with 2 pF,
 four runs at a time. It prints the table below and exits with an error when a
 run fails or a figure is missing. A missed follower row still counts as a good
-run. The study took 49 s, and the figures are from its run at commit bdb92be.
+run. The figures are from its run at commit 1d43239, which took about a minute on eight cores.
 
 .. list-table:: Follower bench on the schematic, 2 pF (uV and uA)
    :header-rows: 1
