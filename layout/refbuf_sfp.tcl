@@ -130,7 +130,7 @@ set space 1.0
 # deck runs its connectivity rules.
 set well_space 2.0
 
-# Draw MC, eighteen fingers of 10 um by 5 um with their gates on top
+# Draw eighteen fingers of MC, 10 um by 5 um, with their gates on top
 set lc 5
 set spanc [expr {$lc + 2 * [laret::rule diff_extension]}]
 set llx $ntap
@@ -167,7 +167,7 @@ set mb_ring [laret::cascode_mirror [list type n w 2 l 2 ratio 1:2 cascode 0 \
     origin $mb_origin labels {IIN IBIAS IOUT g2} ports VSS]]
 set mb [mirror_tracks n 2 2 1:2 $mb_origin]
 
-# Draw M1 as two rows of 69 columns that face each other across a VSS and an
+# Draw M1 as two rows of 26 columns that face each other across a VSS and an
 # OUT track, with a dummy at each end of each row, in one well tied to OUT
 set l1 0.45
 set span1 [expr {$l1 + 2 * [laret::rule diff_extension]}]
@@ -178,8 +178,8 @@ set vss_y [expr {$lower_low + 10 + 0.45}]
 set out_y [expr {$vss_y + $pitch}]
 set upper_low [expr {$out_y + 0.45}]
 set upper_high [expr {$upper_low + 10}]
-set lower [finger_row p 10 $l1 bottom $llx $lower_low 69]
-set upper [finger_row p 10 $l1 top $llx $upper_low 69]
+set lower [finger_row p 10 $l1 bottom $llx $lower_low 26]
+set upper [finger_row p 10 $l1 top $llx $upper_low 26]
 set urx [expr {[dict get [lindex $lower end] centre] + $span1 / 2.0 + $margin}]
 set ury [expr {$upper_high + 1.0}]
 set m1_ring [laret::guard_ring [list type ntap box [list $llx $lly $urx $ury] label OUT]]
@@ -233,10 +233,40 @@ set vg [laret::track metal2 [expr {[lindex $m1_ring 0] + $half}] $vg_x $lower_ba
 lassign $vg vg_low vg_bottom - vg_top
 laret::port_label VG metal2 [list $vg_low $vg_bottom [expr {$vg_low + 0.45}] $vg_top]
 
+# Draw the other twenty fingers of MC right of M1, in two rows whose gates face
+# each other across one bar
+set llx [expr {[lindex $m1_ring 2] + $well_space + $ntap}]
+set lly [expr {[lindex $m1_ring 1] + $ntap}]
+set ury [expr {[lindex $m1_ring 3] - $ntap}]
+set side_lower_low [expr {$lly + 1.0}]
+set side_upper_low [expr {$ury - 1.0 - 10}]
+set side_lower [finger_row p 10 $lc top $llx $side_lower_low 10]
+set side_upper [finger_row p 10 $lc bottom $llx $side_upper_low 10]
+set urx [expr {[dict get [lindex $side_lower end] centre] + $spanc / 2.0 + $margin}]
+set side_ring [laret::guard_ring [list type ntap box [list $llx $lly $urx $ury] label VDD]]
+
+# Tie the sources and drains of each row to the nearer side of the ring
+foreach finger $side_lower {
+    laret::strip_to $finger left $lly
+    laret::strip_to $finger right $lly
+}
+foreach finger $side_upper {
+    laret::strip_to $finger left $ury
+    laret::strip_to $finger right $ury
+}
+
+# Join the gates of both rows on the bar between them
+set side_bar_low [expr {$side_lower_low + 10 + $pad_offset}]
+set side_bar_high [expr {$side_upper_low - $pad_offset}]
+set side_bar_y [expr {($side_bar_low + $side_bar_high) / 2.0}]
+laret::paint_rect metal1 [list \
+    [expr {[dict get [lindex $side_lower 0] centre] - $lc / 2.0 + 0.02}] $side_bar_low \
+    [expr {[dict get [lindex $side_lower end] centre] + $lc / 2.0 - 0.02}] $side_bar_high]
+
 # Bring OUT down from M1 to the M2 drains on four Metal3 risers
 set m2_step [expr {1 + 2 * [laret::rule diff_extension] + $gap}]
 lassign [dict get $m2 out] m2_out_y m2_out_low m2_out_high
-foreach column {5 14 24 33} {
+foreach column {2 7 12 17} {
     set x [expr {$m2_out_low + ($column - 0.5) * $m2_step}]
     via2_at $x $out_y
     via2_at $x $m2_out_y
@@ -251,6 +281,10 @@ exit_track $m2_ring $m2_in_y $g2_x
 exit_track $mb_ring $mb_out_y $g2_x
 riser metal2 $g2_x $m2_in_y $mb_out_y
 
+# Carry g2 on up to the gate bar of the MC fingers beside M1
+laret::via1_at $g2_x $side_bar_y
+riser metal2 $g2_x $mb_out_y $side_bar_y
+
 # Drop g2 from the mirror gates to the gates of MC
 lassign [dict get $m2 bar] m2_bar_y m2_bar_low m2_bar_high
 set drop_x [expr {$m2_bar_low + ([dict get $m2 riser] - $m2_bar_low) / 2.0}]
@@ -258,25 +292,32 @@ laret::via1_at $drop_x $m2_bar_y
 laret::via1_at $drop_x $mc_bar_y
 riser metal2 $drop_x $mc_bar_y $m2_bar_y
 
-# Bring VSS down from M1 to the upper side of the MB ring on three risers
+# Carry VSS from the end of the M1 drain track over MC on Metal3
 set mb_side_y [expr {[lindex $mb_ring 3] - $ptap / 2.0}]
 set mb_width [expr {[lindex $mb_ring 2] - [lindex $mb_ring 0]}]
+set vss_x [lindex $drains end]
+set vss_end [expr {[lindex $mb_ring 0] + 0.75 * $mb_width}]
+via2_at $vss_x $vss_y
+laret::paint_rect metal3 [list [expr {$vss_x - 0.3}] [expr {$vss_y - 0.3}] \
+    [expr {$vss_end + 0.3}] [expr {$vss_y + 0.3}]]
+
+# Drop VSS to the upper side of the MB ring on three risers
 foreach share {0.25 0.5 0.75} {
     set x [expr {[lindex $mb_ring 0] + $share * $mb_width}]
-    via2_at $x $vss_y
     stack_at $x $mb_side_y
     riser metal3 $x $mb_side_y $vss_y 0.6
 }
 
 # Carry IBIAS out to the right edge and label it
 set ibias_y [lindex [dict get $mb in] 0]
-set edge_x [expr {[lindex $m1_ring 2] - $half}]
+set edge_x [expr {max([lindex $mc_ring 2], [lindex $side_ring 2]) - $half}]
 set ibias [exit_track $mb_ring $ibias_y $edge_x]
 lassign $ibias - ibias_bottom ibias_high ibias_top
 laret::port_label IBIAS metal2 [list [expr {$ibias_high - 0.45}] $ibias_bottom $ibias_high $ibias_top]
 
 # Bridge the VDD rings of MC and M2:MD
 bridge $mc_ring $m2_ring $well $well
+bridge $m2_ring $side_ring $well $well
 
 # Write the layout
 file mkdir build/gds

@@ -11,8 +11,8 @@ C {devices/ipin.sym} -600 -280 0 0 {name=p3 lab=IBIAS}
 C {devices/iopin.sym} -600 -240 0 0 {name=p4 lab=OUT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
 l=0.45u
-w=1340u
-ng=134
+w=480u
+ng=48
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -59,8 +59,8 @@ N 500 30 540 30 {lab=g2}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l12 sig_type=std_logic lab=g2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MC
 l=5u
-w=90u
-ng=9
+w=190u
+ng=19
 m=2
 model=sg13_hv_pmos
 spiceprefix=X
