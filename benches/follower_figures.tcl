@@ -8,16 +8,7 @@ set sides {n REFN p REFP}
 # Unloaded output and supply current before the clock
 proc quiet_figures {folder} {
     set table [read_table $folder follower_quiet.dat {phi1 quiet_n quiet_p supply_n supply_p}]
-    lassign [edges $table phi1] level edges
-    if {[lindex $edges 0] ne "rise"} {
-        fail "the clock does not start in [dict get $table path]"
-    }
-    set clock [lindex $edges 1]
-    set from [expr {$clock - 50e-9}]
-    if {$from < [lindex [dict get $table scale] 0]} {
-        fail [format "%s covers %.4g ns before the clock, not 50 ns" [dict get $table path] \
-            [expr {($clock - [lindex [dict get $table scale] 0]) * 1e9}]]
-    }
+    lassign [quiet_window $table phi1] from clock
     set result {}
     foreach {side name} $::sides {
         set v0 [window_mean $table quiet_$side $from $clock]
@@ -36,32 +27,14 @@ proc quiet_figures {folder} {
 proc load_figures {folder quiet} {
     set table [read_table $folder follower_load.dat {phi2 load_n load_p}]
     set path [dict get $table path]
-    lassign [edges $table phi2] level edges
-    set phi2 [dict get $table phi2]
-    if {[lindex $phi2 0] >= $level || [lindex $phi2 end] >= $level} {
-        fail "$path starts or ends inside a phase 2"
-    }
-    set phases {}
-    foreach {- rise - fall} $edges {
-        lappend phases [list $rise $fall]
-    }
-    if {![llength $phases]} {
-        fail "no complete phase 2 in $path"
-    }
+    set phases [measured_phases $table phi2]
     puts [format "%s: %d measured phases 2 of %.4f ns" $path [llength $phases] \
         [expr {([lindex $phases 0 1] - [lindex $phases 0 0]) * 1e9}]]
 
     set result {}
     foreach {side name} $::sides {
         set v0 [dict get $quiet v0_$side]
-        set error 0.0
-        set error_4n4 0.0
-        foreach phase $phases {
-            lassign $phase rise fall
-            set error [expr {max($error, [window_peak $table load_$side [expr {$fall - 0.5e-9}] $fall 1 $v0],
-                [window_peak $table load_$side [expr {$fall - 0.5e-9}] $fall -1 $v0])}]
-            set error_4n4 [expr {max($error_4n4, abs([value_at $table load_$side [expr {$rise + 4.4e-9}]] - $v0))}]
-        }
+        lassign [phase_errors $table load_$side $phases $v0] error error_4n4
         dict set result err_$side [expr {$error * 1e6}]
         dict set result err4n4_$side [expr {$error_4n4 * 1e6}]
 

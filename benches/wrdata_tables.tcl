@@ -136,3 +136,55 @@ proc check_log {folder} {
         }
     }
 }
+
+# First rise of the clock and the 50 ns of quiet before it
+proc quiet_window {table column} {
+    set path [dict get $table path]
+    lassign [edges $table $column] level edges
+    if {[lindex $edges 0] ne "rise"} {
+        fail "the clock does not start in $path"
+    }
+    set clock [lindex $edges 1]
+    set from [expr {$clock - 50e-9}]
+    if {$from < [lindex [dict get $table scale] 0]} {
+        fail [format "%s covers %.4g ns before the clock, not 50 ns" $path \
+            [expr {($clock - [lindex [dict get $table scale] 0]) * 1e9}]]
+    }
+    return [list $from $clock]
+}
+
+# Rise and fall of every complete phase 2
+proc measured_phases {table column} {
+    set path [dict get $table path]
+    lassign [edges $table $column] level edges
+    set values [dict get $table $column]
+    if {[lindex $values 0] >= $level || [lindex $values end] >= $level} {
+        fail "$path starts or ends inside a phase 2"
+    }
+    set phases {}
+    foreach {- rise - fall} $edges {
+        lappend phases [list $rise $fall]
+    }
+    if {![llength $phases]} {
+        fail "no complete phase 2 in $path"
+    }
+    return $phases
+}
+
+# Largest error against a reference in the last 0.5 ns of any phase and at 4.4 ns into any phase
+proc phase_errors {table column phases reference} {
+    set end 0.0
+    set early 0.0
+    foreach phase $phases {
+        lassign $phase rise fall
+        if {$fall - $rise <= 4.4e-9} {
+            fail [format "the phase 2 at %.4f ns in %s lasts %.4f ns, not more than 4.4 ns" \
+                [expr {$rise * 1e9}] [dict get $table path] [expr {($fall - $rise) * 1e9}]]
+        }
+        set from [expr {$fall - 0.5e-9}]
+        set end [expr {max($end, [window_peak $table $column $from $fall 1 $reference],
+            [window_peak $table $column $from $fall -1 $reference])}]
+        set early [expr {max($early, abs([value_at $table $column [expr {$rise + 4.4e-9}]] - $reference))}]
+    }
+    return [list $end $early]
+}
