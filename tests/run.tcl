@@ -205,6 +205,154 @@ proc judge_figures {label script folder vdd expect names} {
     report "$label gives [join $expect { and }]" $ok "(exit $status: $output)"
 }
 
+# Piecewise-linear value of a list of {time value} points, flat past both ends
+proc linear_at {points at} {
+    lassign [lindex $points 0] t0 v0
+    if {$at <= $t0} {
+        return $v0
+    }
+    foreach point [lrange $points 1 end] {
+        lassign $point t1 v1
+        if {$at <= $t1} {
+            return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $v0
+}
+
+# Write columns of piecewise-linear waveforms (times in ns) at all their corners
+proc write_waveforms {path names columns start end} {
+    set times [list $start $end]
+    foreach column $columns {
+        foreach point $column {
+            set at [lindex $point 0]
+            if {$at > $start && $at < $end} {
+                lappend times $at
+            }
+        }
+    }
+    set rounded {}
+    foreach at $times {
+        lappend rounded [expr {round($at * 1e6) / 1e6}]
+    }
+    set handle [open $path w]
+    puts $handle " time [join $names { }]"
+    foreach at [lsort -real -unique $rounded] {
+        set row [format " %.12e" [expr {$at * 1e-9}]]
+        foreach column $columns {
+            append row [format "  %.12e" [linear_at $column $at]]
+        }
+        puts $handle $row
+    }
+    close $handle
+}
+
+# Sum of piecewise-linear waveforms, on the union of their corners
+proc add_waveforms {args} {
+    set times {}
+    foreach points $args {
+        foreach point $points {
+            lappend times [lindex $point 0]
+        }
+    }
+    set sum {}
+    foreach at [lsort -real -unique $times] {
+        set value 0.0
+        foreach points $args {
+            set value [expr {$value + [linear_at $points $at]}]
+        }
+        lappend sum [list $at $value]
+    }
+    return $sum
+}
+
+# Write the run log of a synthetic run, and damage the files that its settings name
+proc damage_run {folder settings} {
+    if {![dict exists $settings log]} {
+        write_text $folder/run.log "ngspice run\n"
+    } elseif {[dict get $settings log] ne "missing"} {
+        write_text $folder/run.log "ngspice run\n[dict get $settings log]\n"
+    }
+    if {[dict exists $settings missing]} {
+        file delete $folder/[dict get $settings missing]
+    }
+    if {[dict exists $settings empty]} {
+        write_text $folder/[dict get $settings empty] ""
+    }
+    if {[dict exists $settings garble]} {
+        lassign [dict get $settings garble] file line text
+        set lines [read_lines $folder/$file]
+        set text [string map [list @ [lindex [lindex $lines $line-1] 0]] $text]
+        write_text $folder/$file [join [lreplace $lines $line-1 $line-1 $text] \n]
+    }
+
+    # Remove one column, header and values, from a table
+    if {[dict exists $settings drop]} {
+        lassign [dict get $settings drop] file column
+        set lines [read_lines $folder/$file]
+        set index [lsearch -exact [regexp -all -inline {\S+} [lindex $lines 0]] $column]
+        set kept [lmap line $lines {join [lreplace [regexp -all -inline {\S+} $line] $index $index] "  "}]
+        write_text $folder/$file [join $kept \n]
+    }
+}
+
+# Judge one printed figure against its conditions
+proc figure_meets {value conditions} {
+    foreach condition $conditions {
+        if {$condition eq "none"} {
+            if {$value ne ""} {
+                return 0
+            }
+            continue
+        }
+        if {![string is double -strict $value]} {
+            return 0
+        }
+        set bound [string range $condition 1 end]
+        switch -- [string index $condition 0] {
+            ~ {set ok [expr {abs($value - $bound) <= 6e-4 * abs($bound) + 1e-9}]}
+            < {set ok [expr {$value < $bound}]}
+            > {set ok [expr {$value > $bound}]}
+            default {set ok 0}
+        }
+        if {!$ok} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Run a figures script on every case of a case file, each in a synthetic run
+# folder that the writer fills from the case's settings
+proc run_figure_cases {label script cases work writer} {
+    foreach line [case_lines $cases] {
+        lassign $line name settings expect
+        set folder [file join $work $name]
+        file mkdir $folder
+        $writer $folder $settings
+        if {[dict exists $settings arguments]} {
+            lassign [run env -u SIGNOFF_DIR tclsh $script] status output
+        } else {
+            lassign [run tclsh $script $folder] status output
+        }
+        if {[judged_failure "$label $name" $status $output $expect]} {
+            continue
+        }
+        set ok [expr {$status == 0}]
+        set seen {}
+        dict for {figure conditions} $expect {
+            set value [printed $output $figure]
+            lappend seen "$figure '$value'"
+            if {![figure_meets $value $conditions]} {
+                set ok 0
+            }
+        }
+        report "$label $name gives $expect" $ok "(exit $status, got [join $seen {, }]: $output)"
+    }
+}
+
 foreach group [lsort [glob tests/group_*.tcl]] {
     puts "== [file rootname [file tail $group]]"
     source $group
