@@ -352,6 +352,8 @@ let first = phase2[2] + warmup * period - 1n
 let stop = phase2[2] + (warmup + measured - 1) * period + phase2[3] + phase2[5] + 0.5n
 
 * run the switched load after a quiet stretch
+* Keep idle pulse sources out of this deck. The 2 ns pulses of the follower bench put breakpoints
+* 0.1 ps before some clock edges, which stalled the simple followers at ss_3v6_hot.
 tran $&grid $&stop 0 $&grid
 let idd_efn = -i(vsupply_efn)
 let idd_efp = -i(vsupply_efp)
