@@ -15,10 +15,7 @@ proc quiet_figures {folder} {
     set result {}
     foreach cell $::cells {
         set v0 [window_mean $table quiet_$cell $from $clock]
-        set current [window_mean $table supply_$cell $from $clock]
-        if {$current <= 0} {
-            fail [format "the supply current of refbuf_%s before the clock is %.4g A" $cell $current]
-        }
+        set current [quiet_supply $table supply_$cell $from $clock refbuf_$cell]
         dict set result v0_$cell $v0
         dict set result iq_$cell [expr {$current * 1e6}]
         puts [format "refbuf_%s: V0 %.6f V, supply %.2f uA" $cell $v0 [expr {$current * 1e6}]]
@@ -34,9 +31,9 @@ proc load_figures {folder quiet} {
         [expr {([lindex $phases 0 1] - [lindex $phases 0 0]) * 1e9}]]
 
     set result {}
-    dict for {pair cells} $::pairs {
-        set n [dict get $cells n]
-        set p [dict get $cells p]
+    dict for {pair members} $::pairs {
+        set n [dict get $members n]
+        set p [dict get $members p]
 
         # Add the difference as a column of its own
         dict set table diff_$pair [lmap low [dict get $table load_$n] high [dict get $table load_$p] {
@@ -80,7 +77,7 @@ foreach {signal name} $signals {
 set enhanced_total [expr {[dict get $quiet iq_efn] + [dict get $quiet iq_efp]}]
 set simple_total [expr {[dict get $quiet iq_sfn] + [dict get $quiet iq_sfp]}]
 
-dict for {pair cells} $pairs {
+dict for {pair members} $pairs {
     puts [format "err_%s_uv = %.4g" $pair [dict get $load $pair diff end]]
     puts [format "err4n4_%s_uv = %.4g" $pair [dict get $load $pair diff early]]
     foreach side {n p} {
@@ -88,7 +85,7 @@ dict for {pair cells} $pairs {
         puts [format "err4n4_%s_%s_uv = %.4g" $pair $side [dict get $load $pair $side early]]
     }
     foreach side {n p} {
-        puts [format "iq_%s_%s_ua = %.4g" $pair $side [dict get $quiet iq_[dict get $cells $side]]]
+        puts [format "iq_%s_%s_ua = %.4g" $pair $side [dict get $quiet iq_[dict get $members $side]]]
     }
 }
 puts [format "iq_ratio = %.4f" [expr {$simple_total / $enhanced_total}]]

@@ -12,10 +12,7 @@ proc quiet_figures {folder} {
     set result {}
     foreach {side name} $::sides {
         set v0 [window_mean $table quiet_$side $from $clock]
-        set current [window_mean $table supply_$side $from $clock]
-        if {$current <= 0} {
-            fail [format "the %s supply current before the clock is %.4g A" $name $current]
-        }
+        set current [quiet_supply $table supply_$side $from $clock $name]
         dict set result v0_$side $v0
         dict set result iq_$side [expr {$current * 1e6}]
         puts [format "%s: V0 %.6f V, supply %.2f uA" $name $v0 [expr {$current * 1e6}]]

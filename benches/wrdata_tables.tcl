@@ -153,6 +153,15 @@ proc quiet_window {table column} {
     return [list $from $clock]
 }
 
+# Mean supply current over the quiet window, which must be positive
+proc quiet_supply {table column from clock name} {
+    set current [window_mean $table $column $from $clock]
+    if {$current <= 0} {
+        fail [format "the %s supply current before the clock is %.4g A" $name $current]
+    }
+    return $current
+}
+
 # Rise and fall of every complete phase 2
 proc measured_phases {table column} {
     set path [dict get $table path]
