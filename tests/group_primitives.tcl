@@ -37,6 +37,11 @@ foreach line [split $output "\n"] {
             report "mirror $key track carries only the label $net" \
                 [expr {$labels eq [list $net] && $metal && $same}] "(labels $labels, metal2 $metal, outer $same)"
         }
+        PART {
+            lassign $line - key layer drawn reaches
+            report "mirror $key rectangle is on $layer and in place" \
+                [expr {$drawn && $reaches}] "($layer $drawn, in place $reaches)"
+        }
         GOOD {
             lassign $line - procedure params caught message
             report "good call $procedure $params" [expr {!$caught && [llength $message] == 4}] "(returned: $message)"

@@ -67,5 +67,21 @@ foreach {key net} {in g2 out OUT} {
     puts [list TRACKS $key $net [lmap label $labels {lindex $label 0}] [expr {"metal2" in $layers}] \
         [expr {[dict get $tracks outer] eq $outer}]]
 }
+
+# Check that the gate bar holds bar_y and the riser joins it to the input track
+lassign [dict get $tracks bar] - bar_low - bar_high
+set bar_y [dict get $tracks bar_y]
+lassign [dict get $tracks riser] riser_x0 riser_low riser_x1 riser_high
+lassign [dict get $tracks in] in_x0 - in_x1 in_high
+foreach {key layer reaches} [list \
+    bar metal1 [expr {$bar_low < $bar_y && $bar_y < $bar_high}] \
+    riser metal2 [expr {$riser_low < $bar_y && $riser_high >= $in_high
+        && $riser_x0 >= $in_x0 && $riser_x1 <= $in_x1}]] {
+    laret::set_box {*}[dict get $tracks $key]
+    select area
+    lassign [what -list] layers
+    select clear
+    puts [list PART $key $layer [expr {$layer in $layers}] $reaches]
+}
 puts "END"
 quit -noprompt

@@ -320,8 +320,9 @@ proc laret::cascode_mirror_draw {p} {
     set riser [expr {$split + 0.55}]
     set bar_y [expr {$mirror_low - 0.32}]
     via1_at $riser $bar_y
-    paint_rect metal2 [list [expr {$riser - $half}] [expr {$bar_y - 0.15}] \
+    set riser_rect [list [expr {$riser - $half}] [expr {$bar_y - 0.15}] \
         [expr {$riser + $half}] [expr {$in_y + $half}]]
+    paint_rect metal2 $riser_rect
     set input [track metal2 [tcl::mathfunc::min $riser {*}$inputs] \
         [tcl::mathfunc::max $riser {*}$inputs] $in_y]
 
@@ -339,14 +340,17 @@ proc laret::cascode_mirror_draw {p} {
         mirror_label [dict get $nets VCASC] metal1 $cascode_bar [expr {"VCASC" in $ports}]
     }
 
-    # Give the Metal2 tracks as rectangles and the gate bar height
-    set tracks [dict create outer $outer in $input out $output rail_y $rail_y bar_y $bar_y]
+    # Give the tracks, the gate bar and the input riser as rectangles
+    set tracks [dict create outer $outer in $input out $output rail_y $rail_y bar_y $bar_y \
+        bar $gate_bar riser $riser_rect]
     return $tracks
 }
 
 # Draw a mirror and return its outer box. A variable named as the second
 # argument receives the outer box, the Metal2 rectangles of the input and
-# output tracks (in, out) and the heights of the rail track and the gate bar.
+# output tracks (in, out), the heights of the rail track and the gate bar
+# (rail_y, bar_y), the Metal1 rectangle of the mirror gate bar (bar) and the
+# Metal2 rectangle of the input riser (riser).
 proc laret::cascode_mirror {params {tracks_name ""}} {
     set p [cascode_mirror_check $params]
     set tracks [cascode_mirror_draw $p]

@@ -2,12 +2,21 @@
 
 namespace eval laret {}
 
-# Draw one via2 centred on a point with square Metal2 and Metal3 pads
-proc laret::via2_at {x y} {
+# Draw one via2 centred on a point with square Metal2 and Metal3 pads. With
+# pads cross, the Metal2 pad runs along x for a track and the Metal3 pad
+# along y for a riser, which keeps both pads inside a track width.
+proc laret::via2_at {x y {pads square}} {
     set size [expr {[rule via_size] / 2.0}]
     set pad [expr {$size + [rule via_endcap]}]
     paint_rect via2 [list [expr {$x - $size}] [expr {$y - $size}] \
         [expr {$x + $size}] [expr {$y + $size}]]
+    if {$pads eq "cross"} {
+        paint_rect metal2 [list [expr {$x - $pad}] [expr {$y - $size}] \
+            [expr {$x + $pad}] [expr {$y + $size}]]
+        paint_rect metal3 [list [expr {$x - $size}] [expr {$y - $pad}] \
+            [expr {$x + $size}] [expr {$y + $pad}]]
+        return
+    }
     paint_rect metal2 [list [expr {$x - $pad}] [expr {$y - $pad}] \
         [expr {$x + $pad}] [expr {$y + $pad}]]
     paint_rect metal3 [list [expr {$x - $pad}] [expr {$y - $pad}] \
@@ -15,16 +24,19 @@ proc laret::via2_at {x y} {
 }
 
 # Stack via1 and via2 on a Metal1 strip, with Metal2 large enough to stand alone
-proc laret::stack_at {x y} {
+proc laret::stack_at {x y {pads square}} {
     via1_at $x $y
-    via2_at $x $y
+    via2_at $x $y $pads
     paint_rect metal2 [list [expr {$x - 0.21}] [expr {$y - 0.21}] \
         [expr {$x + 0.21}] [expr {$y + 0.21}]]
 }
 
-# Paint a Manhattan wire of track width through a list of points
-proc laret::wire {layer points} {
-    set half [expr {[rule track] / 2.0}]
+# Paint a Manhattan wire through a list of points, of track width unless given
+proc laret::wire {layer points {width ""}} {
+    if {$width eq ""} {
+        set width [rule track]
+    }
+    set half [expr {$width / 2.0}]
     foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
         if {$x1 eq ""} {
             break
@@ -32,6 +44,20 @@ proc laret::wire {layer points} {
         paint_rect $layer [list [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
             [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]]
     }
+}
+
+# Give the centre line of a horizontal track from its rectangle
+proc laret::track_y {rect} {
+    lassign $rect - low - high
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Carry a track out of a ring on Metal2, from 1 um past the middle of the
+# ring to a point outside
+proc laret::exit_track {outer y x} {
+    set centre [expr {([lindex $outer 0] + [lindex $outer 2]) / 2.0}]
+    set inner [expr {$x < $centre ? $centre + 1.0 : $centre - 1.0}]
+    return [track metal2 $x $inner $y]
 }
 
 # Place a row of fingers in columns from the inner left edge of a ring
@@ -58,13 +84,22 @@ proc laret::tie_dummies {row l llx urx low high} {
     paint_rect metal1 [list [expr {[dict get [lindex $row end] centre] - $reach}] $low $urx $high]
 }
 
-# Join the gates of the active fingers of a row with a Metal1 bar below them
-proc laret::gate_bar {row l row_low} {
-    set first [dict get [lindex $row 1] centre]
-    set final [dict get [lindex $row end-1] centre]
-    paint_rect metal1 [list [expr {$first - $l / 2.0 + 0.02}] [expr {$row_low - 0.5}] \
-        [expr {$final + $l / 2.0 - 0.02}] [expr {$row_low - [rule gate_pad_offset]}]]
-    return [expr {$row_low - 0.32}]
+# Join the gates of a list of fingers with a Metal1 bar below or above them,
+# and give the height of the bar
+proc laret::join_gates {fingers l edge {side bottom}} {
+    set low [expr {[dict get [lindex $fingers 0] centre] - $l / 2.0 + 0.02}]
+    set high [expr {[dict get [lindex $fingers end] centre] + $l / 2.0 - 0.02}]
+    if {$side eq "top"} {
+        paint_rect metal1 [list $low [expr {$edge + [rule gate_pad_offset]}] $high [expr {$edge + 0.5}]]
+        return [expr {$edge + 0.32}]
+    }
+    paint_rect metal1 [list $low [expr {$edge - 0.5}] $high [expr {$edge - [rule gate_pad_offset]}]]
+    return [expr {$edge - 0.32}]
+}
+
+# Join the gates of the active fingers of a row, between its dummies
+proc laret::gate_bar {row l edge {side bottom}} {
+    return [join_gates [lrange $row 1 end-1] $l $edge $side]
 }
 
 # Bridge two rings that face each other across a gap with Metal1
