@@ -72,9 +72,7 @@ foreach finger $capacitor {
     laret::strip_to $finger left $mc_ury
     laret::strip_to $finger right $mc_ury
 }
-laret::paint_rect metal1 [list [expr {[dict get [lindex $capacitor 0] centre] - $lc / 2.0 + 0.02}] \
-    [expr {$row_low - 0.5}] [expr {[dict get [lindex $capacitor end] centre] + $lc / 2.0 - 0.02}] \
-    [expr {$row_low - [laret::rule gate_pad_offset]}]]
+set mc_y [laret::join_gates $capacitor $lc $row_low]
 
 # Bridge the VSS rings
 laret::bridge $m2_ring $m1_ring 0 0
@@ -107,7 +105,6 @@ lassign [dict get $mb out] mb_x0 mb_y0 mb_x1 mb_y1
 set mb_x [expr {$mb_x0 + 0.25}]
 set mb_y [expr {($mb_y0 + $mb_y1) / 2.0}]
 set mc_x [dict get [lindex $capacitor 0] centre]
-set mc_y [expr {$row_low - 0.32}]
 laret::via2_at $in_x $in_y
 laret::via2_at $mb_x $mb_y
 laret::stack_at $mc_x $mc_y
