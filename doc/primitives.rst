@@ -279,6 +279,42 @@ ring names M3M4 and A, and the test cell laret_mirror_simple passes LVS
 with its ring named M3M4 and the port VSS. A ring name must differ from the
 mirror's nets, and a label renamed to an empty name is not written.
 
+To route to a mirror from the cell around it, you can name a variable as a
+second argument. The variable receives a dict with the following keys, in
+which each rectangle is given as llx lly urx ury in um:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Key
+     - Contents
+   * - outer
+     - Outer box of the ring, as returned
+   * - in
+     - Metal2 rectangle of the IIN track
+   * - out
+     - Metal2 rectangle of the IOUT track
+   * - rail_y
+     - Height of the rail track
+   * - bar_y
+     - Height of the via1 on the mirror gate bar
+   * - bar
+     - Metal1 rectangle of the mirror gate bar
+   * - riser
+     - Metal2 rectangle of the riser from the gate bar up to the IIN track
+
+A track shorter than two track widths is lengthened equally at both ends, so
+the drain of a single output finger lies at the middle of the out rectangle.
+``laret::track_y`` gives the height of a track from its rectangle, for
+example:
+
+.. code-block:: tcl
+
+   laret::cascode_mirror {type n w 1 l 0.45 ratio 1:5 cascode 0
+       labels {IIN x7 IOUT OUT} ports VSS} m72
+   set out_y [laret::track_y [dict get $m72 out]]
+
 Besides the test cells, the following mirrors passed the kit's DRC in
 ``signoff run signoff/laret.toml --only drc``, with the layout script of
 laret_mirror_simple changed for each run (library as at commit c497812).
