@@ -3,8 +3,8 @@
 namespace eval laret {}
 
 # Draw one via2 centred on a point with square Metal2 and Metal3 pads. With
-# pads cross, the Metal2 pad runs along x for a track and the Metal3 pad
-# along y for a riser, which keeps both pads inside a track width.
+# pads cross, the Metal2 pad runs along x and the Metal3 pad along y, each as
+# narrow as the cut, for a via where a track meets a riser.
 proc laret::via2_at {x y {pads square}} {
     set size [expr {[rule via_size] / 2.0}]
     set pad [expr {$size + [rule via_endcap]}]
