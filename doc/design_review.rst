@@ -58,7 +58,7 @@ status column says which covering run has been made.
        on REFP, and halved k lowers it at every corner. That bench does not
        judge the settling row, so the fault entry waits for the settle
        bench.
-     - not yet run
+     - sweep run, fault entry waits for the settle bench
    * - DR-3: the common-mode loop oscillates with a high-gain OTA2.
      - A single-stage OTA2 at 40 uA has a gain near 100 and a pole near
        2.5 MHz in series with CF. The loop crosses near 15 MHz with about
@@ -111,8 +111,13 @@ status column says which covering run has been made.
        when the enhanced follower is better at both times on both sides.
        The settle bench lists settle_ns in may_fail.
      - Compare bench at tt on the schematic, with every figure printed and
-       no failed measure.
-     - not yet run
+       no failed measure. ``signoff run signoff/refbuf.toml`` at commit
+       7045019 ran it on the four extracted followers at all six corners,
+       with every figure printed and no failed measure (doc/followers.rst,
+       Compare bench). With MC on its sink gate, the simple pair of equal
+       current and area leaves 218 uV to 237 uV, and the enhanced pair
+       2.6 uV to 7.4 uV.
+     - run
    * - DR-7: a weak guard-ring check passes a layout with one ring missing.
      - A check for any closed ptap ring and any closed ntap ring passes a
        copy of the block (about a dozen rings) with only the ring around M2

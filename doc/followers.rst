@@ -519,7 +519,8 @@ build/study/ratio/VARIANT, applies the patch, builds the netlists and benches,
 and runs the follower bench on the schematic at the six corners with 2 pF,
 four runs at a time. It prints the table below and exits with an error when a
 run fails or a figure is missing. A missed follower row still counts as a good
-run. The figures are from its run at commit 1d43239, which took about a minute on eight cores.
+run. The figures are from its run at commit 1d43239, which took about a
+minute on eight cores.
 
 .. list-table:: Follower bench on the schematic, 2 pF (uV and uA)
    :header-rows: 1
@@ -1312,3 +1313,366 @@ schematic, because the two followers share no node in the bench.
      - 5.80 %
      - 20 %
      - met
+
+Simple followers
+----------------
+
+The simple followers ``refbuf_sfn`` and ``refbuf_sfp`` are the plain source
+followers that the enhanced followers are measured against. Each has the same
+pins and IBIAS direction as its enhanced twin, draws the same quiescent
+current and takes the same area. The follower M1 has its drain on the far rail
+(VDD for REFN, VSS for REFP), and a fixed sink (REFN) or source (REFP) M2
+carries its whole current. M2 copies the diode MD, which takes 20 uA from
+MB1, a copy of the 10 uA reference diode MB0. MC is a MOS capacitor on g2, the
+gate of M2 and MD. M1 of ``refbuf_sfp`` sits in its own NWell tied to OUT, as
+in ``refbuf_efp``.
+
+.. list-table:: refbuf_sfn
+   :header-rows: 1
+   :widths: 12 16 26 46
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Function
+   * - M1
+     - sg13_hv_nmos
+     - 152 / 0.45, 16 fingers
+     - Follower, about 427 uA
+   * - M2
+     - sg13_hv_nmos
+     - 42 / 1, 21 fingers
+     - Sink, 21 times MD
+   * - MD
+     - sg13_hv_nmos
+     - 2 / 1
+     - Diode on g2, 20 uA
+   * - MC
+     - sg13_hv_nmos
+     - 60 / 5, 6 fingers
+     - Bypass capacitor on g2
+   * - MB0, MB1
+     - sg13_hv_pmos
+     - 1 / 2 and 2 / 2 in 2 fingers
+     - Reference diode on IBIAS and its 1:2 copy into MD
+
+.. list-table:: refbuf_sfp
+   :header-rows: 1
+   :widths: 12 16 26 46
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Function
+   * - M1
+     - sg13_hv_pmos
+     - 480 / 0.45, 48 fingers
+     - Follower, about 742 uA
+   * - M2
+     - sg13_hv_pmos
+     - 288 / 1, 36 fingers
+     - Source, 36 times MD
+   * - MD
+     - sg13_hv_pmos
+     - 8 / 1
+     - Diode on g2, 20 uA
+   * - MC
+     - sg13_hv_pmos
+     - 380 / 5, 38 fingers
+     - Bypass capacitor on g2
+   * - MB0, MB1
+     - sg13_hv_nmos
+     - 2 / 2 and 4 / 2 in 2 fingers
+     - Reference diode on IBIAS and its 1:2 copy into MD
+
+M2 and MD use fingers of the same width, and MB0 and MB1 a length of 2 um, so
+that each cell's current stays within 1.7 % of its tt value over the six
+corners (compare bench, below).
+
+When CL is connected, the load pushes OUT away from its rest value in the
+direction where M1 turns off, so M2 alone slews the load back at I2 / CL. Near
+the rest value M1 turns on again, and the tail settles with CL / gm1. The kick
+of OUT through the gate-drain capacitance of M2 also moves g2, and MD pulls it
+back only slowly, so the sink current keeps an error after OUT has returned.
+MC holds g2 against that kick.
+
+Area
+~~~~
+
+Both cells spend the area left over by M2, MD, MB0 and MB1 on M1 and MC, with
+no filler. The split between the two was chosen with the compare bench on the
+schematic, at constant drawn area. To run the study, enter this from the
+project root::
+
+    benches/study.sh split
+
+The variants are ``benches/studies/split_m1_wider.patch`` and
+``benches/studies/split_mc_wider.patch``. The wider M1 of ``refbuf_sfp``
+(1340 um with 180 um of MC) is its first layout, at 6923 um2. The other
+variants were sized by finger pitch and were not drawn.
+
+.. list-table:: Simple followers on the compare bench, schematic, 2 pF (run at commit 468afbf)
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Variant (M1 / MC width in um)
+     - REFN end (uV)
+     - REFP end (uV)
+     - REFN 4.4 ns (uV)
+     - REFP 4.4 ns (uV)
+   * - Drawn, sfn 152 / 60, sfp 480 / 380
+     - 173.5
+     - 84.9
+     - 4162
+     - 1060
+   * - Wider M1, sfn 228 / 40, sfp 1340 / 180
+     - 205.3
+     - 113.1
+     - 2797
+     - 1681
+   * - Wider MC, sfn 76 / 80, sfp 240 / 460
+     - 203.2
+     - 105.7
+     - 8642
+     - 2193
+
+Each figure is the worst over the six corners. The drawn split has the
+smallest error at the end of phase 2 at every corner, on both outputs. A wider
+M1 settles REFN faster at 4.4 ns but leaves more at the end, and on REFP it
+loses at both times, because 1340 um at 742 uA (0.55 uA/um) runs near weak
+inversion and adds more gate capacitance than gm.
+
+Layout
+~~~~~~
+
+``refbuf_sfn`` (1899.7 um2, 0.9965 of ``refbuf_efn``) has two tiers. M2:MD
+and MB0:MB1 sit in the lower one, drawn by ``laret::cascode_mirror``. M1 and
+MC sit above them, each in its own ptap ring. OUT drops from the M1 sources
+to the M2 drains on Metal3, g2 joins the MD input, the MB1 output and the MC
+gates on Metal3 in the channel between the tiers, and VDD runs from the M1
+drains over MC and down to the ring of MB0:MB1.
+
+.. figure:: images/refbuf_sfn.png
+   :width: 90 %
+
+   refbuf_sfn, with M2:MD and MB0:MB1 along the bottom, and M1 and MC above
+   them (left to right).
+
+``refbuf_sfp`` (6849.8 um2, 0.9946 of ``refbuf_efp``) has three tiers. Eighteen
+fingers of MC sit at the bottom, M2:MD and MB0:MB1 in the middle, and M1 at the
+top, as two rows of 24 fingers that face each other across their VSS and OUT
+tracks in one well tied to OUT. The other twenty fingers of MC sit beside M1.
+OUT drops to the M2 drains on four Metal3 risers, and VSS runs from the M1
+drain track over MC and down to the ring of MB0:MB1.
+
+.. figure:: images/refbuf_sfp.png
+   :width: 90 %
+
+   refbuf_sfp, with eighteen fingers of MC at the bottom, M2:MD and MB0:MB1
+   in the middle, and M1 and the other twenty fingers of MC at the top.
+
+Both cells pass drc, lvs and pex in ``signoff run signoff/refbuf.toml``, and
+``make check-guard-rings`` finds 53 groups in ``refbuf_sfn`` and 134 in
+``refbuf_sfp``, each in a ring of its own. The goals follower_area_ratio_n
+and follower_area_ratio_p hold the area ratios within 0.95 to 1.05.
+
+Compare bench
+-------------
+
+The testbench ``benches/compare.sch`` drives ``refbuf_efn``, ``refbuf_efp``,
+``refbuf_sfn`` and ``refbuf_sfp`` side by side. Each cell has its own supply,
+its own 10 uA IBIAS source and its own gate source, set by a servo and then
+held, so that each REFN output sits at 1.3 V and each REFP output at 2.0 V.
+Each output drives its own copy of the follower bench's load model, with the
+same clock and switches and CL = ``cload`` (2 pF unless you set it). One
+transient runs six warm-up periods and four measured ones with a fixed 20 ps
+step, and ``benches/compare_figures.tcl`` prints the figures below from what
+the deck writes.
+
+A simple follower need not enter the 341.8 uV band, so no figure depends on a
+band crossing. Every error is taken against the output's mean over the 50 ns
+before the clock. The differential error is that of REFP - REFN against its own
+value before the clock, taken point by point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Measure
+   * - err_enhanced_uv, err_simple_uv
+     - Largest abs error of REFP - REFN in the last 0.5 ns of every measured
+       phase 2
+   * - err4n4_enhanced_uv, err4n4_simple_uv
+     - Largest abs error of REFP - REFN at 4.4 ns into a measured phase 2
+   * - err_enhanced_n_uv, err_enhanced_p_uv (and simple)
+     - The same as err_enhanced_uv for REFN or REFP alone
+   * - err4n4_enhanced_n_uv, err4n4_enhanced_p_uv (and simple)
+     - The same at 4.4 ns for REFN or REFP alone
+   * - iq_enhanced_n_ua, iq_enhanced_p_ua (and simple)
+     - Supply current of the cell before the clock, reference included
+   * - iq_ratio
+     - Total current of the simple followers over that of the enhanced
+       followers
+   * - enhanced_faster
+     - 1 when every enhanced error is below the simple error of the same
+       signal and time, else 0
+
+The script fails when a file is missing, empty or garbled, when the quiet
+stretch covers less than 50 ns before the clock, when the measured data starts
+or ends inside a phase 2, when a phase 2 lasts 4.4 ns or less, and when a
+supply current is not positive. The test group ``group_compare`` runs it on
+synthetic waveforms, and runs the compare bench and the follower bench at tt
+on the schematic. The enhanced figures of the two benches agreed within 1 %
+at commit 739374c, and the test holds them within 10 %.
+
+Note that the deck must hold no idle pulse source. In the follower bench the
+2 ns pulses of ``Vpull`` put breakpoints 0.1 ps to 0.2 ps before four clock
+edges, and with the simple followers in that bench at ss_3v6_hot the transient
+took about 120 s in place of about 6 s.
+
+``signoff run signoff/refbuf.toml`` runs the bench on the four extracted
+netlists at all six corners, which takes about 20 s to 40 s a corner. The
+figures below are from that run at commit 7045019 (``-j 5``, 4 min 41 s for
+the whole run).
+
+.. list-table:: Compare bench, extracted, 2 pF (uV and uA)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt
+     - ss_3v0_hot
+     - ss_3v0_cold
+     - ss_3v6_hot
+     - ff_3v6_hot
+     - ff_3v6_cold
+   * - err_enhanced_uv
+     - 4.158
+     - 7.378
+     - 7.273
+     - 3.842
+     - 2.565
+     - 3.674
+   * - err_simple_uv
+     - 225.2
+     - 228.0
+     - 237.0
+     - 225.7
+     - 218.2
+     - 228.4
+   * - err4n4_enhanced_uv
+     - 203.0
+     - 929.1
+     - 26.94
+     - 1314
+     - 859.9
+     - 44.66
+   * - err4n4_simple_uv
+     - 2482
+     - 5425
+     - 1790
+     - 5270
+     - 4376
+     - 1383
+   * - err_enhanced_n_uv
+     - 5.268
+     - 8.045
+     - 6.239
+     - 6.645
+     - 5.227
+     - 3.635
+   * - err_simple_n_uv
+     - 172.9
+     - 173.8
+     - 180.9
+     - 173.3
+     - 168.8
+     - 176.1
+   * - err_enhanced_p_uv
+     - 5.061
+     - 5.766
+     - 3.453
+     - 7.381
+     - 6.332
+     - 3.512
+   * - err_simple_p_uv
+     - 52.3
+     - 54.15
+     - 56.06
+     - 52.44
+     - 49.4
+     - 52.35
+   * - err4n4_enhanced_n_uv
+     - 107.4
+     - 816.3
+     - 28.83
+     - 1056
+     - 634.2
+     - 64.38
+   * - err4n4_simple_n_uv
+     - 2159
+     - 4521
+     - 1557
+     - 4444
+     - 3752
+     - 1228
+   * - err4n4_enhanced_p_uv
+     - 95.56
+     - 112.8
+     - 54.15
+     - 258.0
+     - 225.7
+     - 22.5
+   * - err4n4_simple_p_uv
+     - 322.8
+     - 903.8
+     - 232.6
+     - 825.9
+     - 623.6
+     - 154.7
+   * - iq_enhanced_n_ua, iq_simple_n_ua
+     - 455.2, 457.1
+     - 451.0, 453.8
+     - 453.6, 456.0
+     - 453.7, 454.8
+     - 457.5, 458.3
+     - 457.9, 460.9
+   * - iq_enhanced_p_ua, iq_simple_p_ua
+     - 776.8, 772.8
+     - 779.6, 762.1
+     - 780.0, 764.3
+     - 778.8, 773.2
+     - 773.0, 779.3
+     - 767.6, 785.6
+   * - iq_ratio
+     - 0.9983
+     - 0.9881
+     - 0.9893
+     - 0.9964
+     - 1.0057
+     - 1.0171
+   * - enhanced_faster
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+
+The enhanced followers settle faster at both times, on both outputs and on the
+difference, at every corner, with the same current (the stretch rows
+enhanced_faster and equal_current are met). At the end of phase 2 the enhanced
+pair leaves 2.6 uV to 7.4 uV against 218 uV to 237 uV. The simple pair still
+enters the 341.8 uV band, because MC holds its sink and source currents. With
+the first sizing (M1 64 um and MC 20 / 5 on ``refbuf_sfn``, M1 240 um and MC
+80 / 5 on ``refbuf_sfp``, on the schematic) it left 1.06 mV to 1.19 mV
+(``signoff run signoff/refbuf.toml`` at commit 739374c).
+
+The currents of the simple followers follow the reference and their mirror
+ratios only, while the enhanced currents depend on the chain, so iq_ratio
+moves from 0.988 to 1.017 over the corners. At 4.4 ns the extracted REFN
+follower leaves 0.6 mV to 1.1 mV at the hot corners, against 1 uV to 23 uV on
+the schematic (``signoff sim signoff/refbuf.toml compare --corner CORNER
+--schematic`` at commit 739374c). This goes with the wiring on x7 that also
+makes its overshoot miss (see Chain node wiring).
