@@ -1,4 +1,4 @@
-# Halved-ratio patches of the followers
+# Fault and study patches of the followers
 
 set work build/tests/faults
 file delete -force $work
@@ -75,6 +75,14 @@ lassign [apply_patch $dry $study_patch --dry-run] status output files
 report "the k patch applies cleanly to a fresh copy" [applies_cleanly $status $output] "(exit $status: $output)"
 report "the k patch touches exactly the two follower schematics" \
     [expr {$files eq [lsort [lsearch -all -inline $follower_files *.sch]]}] "($files)"
+
+# Try the study patches of the simple followers
+foreach patch [lsort [glob benches/studies/*.patch]] {
+    lassign [apply_patch $dry $patch --dry-run] status output files
+    report "[file tail $patch] applies cleanly to a fresh copy" [applies_cleanly $status $output] "(exit $status: $output)"
+    report "[file tail $patch] touches exactly the two simple follower schematics" \
+        [expr {$files eq {xschem/refbuf/refbuf_sfn.sch xschem/refbuf/refbuf_sfp.sch}}] "($files)"
+}
 
 # Refuse a missing and a garbled patch
 lassign [apply_patch $dry tests/cases/no_such.patch --dry-run] status output
