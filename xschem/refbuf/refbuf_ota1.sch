@@ -142,9 +142,9 @@ N 260 230 300 230 {lab=VSS}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 200 0 0 {name=MCN
 l=1u
-w=6u
+w=3u
 ng=1
-m=3
+m=6
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -158,9 +158,9 @@ N 500 230 540 230 {lab=fn}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l36 sig_type=std_logic lab=fn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MCP
 l=1u
-w=6u
+w=3u
 ng=1
-m=3
+m=6
 model=sg13_hv_nmos
 spiceprefix=X
 }
