@@ -6,7 +6,6 @@ package require laret
 set half [expr {[laret::rule track] / 2.0}]
 set pitch [laret::rule track_pitch]
 set ptap [laret::rule ptap_width]
-set ntap [expr {[laret::rule ntap_width] + [laret::rule ntap_well]}]
 set space 1.0
 set well_space 2.5
 
@@ -20,18 +19,14 @@ proc label_box {name} {
     return $rect
 }
 
-# Replace a label that a primitive wrote with a port, a plain label or
-# nothing. diff_pair names its nets GA, GB, DA, DB and S, and a second name on
-# a net of this cell would split or rename it in extraction.
-proc relabel {old new kind} {
+# Replace a label that a primitive wrote with a port of this cell, or erase
+# it. diff_pair names its nets GA, GB, DA, DB and S, and a second name on a
+# net of this cell would rename it in extraction.
+proc relabel {old {port ""}} {
     set rect [label_box $old]
     erase label
-    switch -- $kind {
-        port {laret::port_label $new metal2 $rect}
-        plain {
-            laret::set_box {*}$rect
-            label $new c metal2
-        }
+    if {$port ne ""} {
+        laret::port_label $port metal2 $rect
     }
     return $rect
 }
@@ -57,8 +52,8 @@ proc riser {x from to} {
 }
 
 # Draw a row of single fingers in a ring, sources on the rail track and
-# each drain on its own track above the row. Each finger is {gate drain}.
-proc device_row {type w l origin devices nets rail} {
+# each drain on the track of its net above the row
+proc device_row {type w l origin drains nets rail} {
     set half [expr {[laret::rule track] / 2.0}]
     set pitch [laret::rule track_pitch]
     set ring_type [expr {$type eq "n" ? "ptap" : "ntap"}]
@@ -68,7 +63,7 @@ proc device_row {type w l origin devices nets rail} {
     set llx [expr {$x + $inset}]
     set lly [expr {$y + $inset}]
     set row_low [expr {$lly + 1.0}]
-    set row [laret::finger_row $type $w $l bottom $llx $row_low [expr {[llength $devices] + 2}]]
+    set row [laret::finger_row $type $w $l bottom $llx $row_low [expr {[llength $drains] + 2}]]
     set tracks [dict create $rail [expr {$row_low + $w + 0.45}]]
     foreach net $nets {
         dict set tracks $net [expr {$row_low + $w + 0.45 + [dict size $tracks] * $pitch}]
@@ -81,8 +76,7 @@ proc device_row {type w l origin devices nets rail} {
 
     # Take each source to the rail and each drain to its track
     set taps [dict create $rail [list [dict get [lindex $row 0] centre] [dict get [lindex $row end] centre]]]
-    foreach finger [lrange $row 1 end-1] device $devices {
-        lassign $device gate drain
+    foreach finger [lrange $row 1 end-1] drain $drains {
         laret::strip_to $finger right [expr {[dict get $tracks $rail] + $half}]
         laret::via1_at [dict get $finger right] [dict get $tracks $rail]
         dict lappend taps $rail [dict get $finger right]
@@ -163,12 +157,12 @@ set pair_origin [list 0 [expr {[lindex $fold_ring 3] + $space}]]
 set pair_ring [laret::diff_pair [list type p w 20 l $lp fingers 4 label tail origin $pair_origin]]
 
 # Name the pair's nets after the cell's
-relabel GA INP port
-relabel GB INM port
-set da [relabel DA "" none]
-set db [relabel DB "" none]
-set source [relabel S "" none]
-relabel tail "" none
+relabel GA INP
+relabel GB INM
+set da [relabel DA]
+set db [relabel DB]
+set source [relabel S]
+relabel tail
 
 # Tie the pair's sources to the dummy column left of them, which is the ring
 # and the body of the pair
@@ -199,7 +193,7 @@ label fp c metal2
 # the load references on pb and MN2 feeds the vcp diode
 set x0 [expr {[lindex $pair_ring 2] + $well_space}]
 set nbias [device_row n 0.5 4 [list $x0 [lindex $pair_origin 1]] \
-    {{vcn pb} {vcn vcn} {vcn vcp} {vcn vcn} {vcn pb}} {vcn pb vcp} VSS]
+    {pb vcn vcp vcn pb} {vcn pb vcp} VSS]
 set nbias_row [dict get $nbias row]
 set nbias_tracks [dict get $nbias tracks]
 set nbias_bar_y [laret::join_gates $nbias_row 4 [dict get $nbias row_low]]
@@ -218,7 +212,7 @@ set load_gp [laret::cascode_mirror [list type p w 10 l 1 lc 0.5 ratio 1:6 \
 # Draw the PMOS bias row above the loads: MB1 copies IBIAS into vcn and MB2
 # is the vcp diode
 set pbias [device_row p 4 2 [list $x0 [expr {[lindex $load_gp 3] + $space}]] \
-    {{IBIAS vcn} {vcp vcp}} {vcn vcp} VDD]
+    {vcn vcp} {vcn vcp} VDD]
 lassign [dict get $pbias row] mb1 mb2
 set pbias_tracks [dict get $pbias tracks]
 lassign [dict get $mb2 pad] pad_x0 pad_y0 pad_x1 pad_y1
