@@ -73,8 +73,15 @@ status column says which covering run has been made.
        integrator.
      - Loop bench (pm_cm_deg) at six corners, ff_3v6_cold first. A 10 mV
        step on VCMIN, and an unloaded power-up transient searched for a ring
-       between 10 MHz and 30 MHz.
-     - not yet run
+       between 10 MHz and 30 MHz. The structural fix is built:
+       ``refbuf_ota2`` feeds a diode on CMFB through a 1:4 PMOS mirror with a
+       fixed 10 uA sink, with a gain of 3.13 to 3.20 and its first pole at
+       39.8 MHz or above on the extracted netlist at six corners
+       (``signoff run`` at commit eda82d1, doc/amplifiers.rst). The test
+       group ``group_loop`` (commit 7311b11) shows both loop signs at tt and
+       ss_3v0_cold with the amplifiers, the followers, RF, CF and the
+       divider, and that a swapped sign latches.
+     - fix built and loop signs shown, loop bench not built
    * - DR-4: V0 can be taken before the loops have settled.
      - At ss, -40 C, OTA1 slews 55 pF with about 30 uA for about 4.3 us,
        and the loop then settles with a time constant near 0.35 us. With the
