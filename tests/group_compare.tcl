@@ -40,12 +40,7 @@ proc write_compare_run {folder settings} {
         lappend rises [expr {101 + $k * $period}]
     }
     set end [expr {[llength $rises] ? [lindex $rises end] + $width + 0.5 : 120}]
-    set phi2 [list {0 0}]
-    foreach rise $rises {
-        set fall [expr {$rise + $width}]
-        lappend phi2 [list [expr {$rise - 0.025}] 0] [list [expr {$rise + 0.025}] 1] \
-            [list [expr {$fall - 0.025}] 1] [list [expr {$fall + 0.025}] 0]
-    }
+    set phi2 [phase_clock $rises $width]
 
     # Error of each output in every phase, with its overrides and spikes
     set outputs {}
@@ -109,14 +104,7 @@ foreach pair {enhanced simple} {
     }
 }
 lappend names iq_ratio enhanced_faster
-set unprinted {}
-foreach name $names {
-    if {![string is double -strict [printed $compare_output $name]]} {
-        lappend unprinted $name
-    }
-}
-report "compare figures read the schematic run and print every figure" \
-    [expr {$status == 0 && ![llength $unprinted]}] "(exit $status, not printed: $unprinted)"
+report_printed "compare figures read the schematic run and print every figure" $status $compare_output $names
 
 run_bench_at_corner follower $follower_folder cornerMOShv.lib mos_tt mos_tt 27
 lassign [run tclsh benches/follower_figures.tcl $follower_folder] status follower_output

@@ -34,12 +34,7 @@ proc write_synthetic_run {folder settings} {
         lappend rises [expr {101 + $k * $period}]
     }
     set end [expr {[lindex $rises end] + $width + 0.5}]
-    set phi2 [list {0 0}]
-    foreach rise $rises {
-        set fall [expr {$rise + $width}]
-        lappend phi2 [list [expr {$rise - 0.025}] 0] [list [expr {$rise + 0.025}] 1] \
-            [list [expr {$fall - 0.025}] 1] [list [expr {$fall + 0.025}] 0]
-    }
+    set phi2 [phase_clock $rises $width]
     set outputs {}
     foreach side {n p} {
         set base [list {0 0}]

@@ -55,14 +55,7 @@ run_bench_at_corner ota2 $bench_folder cornerMOShv.lib mos_tt mos_tt 27
 lassign [run tclsh $ota2_script $bench_folder] status bench_output
 puts $bench_output
 set names {gain f3db_mhz vcmfb_v idiode_ua iunit_ua idd_ua vcmfb_start_v pull_mv}
-set unprinted {}
-foreach name $names {
-    if {![string is double -strict [printed $bench_output $name]]} {
-        lappend unprinted $name
-    }
-}
-report "ota2 figures read the schematic run and print every figure" \
-    [expr {$status == 0 && ![llength $unprinted]}] "(exit $status, not printed: $unprinted)"
+set unprinted [report_printed "ota2 figures read the schematic run and print every figure" $status $bench_output $names]
 
 # Print the operating point of every device at balance
 set op_folder [file normalize build/tests/ota2_op]

@@ -126,6 +126,30 @@ proc printed {output name} {
     return ""
 }
 
+# Give the clock of phases 2 as {time value} points, edges 50 ps long
+proc phase_clock {rises width} {
+    set clock [list {0 0}]
+    foreach rise $rises {
+        set fall [expr {$rise + $width}]
+        lappend clock [list [expr {$rise - 0.025}] 0] [list [expr {$rise + 0.025}] 1] \
+            [list [expr {$fall - 0.025}] 1] [list [expr {$fall + 0.025}] 0]
+    }
+    return $clock
+}
+
+# Report whether a figures script ran and printed every named figure, and
+# return the names it did not print
+proc report_printed {label status output names} {
+    set unprinted {}
+    foreach name $names {
+        if {![string is double -strict [printed $output $name]]} {
+            lappend unprinted $name
+        }
+    }
+    report $label [expr {$status == 0 && ![llength $unprinted]}] "(exit $status, not printed: $unprinted)"
+    return $unprinted
+}
+
 # Run a bench deck on the schematic netlists in a folder of its own, with one
 # corner library of the deck swapped and the temperature set, report it and
 # return its log
