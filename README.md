@@ -31,4 +31,4 @@ make test   # runs the tests, then signoff run on each configuration, and prints
 
 `make check-guard-rings` runs the project's guard-ring check (`checks/guard_rings.py`, described in `doc/primitives.rst`) on every GDS under `build/gds`, and `make test` runs it before the tests. Everything built goes under `build/`, which is never committed. `make pictures` redraws the layout pictures in `doc/images` from the built GDS.
 
-CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit a20b4c6 the whole run took 6 min 19 s on an 8-core machine (build 11 s, tests 103 s, `signoff run` 16 s for laret and 245 s for refbuf, which runs the follower testbench six times on both extracted enhanced followers and the compare testbench at all six corners on the four extracted followers).
+CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit d199b7a the whole run took 7 min 6 s on an 8-core machine (build 13 s, tests 148 s, `signoff run` 15 s for laret and 244 s for refbuf, which runs the follower testbench six times on both extracted enhanced followers, and the compare, ota1 and ota2 testbenches at all six corners on the extracted cells).
