@@ -538,7 +538,7 @@ N 260 730 300 730 {lab=VSS}
 C {devices/lab_pin.sym} 300 730 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {Start-up} 560 440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 560 0 0 {name=MS3
-l=30u
+l=60u
 w=0.35u
 ng=1
 m=1
@@ -585,3 +585,19 @@ N 860 700 880 700 {lab=VSS}
 C {devices/lab_pin.sym} 880 700 0 1 {name=l131 sig_type=std_logic lab=VSS}
 N 860 730 900 730 {lab=VSS}
 C {devices/lab_pin.sym} 900 730 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 700 0 0 {name=MS4
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1060 700 1040 700 {lab=kick}
+C {devices/lab_pin.sym} 1040 700 0 0 {name=l133 sig_type=std_logic lab=kick}
+N 1100 670 1140 670 {lab=pcas}
+C {devices/lab_pin.sym} 1140 670 0 1 {name=l134 sig_type=std_logic lab=pcas}
+N 1100 700 1120 700 {lab=VSS}
+C {devices/lab_pin.sym} 1120 700 0 1 {name=l135 sig_type=std_logic lab=VSS}
+N 1100 730 1140 730 {lab=VSS}
+C {devices/lab_pin.sym} 1140 730 0 1 {name=l136 sig_type=std_logic lab=VSS}
