@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] figures_common.tcl]
 source [file join [file dirname [info script]] wrdata_tables.tcl]
 
 # Output currents at tt in uA, from signoff sim signoff/refbuf.toml bias --corner tt --schematic
-# with the generator of commit da12a15
+# with the generator of commit 078a2a5
 set typical {iefn1 10.0367 iefn2 10.0367 iefp1 10.0179 iefp2 10.0179 iota1 10.0451 iota2 10.0193}
 
 # Parse the arguments
