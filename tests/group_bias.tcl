@@ -223,3 +223,132 @@ if {[dict size [dict get $held with]] && [dict size [dict get $held without]]} {
     report "bias stays off after the hold without the start-up circuit" [expr {0 ni $stayed}] \
         "([dict get $held without])"
 }
+
+# Low-frequency gain, unity-gain frequency and phase margin of a loop gain
+# given as rows of frequency, magnitude and phase in radians
+proc loop_margin {rows} {
+    if {[llength $rows] < 2} {
+        error "fewer than two points"
+    }
+    set previous ""
+    set offset 0.0
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "row '$row' does not hold frequency, magnitude and phase"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "not a number ($value)"
+            }
+        }
+        lassign $row frequency magnitude phase
+
+        # Unwrap the phase against the point before
+        if {$previous ne ""} {
+            set phase [expr {$phase + $offset}]
+            set last [lindex $previous 2]
+            while {$phase - $last > acos(-1)} {
+                set phase [expr {$phase - 2 * acos(-1)}]
+                set offset [expr {$offset - 2 * acos(-1)}]
+            }
+            while {$phase - $last < -acos(-1)} {
+                set phase [expr {$phase + 2 * acos(-1)}]
+                set offset [expr {$offset + 2 * acos(-1)}]
+            }
+        } else {
+            set degrees [expr {$phase * 180 / acos(-1)}]
+            if {$magnitude <= 1} {
+                error "the loop gain starts at $magnitude, not above 1"
+            }
+            if {abs($degrees) > 10} {
+                error [format "the loop gain starts at %.1f degrees, not within 10 degrees of 0" $degrees]
+            }
+            set low $magnitude
+        }
+
+        # Interpolate the first fall below 1 on log magnitude against log frequency
+        if {$previous ne "" && $magnitude < 1} {
+            lassign $previous f0 m0 p0
+            set share [expr {log($m0) / (log($m0) - log($magnitude))}]
+            set crossing [expr {exp(log($f0) + $share * (log($frequency) - log($f0)))}]
+            set margin [expr {180 + ($p0 + $share * ($phase - $p0)) * 180 / acos(-1)}]
+            return [list $low $crossing $margin]
+        }
+        set previous [list $frequency $magnitude $phase]
+    }
+    error "the loop gain never falls below 1 up to [lindex $rows end 0] Hz"
+}
+
+# Check the margin procedure on made-up loops
+set pi [expr {acos(-1)}]
+set single {}
+foreach frequency {1e3 1e5 1e6 1e7 1e8 1e9} {
+    set h [expr {100.0 / hypot(1, $frequency / 1e6)}]
+    lappend single [list $frequency $h [expr {-atan($frequency / 1e6)}]]
+}
+set margin_cases [list \
+    single_pole $single {ok 100 ~} \
+    just_above_one [list {1e3 1.001 0} {1e4 0.5 -1.0}] {ok 1.001 ~} \
+    starts_at_one [list {1e3 1.0 0} {1e4 0.5 -1.0}] {fail "starts at 1.0"} \
+    phase_inside [list [list 1e3 10 [expr {9.9 * $pi / 180}]] {1e4 0.5 -1.0}] {ok 10 ~} \
+    phase_past [list [list 1e3 10 [expr {10.1 * $pi / 180}]] {1e4 0.5 -1.0}] {fail "not within 10 degrees"} \
+    phase_past_negative [list [list 1e3 10 [expr {-10.1 * $pi / 180}]] {1e4 0.5 -1.0}] {fail "not within 10 degrees"} \
+    never_crosses [list {1e3 10 0} {1e4 1.0 -1.0}] {fail "never falls below 1"} \
+    one_point [list {1e3 10 0}] {fail "fewer than two points"} \
+    short_row [list {1e3 10 0} {1e4 0.5}] {fail "does not hold"} \
+    garbled [list {1e3 10 0} {1e4 0.5x -1}] {fail "not a number (0.5x)"} \
+]
+foreach {name rows expect} $margin_cases {
+    set status [catch {loop_margin $rows} result]
+    if {[lindex $expect 0] eq "fail"} {
+        report "bias loop margin $name fails with '[lindex $expect 1]'" \
+            [expr {$status == 1 && [string first [lindex $expect 1] $result] >= 0}] "($result)"
+    } else {
+        report "bias loop margin $name reads a low gain of [lindex $expect 1]" \
+            [expr {$status == 0 && abs([lindex $result 0] / [lindex $expect 1] - 1) < 1e-4}] "($result)"
+    }
+}
+
+# Single pole of 100 at 1 MHz: unity gain near 100 MHz, and the wrapped phase of a third point
+lassign [loop_margin $single] low crossing margin
+report [format "bias loop margin of a single pole is %.1f degrees at %.4g Hz" $margin $crossing] \
+    [expr {abs($crossing / 99.995e6 - 1) < 0.1 && abs($margin - 90.6) < 1}]
+set wrapped [list {1e3 10 0} {1e4 5 -3.0} [list 1e5 0.5 [expr {-3.2 + 2 * $pi}]]]
+lassign [loop_margin $wrapped] low crossing margin
+report [format "bias loop margin unwraps the phase past -180 degrees (%.2f)" $margin] \
+    [expr {abs($margin - (180 + (-3.0 + (-3.2 + 3.0) * log(5) / (log(5) - log(0.5))) * 180 / $pi)) < 1e-6}]
+set twice [list {1e3 10 0} {1e4 0.5 -1.0} {1e5 2 -1.5} {1e6 0.1 -2.5}]
+lassign [loop_margin $twice] low crossing margin
+report [format "bias loop margin takes the first of two crossings (%.4g Hz)" $crossing] \
+    [expr {$crossing < 1e4}]
+
+# Loop gain of the VGS = I R loop, broken at the gate of MN2 by a large inductor.
+# The sweep starts at 1 kHz, where the inductor no longer couples the two sides.
+foreach corner {tt ss_3v0_cold ff_3v6_hot} {
+    set folder [file normalize build/tests/bias_loop/$corner]
+    fresh_run_folder $folder
+    set control [join {
+        .control "set num_threads=1" "set wr_singlescale" "ac dec 50 1k 10g"
+        "let loop = -v(xdut.drive) / v(xdut.drivex)" "wrdata loop.dat mag(loop) ph(loop)" .endc
+    } \n]
+    set written [bias_deck $folder/loop.spice [dict get $bias_corners $corner] "\{vdd\}" $control]
+    set handle [open $folder/loop.spice]
+    set deck [read $handle]
+    close $handle
+    incr written [regsub -line {^XMN2 pgate drive ref } $deck {XMN2 pgate drivex ref } deck]
+    incr written [regsub -line {^\.control$} $deck \
+        "Lbreak xdut.drive xdut.drivex 1e6\nCbreak xdut.drivex inject 1\nVinject inject 0 dc 0 ac 1\n.control" deck]
+    write_text $folder/loop.spice $deck
+    lassign [run_deck $folder loop.spice] status log
+    set rows {}
+    foreach line [read_lines $folder/loop.dat] {
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    if {$written != 3 || $status != 0 || [catch {loop_margin $rows} result]} {
+        report "bias loop gain at $corner" 0 "(exit $status, deck edited $written: [expr {$status ? {} : $result}])"
+        continue
+    }
+    lassign $result low crossing margin
+    report [format "bias loop at %s: gain %.1f, unity at %.3g MHz, phase margin %.1f degrees, at least 60" \
+        $corner $low [expr {$crossing / 1e6}] $margin] [expr {$margin >= 60}]
+}

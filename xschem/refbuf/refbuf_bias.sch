@@ -601,3 +601,20 @@ N 1100 700 1120 700 {lab=VSS}
 C {devices/lab_pin.sym} 1120 700 0 1 {name=l135 sig_type=std_logic lab=VSS}
 N 1100 730 1140 730 {lab=VSS}
 C {devices/lab_pin.sym} 1140 730 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {Loop compensation} 1280 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -100 0 0 {name=MC1
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1300 -100 1280 -100 {lab=drive}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l137 sig_type=std_logic lab=drive}
+N 1340 -130 1380 -130 {lab=VSS}
+C {devices/lab_pin.sym} 1380 -130 0 1 {name=l138 sig_type=std_logic lab=VSS}
+N 1340 -100 1360 -100 {lab=VSS}
+C {devices/lab_pin.sym} 1360 -100 0 1 {name=l139 sig_type=std_logic lab=VSS}
+N 1340 -70 1380 -70 {lab=VSS}
+C {devices/lab_pin.sym} 1380 -70 0 1 {name=l140 sig_type=std_logic lab=VSS}
