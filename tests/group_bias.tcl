@@ -352,3 +352,54 @@ foreach corner {tt ss_3v0_cold ff_3v6_hot} {
     report [format "bias loop at %s: gain %.1f, unity at %.3g MHz, phase margin %.1f degrees, at least 60" \
         $corner $low [expr {$crossing / 1e6}] $margin] [expr {$margin >= 60}]
 }
+
+# Compliance: every output with 1.0 V across it at VDD = 3.0 V, against its diode load.
+# Both decks tighten reltol, because at the default an operating point with the
+# outputs held by sources stopped 3.6 % away from the DC sweep through the same point.
+set original [join {
+    .control "set num_threads=1" "option reltol=1e-5" op
+    "let iefn1 = i(vefn1)" "let iefn2 = i(vefn2)" "let iefp1 = i(vefp1)"
+    "let iefp2 = i(vefp2)" "let iota1 = i(vota1)" "let iota2 = i(vota2)"
+    "print iefn1 iefn2 iefp1 iefp2 iota1 iota2" .endc
+} \n]
+set currents {iefn1 iefn2 iefp1 iefp2 iota1 iota2}
+foreach corner {ss_3v0_cold ss_3v0_hot} {
+    set results {}
+    foreach load {diode held} {
+        set folder [file normalize build/tests/bias_compliance/${corner}_$load]
+        fresh_run_folder $folder
+        set written [bias_deck $folder/compliance.spice [dict get $bias_corners $corner] "\{vdd\}" $original]
+        if {$load eq "held"} {
+            set handle [open $folder/compliance.spice]
+            set deck [read $handle]
+            close $handle
+            foreach {from to} {
+                "Vefn1 efn1 iefn1 0" "Vefn1 sinkpin iefn1 0" "Vefn2 efn2 iefn2 0" "Vefn2 sinkpin iefn2 0"
+                "Vota1 ota1 iota1 0" "Vota1 sinkpin iota1 0" "Vefp1 iefp1 efp1 0" "Vefp1 iefp1 sourcepin 0"
+                "Vefp2 iefp2 efp2 0" "Vefp2 iefp2 sourcepin 0" "Vota2 iota2 ota2 0" "Vota2 iota2 sourcepin 0"
+            } {
+                incr written [regsub -line "^$from\$" $deck $to deck]
+            }
+            incr written [regsub -line {^\.control$} $deck \
+                "Vsinkpin sinkpin 0 1.0\nVsourcepin sourcepin 0 \{vdd - 1.0\}\n.control" deck]
+            write_text $folder/compliance.spice $deck
+            set written [expr {$written == 8}]
+        }
+        lassign [run_deck $folder compliance.spice] status log
+        set values [deck_values $log $currents]
+        if {!$written || $status != 0 || [dict size $values] != [llength $currents]} {
+            report "bias compliance deck with $load loads runs at $corner" 0 \
+                "(exit $status, deck edited $written, read [dict keys $values])"
+        }
+        dict set results $load $values
+    }
+    if {[dict size [dict get $results diode]] == 6 && [dict size [dict get $results held]] == 6} {
+        set worst 0.0
+        foreach name $currents {
+            set shift [expr {abs([dict get $results held $name] / [dict get $results diode $name] - 1)}]
+            set worst [expr {max($worst, $shift)}]
+        }
+        report [format "bias outputs with 1.0 V across them at %s stay within %.3f %% of their diode loads, under 1 %%" \
+            $corner [expr {$worst * 100}]] [expr {$worst < 0.01}]
+    }
+}
