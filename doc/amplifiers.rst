@@ -6,7 +6,8 @@ amplifier ``refbuf_ota1`` holds REFP - REFN at VREFIN, and the common-mode
 amplifier ``refbuf_ota2`` holds the mid value of the replica outputs at VCMIN
 by moving the output common mode of the main amplifier. Both take their bias
 as a 10 uA reference current on IBIAS, which the benches feed from ideal
-sources until the bias generator exists.
+sources. The bias generator ``refbuf_bias`` (doc/bias.rst) gives these
+currents in the finished buffer.
 
 Main amplifier
 --------------
