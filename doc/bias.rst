@@ -214,6 +214,101 @@ output stays within 0.16 % of its diode-loaded value.
 At tt, VGS of MN1 is 1.0645 V and the string is 50.17 kOhm, so VGS / R is
 21.22 uA against 21.47 uA simulated. ``group_bias`` holds the two within 5 %.
 
-Not done yet: the layout, the plan's corner crossings, the whole buffer's
-current budget written again from these figures, and the kept case at corners
-other than tt.
+Crossings
+---------
+
+The bench was also run once outside CI at the crossings of process, resistor
+corner, supply and temperature that the sign-off corners leave out, on the
+schematic netlist (``tclsh benches/bias_crossings.tcl`` at commit 6a2c035,
+after ``make netlists benches``). The script swaps the MOS and rppd corner
+libraries, the supply and the temperature in ``build/benches/bias.spice`` and
+divides each output by the tt currents held in ``benches/bias_figures.tcl``.
+The six outputs of a crossing agree within 0.2 %, so the table gives the
+ratio of IEFN1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MOS
+     - rppd
+     - VDD (V)
+     - Temperature (C)
+     - IEFN (uA)
+     - Ratio
+   * - sf
+     - typ
+     - 3.3
+     - 27
+     - 10.37
+     - 1.033
+   * - fs
+     - typ
+     - 3.3
+     - 27
+     - 9.69
+     - 0.965
+   * - sf
+     - typ
+     - 3.0 and 3.6
+     - -40
+     - 10.50, 10.51
+     - 1.046, 1.047
+   * - sf
+     - typ
+     - 3.0 and 3.6
+     - 125
+     - 10.14, 10.15
+     - 1.010, 1.011
+   * - fs
+     - typ
+     - 3.0 and 3.6
+     - -40
+     - 9.84, 9.85
+     - 0.980, 0.981
+   * - fs
+     - typ
+     - 3.0 and 3.6
+     - 125
+     - 9.41, 9.43
+     - 0.938, 0.939
+   * - ff
+     - typ
+     - 3.0
+     - 125
+     - 9.05
+     - 0.902
+   * - ff
+     - wcs
+     - 3.6
+     - 125
+     - 7.98
+     - 0.795 (outside)
+   * - ff
+     - wcs
+     - 3.6
+     - -40
+     - 8.49
+     - 0.846
+   * - ss
+     - bcs
+     - 3.0
+     - 125
+     - 12.07
+     - 1.202
+   * - ss
+     - bcs
+     - 3.0
+     - -40
+     - 12.28
+     - 1.224
+
+The output current is VGS of MN1 over the rppd string, so a fast MOS corner
+and a high sheet resistance both lower it, and the two add at ff with
+res_wcs. That crossing at 3.6 V and 125 C is the only one outside 0.8 to
+1.25, at 0.794 to 0.795 on every output. ss with res_bcs, where both raise the
+current, reaches 1.225 at -40 C. ff with res_wcs at 3.0 V was not run. The
+sign-off corners pair ff only with res_bcs and ss at 3.0 V only with res_wcs,
+so their 0.92 to 1.21 is optimistic for a real die.
+
+Not done yet: the layout, the whole buffer's current budget written again from
+these figures, and the kept case at corners other than tt.
