@@ -33,16 +33,11 @@ run_bench_at_corner bias $bench_folder cornerMOShv.lib mos_tt mos_tt 27
 lassign [run tclsh $bias_script $bench_folder] status bench_output
 puts $bench_output
 set outputs {efn1 efn2 efp1 efp2 ota1 ota2}
-set unprinted {}
-foreach name [concat [lmap output $outputs {string cat i $output _ua}] idd_ua \
-        [lmap output $outputs {string cat ratio_ $output}]] {
-    if {![string is double -strict [printed $bench_output $name]]} {
-        lappend unprinted $name
-    }
-}
+set names [concat [lmap output $outputs {string cat i $output _ua}] idd_ua \
+    [lmap output $outputs {string cat ratio_ $output}]]
+set unprinted [report_printed "bias figures read the schematic run and print every figure" \
+    $status $bench_output $names]
 set printed_all [expr {$status == 0 && ![llength $unprinted]}]
-report "bias figures read the schematic run and print every figure" $printed_all \
-    "(exit $status, not printed: $unprinted)"
 
 # The tt values in the figures script must still be those of the schematic.
 if {$printed_all} {
