@@ -6,6 +6,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source benches/crossings_common.tcl
 
 # MOS corner, resistor corner, supply and temperature of each crossing
 # The tt row checks that the swap reproduces the tt currents held in bias_figures.tcl.
@@ -61,28 +62,17 @@ set failed 0
 set outside 0
 foreach {name mos res vdd temp} $crossings {
     puts "bias_crossings: running $name (mos_$mos, res_$res, $vdd V, $temp C)"
-    set folder build/crossings/bias/$name
-    file delete -force $folder
-    file mkdir $folder
-    file copy $models/.spiceinit $folder/.spiceinit
 
     # Swap the corners, supply and temperature
     set deck $bench
     regsub -line {^\.lib cornerMOShv\.lib mos_tt$} $deck ".lib cornerMOShv.lib mos_$mos\n.temp $temp" deck
     regsub -line {^\.lib cornerRES\.lib res_typ$} $deck ".lib cornerRES.lib res_$res" deck
     regsub -line {^\.param vdd=3\.3$} $deck ".param vdd=$vdd" deck
-    set handle [open $folder/bias.spice w]
-    puts -nonewline $handle $deck
-    close $handle
 
     # Run the deck and its figures script
-    if {[catch {exec sh -c "cd $folder && PDK=ihp-sg13g2 ngspice -b bias.spice > run.log 2>&1"}]} {
-        puts stderr "bias_crossings: ngspice failed at $name, see $folder/run.log"
-        incr failed
-        continue
-    }
-    if {[catch {exec tclsh benches/bias_figures.tcl $folder} figures]} {
-        puts stderr "bias_crossings: bias_figures.tcl failed at $name: $figures"
+    set folder build/crossings/bias/$name
+    if {[catch {run_crossing $folder bias $deck [list benches/bias_figures.tcl $folder]} figures]} {
+        puts stderr "bias_crossings: $name: $figures"
         incr failed
         continue
     }

@@ -6,6 +6,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source benches/crossings_common.tcl
 
 # process, supply and temperature of each crossing
 set crossings {
@@ -35,11 +36,6 @@ close $handle
 set failed 0
 puts [format "%-13s %10s %10s" crossing ratio_pct rout_mohm]
 foreach {name process vdd temp} $crossings {
-    set folder build/crossings/mirror/$name
-    file delete -force $folder
-    file mkdir $folder
-    file copy $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
-
     # Replace the bench's corner with the crossing
     set deck {}
     foreach line $bench {
@@ -55,14 +51,11 @@ foreach {name process vdd temp} $crossings {
                 ".include [file normalize $netlists/laret_mirror_p.spice]"
         }
     }
-    set handle [open $folder/mirror.spice w]
-    puts $handle [join $deck \n]
-    close $handle
 
     # Run the deck and its figures script
-    if {[catch {exec sh -c "cd $folder && PDK=ihp-sg13g2 ngspice -b mirror.spice > run.log 2>&1"}]
-            || [catch {exec tclsh benches/mirror_figures.tcl $folder $vdd} output]} {
-        puts [format "%-13s failed, see %s" $name $folder]
+    set folder build/crossings/mirror/$name
+    if {[catch {run_crossing $folder mirror "[join $deck \n]\n" [list benches/mirror_figures.tcl $folder $vdd]} output]} {
+        puts [format "%-13s failed, %s" $name $output]
         incr failed
         continue
     }
