@@ -85,21 +85,12 @@ proc bias_deck {path corner supply control {dropped {}}} {
     return [expr {$count == 6 + [llength $dropped]}]
 }
 
-# Run a deck in its own folder and return its exit status and log
-proc run_deck {folder name} {
-    set saved [pwd]
-    cd $folder
-    lassign [run env PDK=ihp-sg13g2 ngspice -b $name] status log
-    write_text run.log $log
-    cd $saved
-    return [list $status $log]
-}
-
 # Read values printed by print or meas as "name = value"
 proc deck_values {log names} {
     set values {}
     foreach name $names {
-        if {[regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] && [string is double -strict $value]} {
+        set value [printed_spice $log $name]
+        if {$value ne ""} {
             dict set values $name $value
         }
     }

@@ -11,22 +11,19 @@ set names {diff_end mid_end diff_before mid_before gn_end gp_end cmfb_end}
 proc run_loop {name process vdd temp ota1 ota2} {
     global work template netlists names
     set folder $work/$name
-    file mkdir $folder
-    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder
+    fresh_run_folder $folder
     write_text $folder/loop.sp [string map [list @PROCESS@ $process @TEMP@ $temp @VDD@ $vdd \
         @NETLISTS@ $netlists @OTA1_INPUTS@ $ota1 @OTA2_INPUTS@ $ota2] $template]
     puts "  running the loop deck in $folder"
-    set saved [pwd]
-    cd $folder
-    lassign [run env PDK=ihp-sg13g2 ngspice -b loop.sp] status output
-    cd $saved
+    lassign [run_deck $folder loop.sp] status output
     if {$status != 0 || [regexp -nocase {\merror\M} $output]} {
         report "loop $name runs" 0 "(exit $status: [string range $output end-400 end])"
         return ""
     }
     set figures {}
     foreach figure $names {
-        if {![regexp -line "^$figure\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+        set value [printed_spice $output $figure]
+        if {$value eq ""} {
             report "loop $name prints $figure" 0 "([string range $output end-400 end])"
             return ""
         }

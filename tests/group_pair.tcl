@@ -73,15 +73,6 @@ proc crossing {hand bench name gate} {
     return [list $status $vcross $offset]
 }
 
-# Read a value that ngspice printed as "name = value"
-proc printed_spice {log name} {
-    if {[regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $log -> value]
-            && [string is double -strict $value]} {
-        return $value
-    }
-    return ""
-}
-
 # Check the measurement at one point with a 1 mV shift on each gate
 lassign [crossing $hand $bench nominal ""] status vcross offset
 puts "  nominal: vcross $vcross V, offset_mv $offset"

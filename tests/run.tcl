@@ -69,6 +69,17 @@ proc fresh_run_folder {folder} {
     file copy -force $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
 }
 
+# Run a deck in its own folder, keep its log as run.log and return its exit
+# status and log
+proc run_deck {folder name} {
+    set saved [pwd]
+    cd $folder
+    lassign [run env PDK=ihp-sg13g2 ngspice -b $name] status log
+    write_text run.log $log
+    cd $saved
+    return [list $status $log]
+}
+
 # Read the lines of a file, or nothing if it is missing
 proc read_lines {path} {
     if {![file isfile $path]} {
@@ -150,6 +161,15 @@ proc report_printed {label status output names} {
     return $unprinted
 }
 
+# Read a value that ngspice printed as "name = value"
+proc printed_spice {log name} {
+    if {[regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $log -> value]
+            && [string is double -strict $value]} {
+        return $value
+    }
+    return ""
+}
+
 # Run a bench deck on the schematic netlists in a folder of its own, with one
 # corner library of the deck swapped and the temperature set, report it and
 # return its log
@@ -160,11 +180,7 @@ proc run_bench_at_corner {bench folder library from to temp} {
     close $handle
     set swapped [regsub -line "^\\.lib $library $from\$" $deck ".lib $library $to\n.temp $temp" deck]
     write_text $folder/$bench.spice $deck
-    set saved [pwd]
-    cd $folder
-    lassign [run env PDK=ihp-sg13g2 ngspice -b $bench.spice] status log
-    write_text run.log $log
-    cd $saved
+    lassign [run_deck $folder $bench.spice] status log
     report "$bench bench runs on the schematic at [file tail $folder]" [expr {$swapped == 1 && $status == 0}] \
         "(exit $status, lib line swapped $swapped)"
     return $log
