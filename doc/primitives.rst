@@ -155,8 +155,9 @@ The ports are labelled on metal (IIN and IOUT on Metal2, VCASC on Metal1).
        0.40 um (type p)
    * - ratio
      - required
-     - Whole number N of a 1:N mirror, or A:B with A reference and B output
-       fingers, each a whole number of 1 or more
+     - Whole number N of a 1:N mirror, A:B with A reference and B output
+       fingers, or A:B:C... with one output for each count after the first,
+       each a whole number of 1 or more
    * - lc
      - required with a cascode
      - Length of the cascode devices M3 and M4, with the same minimum as l
@@ -294,7 +295,10 @@ which each rectangle is given as llx lly urx ury in um:
    * - in
      - Metal2 rectangle of the IIN track
    * - out
-     - Metal2 rectangle of the IOUT track
+     - Metal2 rectangle of the IOUT track, or of IOUT1 with several outputs
+   * - outs
+     - List of the Metal2 rectangles of every output track, in the order of
+       the ratio
    * - rail_y
      - Height of the rail track
    * - bar_y
@@ -346,6 +350,34 @@ They were not run through LVS.
      - both counts odd, with a cascode row
    * - type n, w 0.3 um, l 0.45 um, ratio 1, cascode 0
      - smallest mirror without cascode
+
+Several outputs
+~~~~~~~~~~~~~~~
+
+A ratio A:B:C... gives A reference fingers and one output for each further
+count, for example 15:15:7:7:7:7 for a reference diode and five outputs. The
+outputs are labelled IOUT1, IOUT2 and so on, in the order of the ratio, and
+each has its own output track and, with the cascode row, its own tail track.
+With several reference fingers and the cascode row, the cascode sources of the
+references (A) share a track as well. Without that track each reference
+column kept a node A of its own, which does not match the single net A of
+the table above, so a mirror with several references and a cascode row is
+drawn differently from the library of commit c497812 that the DRC list above
+names. Without the cascode row each output has only its output track. The
+channel then holds, from the bottom up, the rail, IIN, the reference tail,
+the output tails and the output tracks, so the ring grows by 0.6 um for each
+added track. Each half of the row spreads
+half of every kind evenly, always placing the kind that is furthest behind its
+share, and one finger of each kind with an odd count goes into the middle
+block. A kind with an even count therefore has its centroid on the middle
+column, and one with an odd count is off it by at most half the middle block
+over its count. The ratio 2:2:1:3 reads ref out1 out3 out2 out3 out3 out1 ref.
+The devices of output k are connected as M2 and M4 in the table above, with
+IOUTk for IOUT and an internal node of their own for B.
+
+The test cell laret_mirror_multi draws type n, w 2 um, l 1 um, lc 1 um and
+ratio 2:2:1:3, and passes DRC and LVS in ``signoff run signoff/laret.toml``.
+Its schematic lists each output's pair of devices and the four dummies.
 
 Differential pair
 -----------------
@@ -588,6 +620,14 @@ A join listed in ``taps`` is labelled as a pin on its bridge.
    * - origin
      - 0 0
      - Lower left corner of the outer box (x y)
+   * - labels
+     - none
+     - Dict from the drawn labels (T0, the tapped joins, TN and VSS) to nets
+       of the enclosing cell. A label renamed to an empty name is not written.
+   * - ports
+     - all
+     - Drawn labels that are made ports. The others are written as plain
+       labels, the VSS label at the same place on the ring.
 
 The units are placed 0.48 um apart, the spacing of the generator's own
 arrays, and 0.6 um of clearance is kept between the poly and the inside of
@@ -597,6 +637,13 @@ the ring. That clearance keeps the ring's pSD 0.31 um away from the EXTBlock
 .. code-block:: tcl
 
    laret::rppd_string {w 0.5 l 16 units 8 taps {1 2 3 4 5 6 7}}
+
+Inside a larger cell you name the ends after that cell's nets and keep them
+as plain labels, for example for the string of the bias generator:
+
+.. code-block:: tcl
+
+   laret::rppd_string {w 0.5 l 16 units 6 labels {T0 "" T6 ref} ports VSS}
 
 EXTBlock step
 ~~~~~~~~~~~~~

@@ -39,9 +39,14 @@ foreach {procedure params} {
     cascode_mirror {type p w 6 l 0.45 ratio 1:3 cascode 0 labels {IIN x7 IOUT OUT}}
     cascode_mirror {type n w 2 l 1 ratio 1:29 cascode 0 labels {IIN nb1 IOUT nb3}}
     cascode_mirror {type n w 4 l 1 ratio 3:5 lc 1 wout 2}
+    cascode_mirror {type p w 1 l 2 lc 1 ratio 15:15:7:7:7:7}
+    cascode_mirror {type n w 2 l 2 lc 1 ratio 2:2:2:2 labels {IOUT1 a IOUT2 b IOUT3 c} ports VSS}
+    cascode_mirror {type n w 2 l 1 ratio 3:1:2 cascode 0 labels {IOUT1 a IOUT2 b}}
     rppd_string {w 0.5 l 0.5 units 1}
     rppd_string {w 0.5 l 0.5 units 2 taps 1 ring 0.78}
     rppd_string {w 0.5 l 16 units 8 taps {1 2 3 4 5 6 7} origin {-3 2.5}}
+    rppd_string {w 0.5 l 16 units 6 labels {T0 {} T6 ref VSS VSS} ports {}}
+    rppd_string {w 0.5 l 16 units 6 taps 3 labels {T3 mid VSS GND} ports {T3 VSS}}
     diff_pair {type n w 0.3 l 0.45 fingers 2}
     diff_pair {type p w 0.3 l 0.4 fingers 2 ring 1.0}
     diff_pair {type p w 20 l 0.5 fingers 4 label B}
@@ -83,5 +88,19 @@ foreach {key layer reaches} [list \
     select clear
     puts [list PART $key $layer [expr {$layer in $layers}] $reaches]
 }
+
+# Find the labels on each output track of a mirror with three outputs
+load outputs_case
+set outer [laret::cascode_mirror {type n w 2 l 1 lc 1 ratio 2:2:1:3 origin {1 2}
+    labels {IIN g IOUT1 a IOUT2 b IOUT3 c}} outputs]
+foreach rect [dict get $outputs outs] net {a b c} {
+    laret::set_box {*}$rect
+    select area
+    lassign [what -list] layers labels
+    select clear
+    puts [list TRACKS out$net $net [lmap label $labels {lindex $label 0}] [expr {"metal2" in $layers}] \
+        [expr {[dict get $outputs outer] eq $outer}]]
+}
+
 puts "END"
 quit -noprompt

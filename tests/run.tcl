@@ -393,7 +393,19 @@ proc run_figure_cases {label script cases work writer} {
     }
 }
 
-foreach group [lsort [glob tests/group_*.tcl]] {
+# Run every group, or only the groups named on the command line
+set groups [lsort [glob tests/group_*.tcl]]
+if {[llength $argv]} {
+    set chosen [lmap name $argv {string cat tests/group_ $name .tcl}]
+    foreach path $chosen {
+        if {$path ni $groups} {
+            puts "no test group $path"
+            exit 1
+        }
+    }
+    set groups $chosen
+}
+foreach group $groups {
     puts "== [file rootname [file tail $group]]"
     source $group
 }

@@ -7,25 +7,29 @@ proc laret::cascode_mirror_defaults {} {
         wout "" labels {} ports all ring_name ""}
 }
 
-# Read a ratio N (1:N) or A:B as reference and output finger counts
+# Read a ratio N (1:N), A:B or A:B:C... as the reference finger count and
+# the list of output finger counts
 proc laret::mirror_ratio {ratio} {
     if {[string is integer -strict $ratio] && $ratio >= 1} {
         return [list 1 $ratio]
     }
-    if {[regexp {^([0-9]+):([0-9]+)$} $ratio -> refs outs]} {
-        scan $refs %d refs
-        scan $outs %d outs
-        if {$refs >= 1 && $outs >= 1} {
-            return [list $refs $outs]
+    if {[regexp {^[0-9]+(:[0-9]+)+$} $ratio]} {
+        set counts [lmap count [split $ratio :] {scan $count %d}]
+        if {[tcl::mathfunc::min {*}$counts] >= 1} {
+            return [list [lindex $counts 0] [lrange $counts 1 end]]
         }
     }
-    fail cascode_mirror ratio "must be a whole number of 1 or more, or A:B with whole numbers of 1 or more"
+    fail cascode_mirror ratio "must be a whole number of 1 or more, or A:B or A:B:C... with whole numbers of 1 or more"
 }
 
 # Order the active columns as a mirror image about the middle column. Each
 # half spreads its references evenly among its outputs, and a kind with an
-# odd count puts one finger in the middle.
+# odd count puts one finger in the middle. With several outputs the kinds are
+# ref, out1, out2 and so on.
 proc laret::mirror_pattern {refs outs} {
+    if {[llength $outs] > 1} {
+        return [mirror_pattern_outputs $refs $outs]
+    }
     set middle {}
     if {$refs % 2} {
         lappend middle ref
@@ -44,6 +48,43 @@ proc laret::mirror_pattern {refs outs} {
         } else {
             lappend half out
         }
+    }
+    return [concat $half $middle [lreverse $half]]
+}
+
+# Spread half of each kind evenly over one half, always placing the kind
+# furthest behind its share, and put one finger of each odd kind in the middle
+proc laret::mirror_pattern_outputs {refs outs} {
+    set kinds [list ref]
+    set counts [list $refs]
+    set index 0
+    foreach count $outs {
+        lappend kinds out[incr index]
+        lappend counts $count
+    }
+    set middle {}
+    set halves {}
+    foreach kind $kinds count $counts {
+        if {$count % 2} {
+            lappend middle $kind
+        }
+        lappend halves [expr {$count / 2}]
+    }
+    set total [tcl::mathfunc::max 1 [expr [join $halves +]]]
+    set placed [lrepeat [llength $kinds] 0]
+    set half {}
+    for {set position 1} {$position <= [expr [join $halves +]]} {incr position} {
+        set best -1
+        set behind 0.0
+        foreach kind $kinds share $halves done $placed {
+            set lag [expr {double($share) * $position / $total - $done}]
+            if {$done < $share && ($best < 0 || $lag > $behind + 1e-9)} {
+                set best [lsearch -exact $kinds $kind]
+                set behind $lag
+            }
+        }
+        lappend half [lindex $kinds $best]
+        lset placed $best [expr {[lindex $placed $best] + 1}]
     }
     return [concat $half $middle [lreverse $half]]
 }
@@ -94,6 +135,12 @@ proc laret::cascode_mirror_check {params} {
     lassign [mirror_ratio [dict get $p ratio]] refs outs
     dict set p refs $refs
     dict set p outs $outs
+    if {[llength $outs] == 1} {
+        dict set p output_names IOUT
+    } else {
+        set index 0
+        dict set p output_names [lmap count $outs {string cat IOUT [incr index]}]
+    }
     if {[dict get $p wout] eq ""} {
         dict set p wout [dict get $p w]
     }
@@ -107,7 +154,7 @@ proc laret::cascode_mirror_check {params} {
     check_origin cascode_mirror [dict get $p origin]
 
     # Check the net names of the labels and the ports
-    set drawn [list [dict get $device rail] IIN IOUT]
+    set drawn [list [dict get $device rail] IIN {*}[dict get $p output_names]]
     if {[dict get $p cascode]} {
         lappend drawn VCASC
     }
@@ -164,9 +211,14 @@ proc laret::cascode_mirror_draw {p} {
     set well [expr {[dict get $device well] ? [rule ntap_well] : 0}]
     set half [expr {[rule track] / 2.0}]
     set pitch [rule track_pitch]
+    set count_outputs [llength $outs]
 
-    # Order the columns, a dummy at each end
-    set kinds [concat dummy [mirror_pattern $refs $outs] dummy]
+    # Order the columns, a dummy at each end, and note each output's index
+    set pattern [mirror_pattern $refs $outs]
+    set kinds [concat dummy [lmap kind $pattern {expr {[string match out* $kind] ? "out" : $kind}}] dummy]
+    set slots [concat -1 [lmap kind $pattern {
+        expr {$kind eq "out" ? 0 : [string match out* $kind] ? [string range $kind 3 end] - 1 : -1}
+    }] -1]
     set widths {}
     foreach kind $kinds {
         lappend widths [expr {$kind eq "out" ? $wout : $w}]
@@ -198,20 +250,36 @@ proc laret::cascode_mirror_draw {p} {
         }
     }
 
-    # Stack the rows and channel tracks
+    # Stack the rows and channel tracks. Several references share a track
+    # for their cascode sources, and each output has its own tail and output
+    # tracks.
     set mirror_low [expr {$lly + 1.0}]
     set mirror_high [expr {$mirror_low + $wmax}]
     set rail_y [expr {$mirror_high + 0.45}]
     set in_y [expr {$rail_y + $pitch}]
+    set next_y [expr {$in_y + $pitch}]
+    set ref_mid_y ""
+    set mid_ys {}
     if {$cascode} {
-        set mid_y [expr {$in_y + $pitch}]
-        set out_y [expr {$mid_y + $pitch}]
-        set cascode_low [expr {$out_y + 0.45}]
+        if {$refs > 1} {
+            set ref_mid_y $next_y
+            set next_y [expr {$next_y + $pitch}]
+        }
+        for {set j 0} {$j < $count_outputs} {incr j} {
+            lappend mid_ys $next_y
+            set next_y [expr {$next_y + $pitch}]
+        }
+    }
+    set out_ys {}
+    for {set j 0} {$j < $count_outputs} {incr j} {
+        lappend out_ys $next_y
+        set next_y [expr {$next_y + $pitch}]
+    }
+    set top [expr {$next_y - $pitch}]
+    if {$cascode} {
+        set cascode_low [expr {$top + 0.45}]
         set cascode_high [expr {$cascode_low + $wmax}]
         set top $cascode_high
-    } else {
-        set out_y [expr {$in_y + $pitch}]
-        set top $out_y
     }
     set urx [expr {[lindex $centres end] + $span / 2.0 + $margin}]
     set ury [expr {$top + 1.0}]
@@ -266,28 +334,36 @@ proc laret::cascode_mirror_draw {p} {
 
     # Connect sources and drains of the active fingers
     set inputs {}
-    set outputs {}
-    set tail {}
+    set ref_tail {}
+    set outputs [lrepeat $count_outputs {}]
+    set tails [lrepeat $count_outputs {}]
     for {set i 1} {$i < $last} {incr i} {
         set lower [lindex $mirror $i]
+        set kind [lindex $kinds $i]
+        set slot [lindex $slots $i]
         strip_to $lower right [expr {$rail_y + $half}]
         via1_at [dict get $lower right] $rail_y
 
         # Take the drain straight to its track without a cascode
         if {!$cascode} {
-            set y [expr {[lindex $kinds $i] eq "ref" ? $in_y : $out_y}]
+            set y [expr {$kind eq "ref" ? $in_y : [lindex $out_ys $slot]}]
             strip_to $lower left [expr {$y + $half}]
             via1_at [dict get $lower left] $y
-            if {[lindex $kinds $i] eq "ref"} {
+            if {$kind eq "ref"} {
                 lappend inputs [dict get $lower left]
             } else {
-                lappend outputs [dict get $lower left]
+                lset outputs $slot [concat [lindex $outputs $slot] [dict get $lower left]]
             }
             continue
         }
 
-        # Join mirror drain and cascode source
+        # Join mirror drain and cascode source on the column's tail height
         set upper [lindex $cascode_row $i]
+        if {$kind eq "ref"} {
+            set mid_y [expr {$refs > 1 ? $ref_mid_y : [lindex $mid_ys 0]}]
+        } else {
+            set mid_y [lindex $mid_ys $slot]
+        }
         strip_to $lower left [expr {$mid_y + $half}]
         strip_to $upper left [expr {$mid_y - $half}]
         set x0 [expr {min([dict get $lower left], [dict get $upper left])}]
@@ -295,16 +371,21 @@ proc laret::cascode_mirror_draw {p} {
         paint_rect metal1 [list [expr {$x0 - [rule strip_half]}] [expr {$mid_y - $half}] \
             [expr {$x1 + [rule strip_half]}] [expr {$mid_y + $half}]]
 
-        if {[lindex $kinds $i] eq "ref"} {
+        if {$kind eq "ref"} {
             strip_to $upper right [expr {$in_y - $half}]
             via1_at [dict get $upper right] $in_y
             lappend inputs [dict get $upper right]
+            if {$refs > 1} {
+                via1_at [dict get $upper left] $mid_y
+                lappend ref_tail [dict get $upper left]
+            }
         } else {
+            set out_y [lindex $out_ys $slot]
             strip_to $upper right [expr {$out_y - $half}]
             via1_at [dict get $upper right] $out_y
             via1_at [dict get $upper left] $mid_y
-            lappend tail [dict get $upper left]
-            lappend outputs [dict get $upper right]
+            lset tails $slot [concat [lindex $tails $slot] [dict get $upper left]]
+            lset outputs $slot [concat [lindex $outputs $slot] [dict get $upper right]]
         }
     }
 
@@ -327,30 +408,40 @@ proc laret::cascode_mirror_draw {p} {
         [tcl::mathfunc::max $riser {*}$inputs] $in_y]
 
     # Draw the tail and output tracks
-    if {$cascode} {
-        track metal2 [tcl::mathfunc::min {*}$tail] [tcl::mathfunc::max {*}$tail] $mid_y
+    if {[llength $ref_tail]} {
+        track metal2 [tcl::mathfunc::min {*}$ref_tail] [tcl::mathfunc::max {*}$ref_tail] $ref_mid_y
     }
-    set output [track metal2 [tcl::mathfunc::min {*}$outputs] \
-        [tcl::mathfunc::max {*}$outputs] $out_y]
+    set output_rects {}
+    for {set j 0} {$j < $count_outputs} {incr j} {
+        if {$cascode} {
+            set tail [lindex $tails $j]
+            track metal2 [tcl::mathfunc::min {*}$tail] [tcl::mathfunc::max {*}$tail] [lindex $mid_ys $j]
+        }
+        set xs [lindex $outputs $j]
+        lappend output_rects [track metal2 [tcl::mathfunc::min {*}$xs] \
+            [tcl::mathfunc::max {*}$xs] [lindex $out_ys $j]]
+    }
 
     # Label the nets
     mirror_label [dict get $nets IIN] metal2 $input [expr {"IIN" in $ports}]
-    mirror_label [dict get $nets IOUT] metal2 $output [expr {"IOUT" in $ports}]
+    foreach name $output_names rect $output_rects {
+        mirror_label [dict get $nets $name] metal2 $rect [expr {$name in $ports}]
+    }
     if {$cascode} {
         mirror_label [dict get $nets VCASC] metal1 $cascode_bar [expr {"VCASC" in $ports}]
     }
 
     # Give the tracks, the gate bar and the input riser as rectangles
-    set tracks [dict create outer $outer in $input out $output rail_y $rail_y bar_y $bar_y \
-        bar $gate_bar riser $riser_rect]
+    set tracks [dict create outer $outer in $input out [lindex $output_rects 0] \
+        outs $output_rects rail_y $rail_y bar_y $bar_y bar $gate_bar riser $riser_rect]
     return $tracks
 }
 
 # Draw a mirror and return its outer box. A variable named as the second
 # argument receives the outer box, the Metal2 rectangles of the input and
-# output tracks (in, out), the heights of the rail track and the gate bar
-# (rail_y, bar_y), the Metal1 rectangle of the mirror gate bar (bar) and the
-# Metal2 rectangle of the input riser (riser).
+# output tracks (in, out, and outs with one for each output), the heights of
+# the rail track and the gate bar (rail_y, bar_y), the Metal1 rectangle of the
+# mirror gate bar (bar) and the Metal2 rectangle of the input riser (riser).
 proc laret::cascode_mirror {params {tracks_name ""}} {
     set p [cascode_mirror_check $params]
     set tracks [cascode_mirror_draw $p]

@@ -3,7 +3,7 @@
 namespace eval laret {}
 
 proc laret::rppd_string_defaults {} {
-    return {w "" l "" units "" taps {} ring "" origin {0 0}}
+    return {w "" l "" units "" taps {} ring "" origin {0 0} labels {} ports all}
 }
 
 proc laret::rppd_string_check {params} {
@@ -40,6 +40,40 @@ proc laret::rppd_string_check {params} {
     check_size rppd_string ring [dict get $p ring] [rule ptap_width]
 
     check_origin rppd_string [dict get $p origin]
+
+    # Check the net names of the labels and the ports
+    set drawn [concat T0 [lmap tap [dict get $p taps] {string cat T $tap}] T$units VSS]
+    set labels [dict get $p labels]
+    if {[catch {dict size $labels}]} {
+        fail rppd_string labels "must be a dict of label and net name pairs"
+    }
+    set nets {}
+    foreach name $drawn {
+        dict set nets $name $name
+    }
+    dict for {name net} $labels {
+        if {$name ni $drawn} {
+            fail rppd_string labels "names $name, which is not one of the drawn labels $drawn"
+        }
+        if {$net ne "" && ![is_net_name $net]} {
+            fail rppd_string labels "gives $name the net \"$net\", which is not a net name without spaces"
+        }
+        dict set nets $name $net
+    }
+    dict set p nets $nets
+    set ports [dict get $p ports]
+    if {$ports eq "all"} {
+        set ports $drawn
+    }
+    if {[catch {llength $ports}]} {
+        fail rppd_string ports "must be a list of labels"
+    }
+    foreach name $ports {
+        if {![dict exists $nets $name] || [dict get $nets $name] eq ""} {
+            fail rppd_string ports "names $name, which is not a drawn label"
+        }
+    }
+    dict set p ports $ports
     return $p
 }
 
@@ -110,8 +144,8 @@ proc laret::rppd_string_draw {p} {
         paint_rect metal1 [list $x0 $y0 $x1 $y1]
         if {$join in $taps} {
             set middle [expr {($x0 + $x1) / 2.0}]
-            port_label T$join metal1 [list [expr {$middle - 0.1}] $y0 \
-                [expr {$middle + 0.1}] $y1]
+            mirror_label [dict get $nets T$join] metal1 [list [expr {$middle - 0.1}] $y0 \
+                [expr {$middle + 0.1}] $y1] [expr {"T$join" in $ports}]
         }
     }
 
@@ -120,12 +154,22 @@ proc laret::rppd_string_draw {p} {
     foreach name [list T0 T$units] unit [list 1 $units] end [list bottom $end_last] {
         lassign [dict get $pads $end] y0 y1
         set x [lindex $lefts $unit]
-        port_label $name metal1 [list [expr {$x + $inset}] $y0 [expr {$x + $w - $inset}] $y1]
+        mirror_label [dict get $nets $name] metal1 \
+            [list [expr {$x + $inset}] $y0 [expr {$x + $w - $inset}] $y1] [expr {$name in $ports}]
     }
 
-    # Draw the ring that ties the dummies and the substrate
-    return [guard_ring [list type ptap box [list $llx $lly $urx $ury] \
-        width $ring label VSS]]
+    # Draw the ring that ties the dummies and the substrate, labelled as a
+    # port by the ring itself or as plain text here
+    set rail [dict get $nets VSS]
+    set rail_port [expr {"VSS" in $ports}]
+    set outer [guard_ring [list type ptap box [list $llx $lly $urx $ury] \
+        width $ring label [expr {$rail_port ? $rail : ""}]]]
+    if {!$rail_port} {
+        set middle [expr {($llx + $urx) / 2.0}]
+        mirror_label $rail metal1 [list [expr {$middle - 0.1}] [expr {$lly - $ring}] \
+            [expr {$middle + 0.1}] $lly] 0
+    }
+    return $outer
 }
 
 proc laret::rppd_string {params} {
