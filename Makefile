@@ -34,8 +34,8 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 	fi
 
 # Magic writes no EXTBlock over rppd, so these cells get it from KLayout
-RPPD_CELLS = laret_string
-build/gds/laret_string.gds: layout/add_extblock.py
+RPPD_CELLS = laret_string refbuf_bias
+build/gds/laret_string.gds build/gds/refbuf_bias.gds: layout/add_extblock.py
 
 # Pictures for the guide, committed under doc/images
 

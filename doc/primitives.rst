@@ -9,9 +9,11 @@ devices. A string has as many pins as it has taps, so its schematic repeats
 the PDK's rppd symbol, one instance for each unit and each dummy, and a
 capacitor array is drawn with the PDK's cap_cmim symbol in the same way.
 Devices are drawn with the generators of the PDK (``magic::gencell``), so
-every device is the PDK's own. The library is complete with five primitives:
+every device is the PDK's own. The library has six primitives:
 ``laret::guard_ring``, ``laret::cascode_mirror``, ``laret::diff_pair``,
-``laret::rppd_string`` and ``laret::cmim_array``.
+``laret::rppd_string``, ``laret::cmim_array`` and ``laret::device_row``. A
+device row, like a string, is drawn in a schematic with the PDK's own device
+symbols.
 
 Loading the package
 -------------------
@@ -307,6 +309,9 @@ which each rectangle is given as llx lly urx ury in um:
      - Metal1 rectangle of the mirror gate bar
    * - riser
      - Metal2 rectangle of the riser from the gate bar up to the IIN track
+   * - vcasc
+     - Metal1 rectangle of the cascode gate bar, empty without the cascode
+       row
 
 A track shorter than two track widths is lengthened equally at both ends, so
 the drain of a single output finger lies at the middle of the out rectangle.
@@ -826,6 +831,74 @@ of 7 um, 2 by 4 units of 7 um without dummies, 4 by 6 units of 12.5 um by
 9 um, 2 by 2 units of 75 um and 2 by 4 units of 7 um by 75 um without
 dummies. They were not run through LVS.
 
+Device row
+----------
+
+``laret::device_row`` places a row of unrelated fingers of one type in one
+guard ring and wires each finger to its own nets. It serves the small devices
+of a bias circuit, such as start-up devices, diodes that set cascode gates and
+capacitors made of MOS gates, which need no matching. Every finger has its
+own diffusion and its gate contact below it. The gates reach Metal2 tracks
+under the row, and sources and drains reach Metal2 tracks over it, one track
+for each net. A net that is a gate and also a source or drain has a track on
+both sides, and the two are joined by a Metal3 riser at the right end of the
+row. A diode (a gate joined to its own drain or source) is joined under its
+finger in Metal1 and needs only the gate track. A source, drain or gate on
+the rail runs in Metal1 straight to the ring. The procedure returns the outer
+box of the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Key
+     - Default
+     - Meaning
+   * - type
+     - required
+     - ``n`` (sg13_hv_nmos, ptap ring) or ``p`` (sg13_hv_pmos, ntap ring)
+   * - devices
+     - required
+     - List of device dicts, placed from the left in this order, each with
+       the keys name, w and l (um), fingers (default 1) and the nets gate,
+       source and drain. The width is that of one finger.
+   * - rail
+     - VSS (type n), VDD (type p)
+     - Net of the ring, which is also the body of every finger
+   * - ports
+     - none
+     - Nets whose labels are made ports. Every track is labelled with its
+       net, and the rail on the lower side of the ring.
+   * - ring
+     - as guard_ring
+     - Width of the guard ring
+   * - ring_name
+     - none
+     - Plain text on the upper side of the ring that names it
+   * - origin
+     - 0 0
+     - Lower left corner of the outer box (x y)
+
+The checks refuse a finger under the PDK's minimum w and l (0.3 um, 0.45 um
+for type n and 0.40 um for type p), a finger count under 1, a net name with
+spaces, a device whose source and drain are one net off the rail, and a
+device dict that lacks a key or has one that is not listed above. A variable
+named as the second argument receives a dict with the outer box (outer) and,
+under tracks, a dict from each net to its Metal2 track rectangles, the gate
+track first for a net on both sides. You route to a track from outside with
+``laret::exit_track`` on Metal2 or with a via2 and Metal3 from above.
+
+The following call draws the start-up and core devices of the bias
+generator, with its test cell laret_row_n in ``layout/laret_row_n.tcl``:
+
+.. code-block:: tcl
+
+   laret::device_row {type n devices {
+       {name MN1 w 4 l 2 gate ref source VSS drain drive}
+       {name MN2 w 10 l 1 fingers 2 gate drive source ref drain pgate}
+       {name MC1 w 4 l 4 gate drive source VSS drain VSS}
+   }} core
+
 Errors
 ------
 
@@ -851,8 +924,8 @@ Every parameter case is listed in ``tests/cases/bad_parameters.txt``, which the
 project's test driver (``tclsh tests/run.tcl``) runs in Magic. Each case must
 stop with the error that names its parameter and leave its cell empty.
 
-After the checks, one more error can occur while a mirror, a pair, a string
-or a capacitor array is drawn. If the PDK
+After the checks, one more error can occur while a mirror, a pair, a string,
+a capacitor array or a device row is drawn. If the PDK
 generator returns a device whose outline differs from the one the routing
 expects, the procedure stops with an error that starts ``laret:`` and names
 the device cell. Part of the primitive is then already drawn, so you must
@@ -887,6 +960,14 @@ the DRC and LVS decks of the PDK and extracts for the testbench.
      - Mirror without cascode, type n, w 10 um, l 0.45 um, ratio 2:1, wout
        11 um, ring named M3M4
      - IIN IOUT VSS
+   * - laret_mirror_multi
+     - Cascode mirror, type n, w 2 um, l 1 um, lc 1 um, ratio 2:2:1:3
+     - IIN VCASC IOUT1 IOUT2 IOUT3 VSS
+   * - laret_row_n
+     - Device row, type n: two fingers, a diode, a device whose gate and
+       source are also on the tracks of the other side, and one gated by the
+       rail
+     - A B C D VSS
    * - laret_pair_p
      - Differential pair, type p, w 20 um, l 0.5 um, 4 fingers a side, ring
        labelled B

@@ -47,6 +47,9 @@ foreach {procedure params} {
     rppd_string {w 0.5 l 16 units 8 taps {1 2 3 4 5 6 7} origin {-3 2.5}}
     rppd_string {w 0.5 l 16 units 6 labels {T0 {} T6 ref VSS VSS} ports {}}
     rppd_string {w 0.5 l 16 units 6 taps 3 labels {T3 mid VSS GND} ports {T3 VSS}}
+    device_row {type n devices {{name M w 0.3 l 0.45 gate g source VSS drain d}}}
+    device_row {type p ring 1.0 devices {{name M w 0.35 l 0.4 gate VSS source VDD drain d}} ports d}
+    device_row {type n rail VSUB origin {2 -1} devices {{name M w 1 l 1 fingers 3 gate g source VSUB drain g}}}
     diff_pair {type n w 0.3 l 0.45 fingers 2}
     diff_pair {type p w 0.3 l 0.4 fingers 2 ring 1.0}
     diff_pair {type p w 20 l 0.5 fingers 4 label B}

@@ -433,15 +433,17 @@ proc laret::cascode_mirror_draw {p} {
 
     # Give the tracks, the gate bar and the input riser as rectangles
     set tracks [dict create outer $outer in $input out [lindex $output_rects 0] \
-        outs $output_rects rail_y $rail_y bar_y $bar_y bar $gate_bar riser $riser_rect]
+        outs $output_rects rail_y $rail_y bar_y $bar_y bar $gate_bar riser $riser_rect \
+        vcasc [expr {$cascode ? $cascode_bar : ""}]]
     return $tracks
 }
 
 # Draw a mirror and return its outer box. A variable named as the second
 # argument receives the outer box, the Metal2 rectangles of the input and
 # output tracks (in, out, and outs with one for each output), the heights of
-# the rail track and the gate bar (rail_y, bar_y), the Metal1 rectangle of the
-# mirror gate bar (bar) and the Metal2 rectangle of the input riser (riser).
+# the rail track and the gate bar (rail_y, bar_y), the Metal1 rectangles of the
+# mirror gate bar (bar) and of the cascode gate bar (vcasc, empty without the
+# cascode row) and the Metal2 rectangle of the input riser (riser).
 proc laret::cascode_mirror {params {tracks_name ""}} {
     set p [cascode_mirror_check $params]
     set tracks [cascode_mirror_draw $p]
