@@ -39,7 +39,7 @@ build/gds/laret_string.gds build/gds/refbuf_bias.gds: layout/add_extblock.py
 
 # Pictures for the guide, committed under doc/images
 
-PICTURES = laret_mirror_n laret_pair_n laret_string laret_cmim refbuf_efn refbuf_efp refbuf_sfn refbuf_sfp refbuf_ota1 refbuf_ota2
+PICTURES = laret_mirror_n laret_mirror_multi laret_row_n laret_pair_n laret_string laret_cmim refbuf_efn refbuf_efp refbuf_sfn refbuf_sfp refbuf_ota1 refbuf_ota2 refbuf_bias
 
 pictures: $(PICTURES:%=build/gds/%.gds)
 	@for cell in $(PICTURES); do \

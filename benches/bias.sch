@@ -21,12 +21,12 @@ N 80 45 100 45 {lab=iota1}
 C {devices/lab_pin.sym} 100 45 0 1 {name=l7 sig_type=std_logic lab=iota1}
 N 80 75 100 75 {lab=iota2}
 C {devices/lab_pin.sym} 100 75 0 1 {name=l8 sig_type=std_logic lab=iota2}
-C {devices/vsource.sym} -700 300 0 0 {name=Vsupply value=\{vdd\}}
+C {devices/vsource.sym} -700 300 0 0 {name=Vsupply value="dc \{vdd + held * (3.0 - vdd)\} pwl(0 \{held * 3.0\} \{ramp\} \{vdd + held * (3.0 - vdd)\})"}
 N -700 270 -700 250 {lab=vdd}
 C {devices/lab_pin.sym} -700 250 0 1 {name=l9 sig_type=std_logic lab=vdd}
 N -700 330 -700 350 {lab=GND}
 C {devices/gnd.sym} -700 350 0 0 {name=l10 lab=GND}
-C {devices/vsource.sym} -600 300 0 0 {name=Vloads value=\{vdd\}}
+C {devices/vsource.sym} -600 300 0 0 {name=Vloads value="dc \{vdd + held * (3.0 - vdd)\} pwl(0 \{held * 3.0\} \{ramp\} \{vdd + held * (3.0 - vdd)\})"}
 N -600 270 -600 250 {lab=vloads}
 C {devices/lab_pin.sym} -600 250 0 1 {name=l11 sig_type=std_logic lab=vloads}
 N -600 330 -600 350 {lab=GND}
@@ -193,6 +193,7 @@ C {devices/code_shown.sym} -700 500 0 0 {name=MODELS only_toplevel=true
 value=".lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .param vdd=3.3
+.param held=0 ramp=2u
 "}
 C {devices/code_shown.sym} 900 -300 0 0 {name=CONTROL only_toplevel=true
 value=".control
@@ -214,5 +215,49 @@ let vota1 = v(ota1)
 let vota2 = v(ota2)
 let vref = v(xdut.ref)
 print vefn1 vefp1 vota1 vota2 vref
+
+* start-up from a 2 us VDD ramp, read at 20 us
+tran 5n 20u
+meas tran ramp2_efn1 find i(vefn1) at=20u
+meas tran ramp2_efn2 find i(vefn2) at=20u
+meas tran ramp2_efp1 find i(vefp1) at=20u
+meas tran ramp2_efp2 find i(vefp2) at=20u
+meas tran ramp2_ota1 find i(vota1) at=20u
+meas tran ramp2_ota2 find i(vota2) at=20u
+meas tran ramp2_ref find v(xdut.ref) at=20u
+
+* start-up from a 100 us VDD ramp, read at 150 us
+alterparam ramp = 100u
+reset
+tran 20n 150u
+meas tran ramp100_efn1 find i(vefn1) at=150u
+meas tran ramp100_efn2 find i(vefn2) at=150u
+meas tran ramp100_efp1 find i(vefp1) at=150u
+meas tran ramp100_efp2 find i(vefp2) at=150u
+meas tran ramp100_ota1 find i(vota1) at=150u
+meas tran ramp100_ota2 find i(vota2) at=150u
+meas tran ramp100_ref find v(xdut.ref) at=150u
+
+* start-up with every node at 0 V and VDD held at 3.0 V, against the
+* operating point at 3.0 V, read at 20 us
+alterparam held = 1
+reset
+op
+let held_op_efn1 = i(vefn1)
+let held_op_efn2 = i(vefn2)
+let held_op_efp1 = i(vefp1)
+let held_op_efp2 = i(vefp2)
+let held_op_ota1 = i(vota1)
+let held_op_ota2 = i(vota2)
+let held_op_ref = v(xdut.ref)
+print held_op_efn1 held_op_efn2 held_op_efp1 held_op_efp2 held_op_ota1 held_op_ota2 held_op_ref
+tran 5n 20u uic
+meas tran held_efn1 find i(vefn1) at=20u
+meas tran held_efn2 find i(vefn2) at=20u
+meas tran held_efp1 find i(vefp1) at=20u
+meas tran held_efp2 find i(vefp2) at=20u
+meas tran held_ota1 find i(vota1) at=20u
+meas tran held_ota2 find i(vota2) at=20u
+meas tran held_ref find v(xdut.ref) at=20u
 .endc
 "}

@@ -23,6 +23,8 @@ set crossings {
     fs_3v6_cold       fs typ 3.6 -40
     fs_3v6_hot        fs typ 3.6 125
     ff_3v0_hot        ff typ 3.0 125
+    ff_wcs_3v0_hot    ff wcs 3.0 125
+    ff_wcs_3v0_cold   ff wcs 3.0 -40
     ff_wcs_3v6_hot    ff wcs 3.6 125
     ff_wcs_3v6_cold   ff wcs 3.6 -40
     ss_bcs_3v0_hot    ss bcs 3.0 125

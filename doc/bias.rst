@@ -103,15 +103,92 @@ low while ref is near 0 V. Both are needed, because pcas is set by the NMOS
 mirror and has no current of its own while the generator is off. The first
 schematic pulled only pgate, and it did not start at ss_3v0_cold. Once ref
 rises, MS2 pulls the kick node down and the pull-downs turn off. Only MS3 then
-draws current, about 0.56 uA at tt (not checked at the other corners).
+draws current, 0.32 uA to 0.91 uA over the six corners. In the operating
+point at each corner ``group_bias`` holds MS1 and MS4 below 1 nA and MS3
+below 1 uA. Note that MS3 draws the most at ff_3v6_cold, within 10 % of its
+limit.
 
-The test group ``group_bias`` starts the generator at all six corners from a
-VDD ramp of 2 us, from one of 100 us, and from VDD held at 3.0 V with every
-node at 0 V. A start passes when ref lies within 0.5 % and every output within
-3 % of its operating point. The kept case ``tests/cases/bias_held_off.sp``
-holds drive at 0 V for 1 us and then releases it at tt. With the start-up
-circuit the generator turns on, and with MS1 to MS4 removed every output
-stays below 1 nA for 100 us.
+.. list-table:: Start-up circuit in the operating point (``tclsh tests/run.tcl bias`` at commit 3e433ec, with the bias tests changed in the working tree)
+   :header-rows: 1
+
+   * - Corner
+     - MS3 (uA)
+     - MS1 (pA)
+     - MS4 (pA)
+   * - tt
+     - 0.564
+     - 0.013
+     - 0.012
+   * - ss_3v0_hot
+     - 0.317
+     - 3.4
+     - 3.2
+   * - ss_3v0_cold
+     - 0.524
+     - below 0.001
+     - below 0.001
+   * - ss_3v6_hot
+     - 0.479
+     - 3.8
+     - 3.5
+   * - ff_3v6_hot
+     - 0.549
+     - 22.7
+     - 21.6
+   * - ff_3v6_cold
+     - 0.908
+     - below 0.001
+     - below 0.001
+
+The test group starts the generator at all six corners from a VDD ramp of
+2 us, from one of 100 us, and from VDD held at 3.0 V with every node at 0 V.
+A start passes when ref lies within 0.5 % and every output within 3 % of its
+operating point.
+
+The kept case ``tests/cases/bias_held_off.sp`` holds drive at 0 V through a
+1 kOhm switch for 1 us and then releases it. The test runs it at all six
+corners, with the start-up circuit and with MS1 to MS4 removed, and the hold
+keeps ref below 1 mV in every run. With the start-up circuit the generator
+turns on as soon as the switch opens. Every output must then reach 0.9 of the
+operating point that the same deck finds after its transient, and the lowest
+reaches 0.986. Without the start-up circuit every output must stay below
+1 nA for 100 us. It does so at tt and at both cold corners. At the three
+125 C corners, leakage charges drive until MN2 conducts, and the generator
+turns on by itself, so those three cases are listed misses in
+``tests/misses.txt``. At 125 C the case therefore cannot show that the
+start-up circuit is needed, but the other three corners show it.
+
+.. list-table:: Held-off case at 100 us (``tclsh tests/run.tcl bias`` at commit 3e433ec, with the bias tests changed in the working tree)
+   :header-rows: 1
+
+   * - Corner
+     - With start-up, lowest output over its operating point
+     - Without start-up, highest output
+     - Without start-up, ref through 0.5 V
+   * - tt
+     - 0.9978
+     - 0.74 pA
+     - not within 100 us
+   * - ss_3v0_hot
+     - 0.9987
+     - 9.29 uA (listed miss)
+     - at 95.8 us
+   * - ss_3v0_cold
+     - 0.9862
+     - 0.003 pA
+     - not within 100 us
+   * - ss_3v6_hot
+     - 0.9899
+     - 12.41 uA (listed miss)
+     - at 84.6 us
+   * - ff_3v6_hot
+     - 0.9899
+     - 10.52 uA (listed miss)
+     - at 20.1 us
+   * - ff_3v6_cold
+     - 0.9941
+     - 3.7 pA
+     - not within 100 us
 
 The loop
 --------
@@ -219,12 +296,14 @@ Crossings
 
 The bench was also run once outside CI at the crossings of process, resistor
 corner, supply and temperature that the sign-off corners leave out, on the
-schematic netlist (``tclsh benches/bias_crossings.tcl`` at commit 6a2c035,
-after ``make netlists benches``). The script swaps the MOS and rppd corner
+schematic netlist (``PDK=ihp-sg13g2 tclsh benches/bias_crossings.tcl`` at
+commit c831b03, with the two crossings of ff and res_wcs at 3.0 V added in the
+uncommitted working tree). The script swaps the MOS and rppd corner
 libraries, the supply and the temperature in ``build/benches/bias.spice`` and
 divides each output by the tt currents held in ``benches/bias_figures.tcl``.
-The six outputs of a crossing agree within 0.2 %, so the table gives the
-ratio of IEFN1.
+Every crossing that the first run at commit 6a2c035 gave came out the same to
+the digits shown. The six outputs of a crossing agree within 0.2 %, so the
+table gives the ratio of IEFN1.
 
 .. list-table::
    :header-rows: 1
@@ -279,16 +358,16 @@ ratio of IEFN1.
      - 0.902
    * - ff
      - wcs
-     - 3.6
+     - 3.0 and 3.6
      - 125
-     - 7.98
-     - 0.795 (outside)
+     - 7.97, 7.98
+     - 0.794, 0.795 (both outside)
    * - ff
      - wcs
-     - 3.6
+     - 3.0 and 3.6
      - -40
-     - 8.49
-     - 0.846
+     - 8.47, 8.49
+     - 0.844, 0.846
    * - ss
      - bcs
      - 3.0
@@ -304,11 +383,155 @@ ratio of IEFN1.
 
 The output current is VGS of MN1 over the rppd string, so a fast MOS corner
 and a high sheet resistance both lower it, and the two add at ff with
-res_wcs. That crossing at 3.6 V and 125 C is the only one outside 0.8 to
-1.25, at 0.794 to 0.795 on every output. ss with res_bcs, where both raise the
-current, reaches 1.225 at -40 C. ff with res_wcs at 3.0 V was not run. The
-sign-off corners pair ff only with res_bcs and ss at 3.0 V only with res_wcs,
-so their 0.92 to 1.21 is optimistic for a real die.
+res_wcs. The two crossings of ff and res_wcs at 125 C, at 3.0 V and at 3.6 V,
+are the only ones outside 0.8 to 1.25, at 0.794 to 0.795 on every output. The
+supply moves the current there by only 0.1 %. At -40 C the same pair of
+corners gives 0.844 to 0.846. ss with res_bcs, where both raise the current,
+reaches 1.225 at -40 C. The sign-off corners pair ff only with res_bcs and ss
+at 3.0 V only with res_wcs, so their 0.92 to 1.21 is optimistic for a real
+die.
 
-Not done yet: the layout, the whole buffer's current budget written again from
-these figures, and the kept case at corners other than tt.
+Current budget
+--------------
+
+The whole buffer must draw at most 3.3 mA at every corner. Every cell takes
+its bias from the generator, so its current follows the ratio of the output
+that feeds it, while the divider and the switched load do not depend on the
+bias current. The table gives each branch at the six corners in uA, and the
+total in mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 17 9 9 9 9 9 9 10
+
+   * - Branch
+     - Basis
+     - tt
+     - ss_3v0_hot
+     - ss_3v0_cold
+     - ss_3v6_hot
+     - ff_3v6_hot
+     - ff_3v6_cold
+     - Ratio used
+   * - refbuf_efn
+     - measured, extracted
+     - 455.2
+     - 419.4
+     - 437.5
+     - 548.1
+     - 473.3
+     - 490.6
+     - IEFN
+   * - refbuf_efp
+     - measured, extracted
+     - 776.8
+     - 716.3
+     - 746.6
+     - 935.7
+     - 807.0
+     - 835.7
+     - IEFP
+   * - REFN replica
+     - estimate
+     - 227.6
+     - 209.7
+     - 218.8
+     - 274.1
+     - 236.7
+     - 245.3
+     - IEFN
+   * - REFP replica
+     - estimate
+     - 388.4
+     - 358.2
+     - 373.3
+     - 467.9
+     - 403.5
+     - 417.9
+     - IEFP
+   * - refbuf_ota1
+     - measured, extracted
+     - 156.1
+     - 143.8
+     - 149.9
+     - 187.9
+     - 162.3
+     - 168.1
+     - IOTA1
+   * - refbuf_ota2
+     - measured, extracted
+     - 40.2
+     - 37.1
+     - 38.7
+     - 48.5
+     - 41.8
+     - 43.3
+     - IOTA2
+   * - refbuf_bias, MS3 included
+     - measured, schematic
+     - 74.5
+     - 68.4
+     - 71.7
+     - 89.4
+     - 77.4
+     - 80.9
+     - none, measured at each corner
+   * - Divider and common-mode resistors
+     - estimate
+     - 13
+     - 13
+     - 13
+     - 13
+     - 13
+     - 13
+     - none
+   * - Switched load, 2 pF
+     - estimate
+     - 84
+     - 84
+     - 84
+     - 84
+     - 84
+     - 84
+     - none
+   * - Total (mA)
+     -
+     - 2.22
+     - 2.05
+     - 2.13
+     - 2.65
+     - 2.30
+     - 2.38
+     -
+
+The tt currents of the followers are iq_enhanced_n_ua and iq_enhanced_p_ua of
+the compare bench on the extracted netlists (``signoff run
+signoff/refbuf.toml`` at commit 7045019, see doc/followers.rst). Those of the
+amplifiers are idd_ua of their benches on the extracted netlists (``signoff
+run signoff/refbuf.toml`` at commit 27b3434 for OTA1 and eda82d1 for OTA2,
+see doc/amplifiers.rst). Each of these includes its cell's 10 uA reference.
+The generator's row is the VDD current of the bias bench less the currents
+of its three sources (IEFP1, IEFP2 and IOTA2), which the cells they feed
+already count. Its figures and the ratios come from the table under Currents
+(``signoff sim signoff/refbuf.toml bias --schematic`` at commit d8020b0). The
+row contains MS3, 0.564 uA at tt and at most 0.908 uA (see Start-up).
+
+Each branch that the generator feeds is its tt current times the ratio of its
+own output at the corner. This leaves out how the cells' own currents move
+over the corners with an ideal 10 uA reference, which is at most 1.5 % on the
+compare bench and the amplifier benches.
+
+The replicas are not built yet, so each is estimated as half of its output
+follower. The divider and common-mode resistors are estimated by hand from
+the values in ``tests/cases/loop_sign.sp``. R3 and R4 (200 kOhm) carry 10 uA
+from FBP at 2.0 V to VSS, and R1 and R2 carry 3 uA from FBN at 1.3 V into
+VREFIN at 0.7 V. R5 and R6 only pass current between the two outputs. The
+switched load takes 1.4 pC in every period at 60 MHz, about 84 uA.
+
+The worst corner is ss_3v6_hot, where every ratio is 1.204 to 1.205 and the
+buffer draws about 2.65 mA, 0.65 mA below the 3.3 mA limit. With CL = 4 pF
+the load doubles and the total becomes 2.73 mA. At a ratio of 1.25, the edge
+of the allowed spread, the buffer with the 2 pF load would draw about
+2.75 mA.
+
+Not done yet: the layout.

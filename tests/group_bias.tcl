@@ -9,11 +9,27 @@ file mkdir $work
 proc write_bias_run {folder settings} {
     set defaults {
         iefn1 10.0367e-6 iefn2 10.0367e-6 iefp1 10.0179e-6 iefp2 10.0179e-6
-        iota1 10.0451e-6 iota2 10.0193e-6 idd 105e-6 omit {} extra {}
+        iota1 10.0451e-6 iota2 10.0193e-6 idd 105e-6 vref 1.0645 omit {} extra {}
+        held_op_efn1 9.6e-6 held_op_efn2 9.6e-6 held_op_efp1 9.5e-6 held_op_efp2 9.5e-6
+        held_op_ota1 9.7e-6 held_op_ota2 9.4e-6 held_op_ref 1.1
+    }
+
+    # Let every start end exactly at its operating point unless a setting says otherwise
+    set outputs {efn1 efn2 efp1 efp2 ota1 ota2}
+    foreach output [concat $outputs ref] {
+        set target [expr {$output eq "ref" ? "vref" : "i$output"}]
+        foreach start {ramp2 ramp100} {
+            dict set defaults ${start}_$output [dict get [dict merge $defaults $settings] $target]
+        }
+        dict set defaults held_$output [dict get [dict merge $defaults $settings] held_op_$output]
     }
     set s [dict merge $defaults $settings]
+    set names {iefn1 iefn2 iefp1 iefp2 iota1 iota2 idd vref}
+    foreach start {held_op ramp2 ramp100 held} {
+        lappend names {*}[lmap output [concat $outputs ref] {string cat ${start}_ $output}]
+    }
     set lines {}
-    foreach name {iefn1 iefn2 iefp1 iefp2 iota1 iota2 idd} {
+    foreach name $names {
         if {$name ni [dict get $s omit]} {
             lappend lines "$name = [dict get $s $name]"
         }
@@ -34,7 +50,8 @@ lassign [run tclsh $bias_script $bench_folder] status bench_output
 puts $bench_output
 set outputs {efn1 efn2 efp1 efp2 ota1 ota2}
 set names [concat [lmap output $outputs {string cat i $output _ua}] idd_ua \
-    [lmap output $outputs {string cat ratio_ $output}]]
+    [lmap output $outputs {string cat ratio_ $output}] \
+    start_ramp2_pct start_ramp100_pct start_held_pct start_ref_pct]
 set unprinted [report_printed "bias figures read the schematic run and print every figure" \
     $status $bench_output $names]
 set printed_all [expr {$status == 0 && ![llength $unprinted]}]
@@ -63,7 +80,9 @@ set bias_corners {
 }
 
 # Write the bench deck at a corner with its own supplies, control block and netlist edits
+set bench_supply "dc \{vdd + held * (3.0 - vdd)\} pwl(0 \{held * 3.0\} \{ramp\} \{vdd + held * (3.0 - vdd)\})"
 proc bias_deck {path corner supply control {dropped {}}} {
+    global bench_supply
     lassign $corner mos res temp vdd
     set handle [open build/benches/bias.spice]
     set deck [read $handle]
@@ -71,11 +90,11 @@ proc bias_deck {path corner supply control {dropped {}}} {
     set edits [list ".lib cornerMOShv.lib mos_tt" ".lib cornerMOShv.lib $mos" \
         ".lib cornerRES.lib res_typ" ".lib cornerRES.lib $res\n.temp $temp" \
         ".param vdd=3.3" ".param vdd=$vdd" \
-        "Vsupply vdd GND \{vdd\}" "Vsupply vdd GND $supply" \
-        "Vloads vloads GND \{vdd\}" "Vloads vloads GND $supply"]
+        "Vsupply vdd GND $bench_supply" "Vsupply vdd GND $supply" \
+        "Vloads vloads GND $bench_supply" "Vloads vloads GND $supply"]
     set count 0
     foreach {from to} $edits {
-        incr count [regsub -line "^[regsub -all {[][{}.\\]} $from {\\&}]\$" $deck $to deck]
+        incr count [regsub -line "^[regsub -all {[][{}.\\()*+?^$|]} $from {\\&}]\$" $deck $to deck]
     }
     incr count [regsub {\n\.control\n.*?\n\.endc\n} $deck "\n$control\n" deck]
     foreach device $dropped {
@@ -97,9 +116,7 @@ proc deck_values {log names} {
     return $values
 }
 
-# Hand value of the reference current at tt
-set op_folder [file normalize build/tests/bias_op]
-fresh_run_folder $op_folder
+# Operating point at every corner, with the hand value of the reference current at tt
 set control [join {
     .control "set num_threads=1" op
     "let vgs = v(xdut.ref)"
@@ -111,38 +128,50 @@ set control [join {
     "let iout = i(vefn1)"
     "print vgs iref isense ikick icascode ileak iout" .endc
 } \n]
-set written [bias_deck $op_folder/bias_op.spice [dict get $bias_corners tt] "\{vdd\}" $control]
-lassign [run_deck $op_folder bias_op.spice] op_status op_log
-set op [deck_values $op_log {vgs iref isense ikick icascode ileak iout}]
-set known [expr {$written && $op_status == 0 && [dict size $op] == 7}]
-report "bias operating point prints the core's values" $known "(exit $op_status, read [dict keys $op])"
+dict for {corner settings} $bias_corners {
+    set op_folder [file normalize build/tests/bias_op/$corner]
+    fresh_run_folder $op_folder
+    set written [bias_deck $op_folder/bias_op.spice $settings "\{vdd\}" $control]
+    lassign [run_deck $op_folder bias_op.spice] op_status op_log
+    set op [deck_values $op_log {vgs iref isense ikick icascode ileak iout}]
+    set known [expr {$written && $op_status == 0 && [dict size $op] == 7}]
 
-if {$known} {
+    # The start-up checks mean something only in the running state, so an
+    # operating point with less than 1 uA in the core fails here.
+    set running [expr {$known && [dict get $op iref] > 1e-6}]
+    report "bias operating point at $corner prints the core's values with the generator running" $running \
+        "(exit $op_status, read $op)"
+    if {!$running} {
+        continue
+    }
     dict with op {}
 
     # Six rppd units of 16 um by 0.5 um at the kit's typical 260 ohm a square, with 70 ohm heads
-    set unit [expr {260.0 * 16e-6 / (0.5e-6 + 0.006e-6) + 2 * 35e-6 / 0.5e-6}]
-    set hand [expr {$vgs / (6 * $unit)}]
-    puts [format "  VGS %.4f V, R %.2f kOhm, hand %.3f uA, simulated %.3f uA" $vgs \
-        [expr {6 * $unit / 1e3}] [expr {$hand * 1e6}] [expr {$iref * 1e6}]]
-    report [format "bias reference current %.3f uA within 5 %% of VGS / R = %.3f uA at tt" \
-        [expr {$iref * 1e6}] [expr {$hand * 1e6}]] [expr {abs($iref / $hand - 1) < 0.05}]
-    report [format "bias sensing device carries %.3f uA, within 2 %% of the reference current" \
-        [expr {$isense * 1e6}]] [expr {abs($isense / $iref - 1) < 0.02}]
-    report [format "bias output %.3f uA within 2 %% of 7/15 of the reference current" [expr {$iout * 1e6}]] \
-        [expr {abs($iout / ($iref * 7 / 15) - 1) < 0.02}]
+    if {$corner eq "tt"} {
+        set unit [expr {260.0 * 16e-6 / (0.5e-6 + 0.006e-6) + 2 * 35e-6 / 0.5e-6}]
+        set hand [expr {$vgs / (6 * $unit)}]
+        puts [format "  VGS %.4f V, R %.2f kOhm, hand %.3f uA, simulated %.3f uA" $vgs \
+            [expr {6 * $unit / 1e3}] [expr {$hand * 1e6}] [expr {$iref * 1e6}]]
+        report [format "bias reference current %.3f uA within 5 %% of VGS / R = %.3f uA at tt" \
+            [expr {$iref * 1e6}] [expr {$hand * 1e6}]] [expr {abs($iref / $hand - 1) < 0.05}]
+        report [format "bias sensing device carries %.3f uA, within 2 %% of the reference current" \
+            [expr {$isense * 1e6}]] [expr {abs($isense / $iref - 1) < 0.02}]
+        report [format "bias output %.3f uA within 2 %% of 7/15 of the reference current" [expr {$iout * 1e6}]] \
+            [expr {abs($iout / ($iref * 7 / 15) - 1) < 0.02}]
+    }
 
     # The start-up circuit must be off once the generator runs.
     foreach {name current} [list pgate $ikick pcas $icascode] {
-        report [format "bias start-up pull-down on %s carries %.3g A, under 1 nA, after start-up" $name $current] \
+        report [format "bias start-up pull-down on %s carries %.3g A at %s, under 1 nA" $name $current $corner] \
             [expr {abs($current) < 1e-9}]
     }
-    report [format "bias start-up sense branch draws %.3g A, under 1 uA, after start-up" $ileak] \
+    report [format "bias start-up sense branch MS3 draws %.3f uA at %s, under 1 uA" [expr {$ileak * 1e6}] $corner] \
         [expr {$ileak < 1e-6}]
 }
 
 # Start-up from two VDD ramps and from every node at 0 V with VDD held at 3.0 V
 set names {ref efn1 efn2 efp1 efp2 ota1 ota2}
+set own_starts {}
 set probes {ref v(xdut.ref) efn1 i(vefn1) efn2 i(vefn2) efp1 i(vefp1) efp2 i(vefp2) ota1 i(vota1) ota2 i(vota2)}
 set starts {
     ramp_2us    {"dc {vdd} pwl(0 0 2u {vdd})" "tran 5n 20u" 20u}
@@ -184,30 +213,92 @@ dict for {corner settings} $bias_corners {
             }
         }
         report $label [expr {![llength $off]}] "(off: [join $off {, }])"
+
+        # Keep the worst errors at tt for the bench's start figures
+        if {$corner eq "tt"} {
+            set worst 0.0
+            foreach name [lrange $names 1 end] {
+                set worst [expr {max($worst, 100 * abs([dict get $values end_$name] / [dict get $values op_$name] - 1))}]
+            }
+            dict set own_starts $start $worst
+            dict lappend own_starts ref [expr {100 * abs([dict get $values end_ref] / [dict get $values op_ref] - 1)}]
+        }
     }
 }
 
-# Kept case: hold the drive node low, then let it go, with and without the start-up circuit
-set case tests/cases/bias_held_off.sp
-set held {}
-foreach {label dropped} {with {} without {XMS1 XMS2 XMS3 XMS4}} {
-    set folder [file normalize build/tests/bias_held/$label]
-    fresh_run_folder $folder
-    set written [bias_deck $folder/held.spice [dict get $bias_corners tt] "\{vdd\}" \
-        [join [read_lines $case] \n] $dropped]
-    lassign [run_deck $folder held.spice] status log
-    set values [deck_values $log [lmap output $outputs {string cat end_ $output}]]
-    set ran [expr {$written && $status == 0 && [dict size $values] == [llength $outputs]}]
-    report "bias held-off case runs $label the start-up circuit" $ran \
-        "(exit $status, deck edited $written, read [dict size $values] values)"
-    dict set held $label [expr {$ran ? $values : {}}]
+# The bench's start figures at tt against these decks, written apart from it,
+# within 0.05 % of the output current and 0.001 % of ref
+if {$printed_all && [dict size $own_starts] == 4} {
+    foreach {start figure tolerance} {ramp_2us start_ramp2_pct 0.05 ramp_100us start_ramp100_pct 0.05
+            held_3v0 start_held_pct 0.05 ref start_ref_pct 0.001} {
+        set own [expr {$start eq "ref" ? [tcl::mathfunc::max {*}[dict get $own_starts ref]] : [dict get $own_starts $start]}]
+        set bench [printed $bench_output $figure]
+        report [format "bias bench %s %.4g %% at tt agrees with the start-up deck's %.4g %%" $figure $bench $own] \
+            [expr {[string is double -strict $bench] && abs($bench - $own) <= $tolerance}]
+    }
+} else {
+    report "bias bench start figures at tt can be compared with the start-up decks" 0 \
+        "(bench printed all: $printed_all, starts read: [dict keys $own_starts])"
 }
-if {[dict size [dict get $held with]] && [dict size [dict get $held without]]} {
-    set on [lmap output $outputs {expr {[dict get $held with end_$output] > 9e-6}}]
-    set stayed [lmap output $outputs {expr {abs([dict get $held without end_$output]) < 1e-9}}]
-    report "bias turns on after the hold with the start-up circuit" [expr {0 ni $on}] "([dict get $held with])"
-    report "bias stays off after the hold without the start-up circuit" [expr {0 ni $stayed}] \
-        "([dict get $held without])"
+
+# Kept case at every corner: hold the drive node low, then let it go, with and
+# without the start-up circuit. With it, every output must reach 0.9 of the
+# operating point that the same deck prints after its transient. Without it,
+# every output must stay under 1 nA.
+set case tests/cases/bias_held_off.sp
+set ends [lmap output $outputs {string cat end_ $output}]
+set points [lmap output $outputs {string cat op_ $output}]
+dict for {corner settings} $bias_corners {
+    foreach {circuit dropped} {with {} without {XMS1 XMS2 XMS3 XMS4}} {
+        set folder [file normalize build/tests/bias_held/${corner}_$circuit]
+        fresh_run_folder $folder
+        set written [bias_deck $folder/held.spice $settings "\{vdd\}" [join [read_lines $case] \n] $dropped]
+        lassign [run_deck $folder held.spice] status log
+        set values [deck_values $log [concat hold_ref on_ref $ends $points]]
+        set needed [concat hold_ref $ends [expr {$circuit eq "with" ? [list on_ref {*}$points] : {}}]]
+        set label "bias at $corner [expr {$circuit eq "with" ? "turns on" : "stays off"}]\
+            after the hold $circuit the start-up circuit"
+        set missing {}
+        foreach name $needed {
+            if {![dict exists $values $name]} {
+                lappend missing $name
+            }
+        }
+        if {!$written || $status != 0 || [llength $missing]} {
+            report $label 0 "(exit $status, deck edited $written, not read: $missing)"
+            continue
+        }
+
+        # The hold must keep the core off, with ref below 10 mV.
+        set held [expr {[dict get $values hold_ref] < 0.01}]
+        set figures [format "ref %.3g V in the hold" [dict get $values hold_ref]]
+        if {[dict exists $values on_ref]} {
+            append figures [format ", ref through 0.5 V at %.3g us" [expr {[dict get $values on_ref] * 1e6}]]
+        }
+
+        # Compare every output with its own operating point, or with 1 nA
+        if {$circuit eq "with"} {
+            set lowest 1e9
+            foreach output $outputs {
+                set final [dict get $values end_$output]
+                set target [dict get $values op_$output]
+                set share [expr {$target > 0 ? $final / $target : 0.0}]
+                set lowest [expr {min($lowest, $share)}]
+                append figures [format ", %s %.4g of %.4g A" $output $final $target]
+            }
+            report [format "%s, lowest output %.4f of its operating point, above 0.9" $label $lowest] \
+                [expr {$held && $lowest > 0.9}] "($figures)"
+        } else {
+            set highest 0.0
+            foreach output $outputs {
+                set final [dict get $values end_$output]
+                set highest [expr {max($highest, abs($final))}]
+                append figures [format ", %s %.4g A" $output $final]
+            }
+            report [format "%s, highest output %.3g A, under 1 nA" $label $highest] \
+                [expr {$held && $highest < 1e-9}] "($figures)"
+        }
+    }
 }
 
 # Low-frequency gain, unity-gain frequency and phase margin of a loop gain
