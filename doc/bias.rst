@@ -8,8 +8,9 @@ near its zero-temperature-coefficient point, where the falling threshold and
 the falling mobility cancel, and the current moves by 0.92 to 1.21 times its
 tt value over the six corners.
 
-The cell exists as a schematic with its bench and tests. Its layout is not
-drawn yet, so every figure below is from the schematic netlist.
+The layout is drawn from the library's primitives and passes the PDK's DRC
+and LVS decks. The bench and its goals judge the extracted netlist, and the
+test group checks start-up, the loop and compliance on the schematic.
 
 MN1 senses the top of the string (ref) and drives the gate of the follower
 MN2 (drive), which holds ref at VGS of MN1. A cascoded PMOS mirror returns the
@@ -94,6 +95,45 @@ its current with 1 V across it at VDD = 3.0 V.
      - 4 / 4
      - Compensation capacitor on drive
 
+Layout
+------
+
+``layout/refbuf_bias.tcl`` draws the generator in 194.7 um by 41.7 um
+(8127 um2). The PMOS mirror takes the top of the cell as one cascode mirror
+with five outputs (``laret::cascode_mirror`` with ratio 15:15:7:7:7:7,
+fingers of 1 um by 2 um under cascodes of 1 um by 1 um), so MP0 to MP5 share
+one row with their centroids near its middle. Its 60 columns set the width,
+so the cell is long and low, and you can place it along one edge of the
+buffer. Below a routing channel sit, from the left, a PMOS device row with
+MP6, MP7 and MS3, the NMOS mirror (ratio 2:2:2:2, fingers of 2 um by 2 um),
+an NMOS device row with MN1, MN2, MC1, the start-up devices MS1, MS2 and MS4,
+MN8 and MN7, and the string of six rppd units with a dummy at each end.
+
+.. figure:: images/refbuf_bias.png
+   :width: 100 %
+
+   refbuf_bias, with the PMOS mirror on top and, below the channel, the
+   PMOS row, the NMOS mirror, the NMOS row and the string.
+
+Every net that joins two blocks rises on Metal3 from one of its tracks to a
+Metal2 line of the channel, one line each for VSS, ref, kick, drive, ncas,
+ngate, pcas and pgate, and the script stops when two such risers come closer
+than 0.8 um. The VDD rings are strapped across the channel in Metal1, and the
+VSS rings are bridged side by side. The outputs are ports on their tracks
+inside the mirrors (IEFP1, IEFP2 and IOTA2 in the PMOS mirror, IEFN1, IEFN2
+and IOTA1 in the NMOS mirror), so the top level reaches them from above on
+Metal3. The string gets its EXTBlock from ``layout/add_extblock.py`` after
+Magic has written the GDS.
+
+MP6 and MN8 only set the cascode gates, so they stand in the device rows
+without cascodes, as in the schematic. A version with cascodes on both, which
+would have let them join the two mirrors, stopped ngspice on the 100 us ramp
+at tt (time step too small at the moment the core turns on) and was not kept.
+
+The cell passes DRC, and LVS with 39 devices and 8 ports (``signoff run
+signoff/refbuf.toml --only drc,lvs`` at commit 3e433ec). ``make
+check-guard-rings`` finds each of its 159 MOS groups in a ring of its own.
+
 Start-up
 --------
 
@@ -140,10 +180,60 @@ limit.
      - below 0.001
      - below 0.001
 
-The test group starts the generator at all six corners from a VDD ramp of
-2 us, from one of 100 us, and from VDD held at 3.0 V with every node at 0 V.
-A start passes when ref lies within 0.5 % and every output within 3 % of its
-operating point.
+The bias bench starts the generator on the extracted netlist after its
+operating point. It ramps VDD in 2 us and reads every output at 20 us, ramps
+it in 100 us and reads at 150 us, and holds VDD at 3.0 V with every node at
+0 V and reads at 20 us, each against its own operating point (the held start
+against the one at 3.0 V). ``benches/bias_figures.tcl`` prints the largest
+output error of each start and the largest error of ref, and a goal holds
+each output error within 3 % and ref within 0.5 %.
+
+.. list-table:: Start-up on the extracted netlist (``signoff sim signoff/refbuf.toml bias`` at commit 95080af)
+   :header-rows: 1
+
+   * - Corner
+     - 2 us ramp (%)
+     - 100 us ramp (%)
+     - Held at 3.0 V (%)
+     - ref (%)
+   * - tt
+     - 0.0002
+     - 0.00004
+     - 0.119
+     - 0.00007
+   * - ss_3v0_hot
+     - 0.00002
+     - 0.00001
+     - 0.030
+     - 0.000002
+   * - ss_3v0_cold
+     - 0.0002
+     - 0.0001
+     - 0.615
+     - 0.0002
+   * - ss_3v6_hot
+     - 0.00004
+     - 0.00004
+     - 0.036
+     - 0.00004
+   * - ff_3v6_hot
+     - 0.00003
+     - 0.00003
+     - 0.011
+     - 0.00003
+   * - ff_3v6_cold
+     - 0.0005
+     - 0.0001
+     - 0.350
+     - 0.0002
+
+After the held start the outputs are still creeping up at 20 us, most at
+ss_3v0_cold. The test group runs the same three starts at all six corners
+on the schematic, in decks of its own, and passes a start when ref lies
+within 0.5 % and every output within 3 % of its operating point. At tt it
+also holds the bench's four start figures, run on the schematic, to its own
+decks within 0.05 % (0.001 % for ref). On the schematic the held start
+leaves 0.908 % at tt, against 0.119 % extracted.
 
 The kept case ``tests/cases/bias_held_off.sp`` holds drive at 0 V through a
 1 kOhm switch for 1 us and then releases it. The test runs it at all six
@@ -227,8 +317,11 @@ current, the supply current and each output's ratio to its tt value. The tt
 values are constants in the script, so you must update them whenever the
 generator's DC point changes, and ``group_bias`` fails when they drift by more
 than 0.1 %. Each ratio has a stretch row for 0.8 to 1.25 and a goal on it,
-which judge the schematic until the layout exists. The figures below are from
-``signoff sim signoff/refbuf.toml bias --schematic`` at commit d8020b0.
+which judge the extracted netlist. The figures below are from ``signoff sim
+signoff/refbuf.toml bias --schematic`` at commit d8020b0, and the extracted
+netlist gives the same figures to the digits shown (``signoff sim
+signoff/refbuf.toml bias`` at commit 95080af), because the extraction adds
+only capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -468,7 +561,7 @@ total in mA.
      - 43.3
      - IOTA2
    * - refbuf_bias, MS3 included
-     - measured, schematic
+     - measured, schematic and extracted
      - 74.5
      - 68.4
      - 71.7
@@ -513,8 +606,8 @@ see doc/amplifiers.rst). Each of these includes its cell's 10 uA reference.
 The generator's row is the VDD current of the bias bench less the currents
 of its three sources (IEFP1, IEFP2 and IOTA2), which the cells they feed
 already count. Its figures and the ratios come from the table under Currents
-(``signoff sim signoff/refbuf.toml bias --schematic`` at commit d8020b0). The
-row contains MS3, 0.564 uA at tt and at most 0.908 uA (see Start-up).
+(``signoff sim signoff/refbuf.toml bias --schematic`` at commit d8020b0, the
+same on the extracted netlist at commit 95080af). The row contains MS3, 0.564 uA at tt and at most 0.908 uA (see Start-up).
 
 Each branch that the generator feeds is its tt current times the ratio of its
 own output at the corner. This leaves out how the cells' own currents move
@@ -533,5 +626,3 @@ buffer draws about 2.65 mA, 0.65 mA below the 3.3 mA limit. With CL = 4 pF
 the load doubles and the total becomes 2.73 mA. At a ratio of 1.25, the edge
 of the allowed spread, the buffer with the 2 pF load would draw about
 2.75 mA.
-
-Not done yet: the layout.

@@ -254,7 +254,10 @@ status column says which covering run has been made.
      - Run on the followers: REFN n = 5, k = 1/2 and REFP n = 3, k = 0.55
        hold the overshoot limits, and the n = 8, k = 3/8 case rings (20.1 %).
        The rule misses at 2 pF on REFP (0.48 GHz against 0.76 GHz at
-       ss_3v0_hot). The bias bench is not built yet.
+       ss_3v0_hot). The bias bench on the extracted refbuf_bias holds every
+       output within 0.92 to 1.21 times its tt current at the six corners,
+       and the budget written from the built cells reaches about 2.65 mA at
+       ss_3v6_hot (doc/bias.rst).
    * - DR-15: the other chain nodes break the damping rule.
      - The rule looked only at the M7 node. On REFN the M3 node carries the
        40 um M3 and the follower's drain, so its pole is 1.46 GHz, and the

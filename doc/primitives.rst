@@ -384,6 +384,12 @@ The test cell laret_mirror_multi draws type n, w 2 um, l 1 um, lc 1 um and
 ratio 2:2:1:3, and passes DRC and LVS in ``signoff run signoff/laret.toml``.
 Its schematic lists each output's pair of devices and the four dummies.
 
+.. figure:: images/laret_mirror_multi.png
+   :width: 50 %
+
+   The test cell laret_mirror_multi, with the reference tail, three output
+   tails and three output tracks in the channel between the rows.
+
 Differential pair
 -----------------
 
@@ -846,6 +852,12 @@ row. A diode (a gate joined to its own drain or source) is joined under its
 finger in Metal1 and needs only the gate track. A source, drain or gate on
 the rail runs in Metal1 straight to the ring. The procedure returns the outer
 box of the ring.
+
+.. figure:: images/laret_row_n.png
+   :width: 50 %
+
+   The test cell laret_row_n, with the gate tracks under the row, the
+   source and drain tracks over it and the two Metal3 risers at the right.
 
 .. list-table::
    :header-rows: 1
