@@ -484,6 +484,14 @@ reaches 1.225 at -40 C. The sign-off corners pair ff only with res_bcs and ss
 at 3.0 V only with res_wcs, so their 0.92 to 1.21 is optimistic for a real
 die.
 
+The script ran again at commit 95080af, where the bench also starts the
+generator, and gave the same currents. Its folders under
+``build/crossings/bias`` were then read once more with
+``tclsh benches/bias_figures.tcl FOLDER`` for the start figures, which the
+crossing table does not print. The generator starts at every crossing. The
+held start leaves the most, 2.22 % at sf and -40 C against the 3 % of its
+goal, and no ramp leaves more than 0.0005 %.
+
 Current budget
 --------------
 
