@@ -31,4 +31,4 @@ make test   # runs the tests, then signoff run on each configuration, and prints
 
 `make check-guard-rings` runs the project's guard-ring check (`checks/guard_rings.py`, described in `doc/primitives.rst`) on every GDS under `build/gds`, and `make test` runs it before the tests. Everything built goes under `build/`, which is never committed. `make pictures` redraws the layout pictures in `doc/images` from the built GDS.
 
-CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit 454de5b the whole run took 8 min 17 s on an 8-core machine (build 13 s, tests 193 s, `signoff run` 15 s for laret and 271 s for refbuf, which runs the follower testbench six times on both extracted enhanced followers, the compare, ota1 and ota2 testbenches at all six corners on the extracted cells, and the bias testbench on its schematic).
+CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit 04c90be the whole run took 10 min 35 s on an 8-core machine (build and guard rings 28 s, tests 272 s, `signoff run` 23 s for laret and 307 s for refbuf, which runs the follower testbench six times on both extracted enhanced followers, the compare, ota1 and ota2 testbenches at all six corners on the extracted cells, and the bias testbench with its three start-ups at all six corners on the extracted generator).
