@@ -1676,3 +1676,427 @@ follower leaves 0.6 mV to 1.1 mV at the hot corners, against 1 uV to 23 uV on
 the schematic (``signoff sim signoff/refbuf.toml compare --corner CORNER
 --schematic`` at commit 739374c). This goes with the wiring on x7 that also
 makes its overshoot miss (see Chain node wiring).
+
+Replica followers
+-----------------
+
+The replicas ``refbuf_rfn`` and ``refbuf_rfp`` give the feedback nodes FBN and
+FBP. Each shares its gate node with its output follower (VGN with
+``refbuf_efn``, VGP with ``refbuf_efp``) and takes its own 10 uA reference
+from the bias generator. The pins, their order, the IBIAS direction and the
+symbol are those of the enhanced followers. The loop holds FBP - FBN at
+VREFIN, so any difference between a replica's output and its follower's output
+at the same gate voltage appears in REFP - REFN.
+
+Each replica is its follower at half current, with the same chain and the same
+unit fingers and lengths. A device whose finger count is even normally has
+half as many fingers, and one with an odd count is kept whole. Where that
+would change a mirror ratio or a current density that matters, the text below
+the tables gives the choice and its reason.
+
+Sizes
+~~~~~
+
+.. list-table:: refbuf_rfn against refbuf_efn (W / L in um)
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Device
+     - refbuf_efn
+     - refbuf_rfn
+     - Ratio
+   * - M1
+     - 32 / 0.45, 4 fingers
+     - 16 / 0.45, 2 fingers
+     - 1/2
+   * - M3
+     - 16 / 0.4, 8 fingers
+     - 8 / 0.4, 4 fingers
+     - 1/2
+   * - M4
+     - 8 / 0.4, 4 fingers
+     - 4 / 0.4, 2 fingers
+     - 1/2, k = 1/2
+   * - M5, M6
+     - 1.5 / 0.45 each
+     - 1.5 / 0.45 each
+     - whole
+   * - M7, M2
+     - 1 / 0.45 and 5 / 0.45, 5 fingers
+     - 1 / 0.45 and 5 / 0.45, 5 fingers
+     - whole, n = 5
+   * - MB0
+     - 0.35 / 0.7
+     - 0.35 / 0.7
+     - whole
+   * - MR, MC
+     - 0.3 / 10 and 20 / 10
+     - 0.3 / 10 and 20 / 10
+     - whole
+   * - MB1
+     - 4.9 / 0.7, 14 fingers
+     - 2.45 / 0.7, 7 fingers
+     - 1/2, IFIX = 70 uA
+
+.. list-table:: refbuf_rfp against refbuf_efp (W / L in um)
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Device
+     - refbuf_efp
+     - refbuf_rfp
+     - Ratio
+   * - M1
+     - 120 / 0.45, 12 fingers
+     - 60 / 0.45, 6 fingers
+     - 1/2
+   * - M3
+     - 20 / 0.45, 2 fingers
+     - 10 / 0.45
+     - 1/2
+   * - M4
+     - 11 / 0.45
+     - 11 / 0.45
+     - whole
+   * - M5
+     - 8 / 0.45, 2 fingers
+     - 8 / 0.45, 2 fingers
+     - whole
+   * - M6
+     - 8 / 0.45, 2 fingers
+     - 4 / 0.45
+     - 1/2, k = 1.1 times 1/2 = 0.55
+   * - M7, M2
+     - 6 / 0.45 and 6 / 0.45, m = 3
+     - 6 / 0.45 and 6 / 0.45, m = 3
+     - whole, n = 3
+   * - MB0
+     - 2 / 1
+     - 2 / 1, m = 2
+     - doubled
+   * - MB2
+     - 3 / 0.45
+     - 3 / 0.45
+     - whole
+   * - MB1
+     - 2 / 1, m = 29
+     - 2 / 1, m = 29
+     - whole, IFIX = 145 uA by width
+   * - MB3
+     - 12 / 0.45, 2 fingers
+     - 6 / 0.45
+     - 1/2
+   * - MB4
+     - none
+     - 1.2 / 1
+     - compensation, 3.6 uA at tt
+   * - MC1
+     - 40 / 5, 4 fingers, m = 6
+     - 40 / 5, 4 fingers, m = 3
+     - 1/2
+   * - MC2
+     - 40 / 5, 4 fingers, m = 3
+     - 20 / 5, 2 fingers, m = 3
+     - 1/2
+
+In ``refbuf_rfn`` the single fingers of M5, M6 and M7 and the five of M2 have
+no half, so the two mirrors are kept whole with their ratios (1:1 and n = 5)
+and run at half the follower's current density. The x5 and x7 nodes then sit
+lower, which changes both copies a little through their drain voltages, and
+the replica's M1 carries 0.2 % to 0.6 % more than half of the follower's. IFIX
+is halved at MB1 and the diode MB0 is kept. Doubling MB0 instead would lower
+its VSG and raise the IBIAS pin, and the filter resistance MR would rise about
+threefold at ff_3v6_cold. In the design review's probe of the top level that
+left the loop 34 mV from its final value at 10 us. MR and MC are kept whole,
+so the filter on b1 is that of the follower.
+
+In ``refbuf_rfp`` M4 is a single finger of 11 um. Keeping M3:M4 whole at 2:1
+and halving M5:M6 runs M3 at half density. Its drain d1 then sits about 0.1 V
+lower, and M4 copies with more gain from its higher drain voltage. In a
+scratch copy of the test deck the replica's M1 ratio then spread from 2.009 to
+2.122 over the six corners, outside 2 % at four of them. The drawn replica
+halves M3 and keeps M4 whole, so M3:M4 is 1:1.1, and halves M6 alone, so M5:M6
+is 2:1. k stays 0.55 by width, M3 to M6 run at the follower's current density,
+and d1 matches the follower's within 1 mV at tt. The M4 and M5 branch then
+carries the follower's full k I1, about 180 uA, which costs about 90 uA
+against a half copy. M7 and M2 (one and three fingers) are kept whole, so M7
+runs at about half density.
+
+MB1 has 29 fingers, and 14 or 15 fingers would put IFIX 3.4 % below or above
+half, against the 1 % that REFP needs. ``refbuf_rfp`` therefore doubles the
+diode MB0 and keeps all 29 fingers of MB1, so IFIX is half by width with every
+finger at 5 uA. MB2 stays single and MB3 is halved, so both run at the
+follower's densities and the drain of MB1 (nb3) sits as far below nb1 as in
+the follower. With MB2 doubled as well, IFIX fell to 0.989 of half at tt in
+the same scratch deck. The doubled diode puts the IBIAS pin about 0.1 V lower
+than on ``refbuf_efp`` (1.70 V against 1.81 V at tt), which gives the bias
+generator's output more headroom. The bypass capacitors MC1 and MC2 are
+halved.
+
+Compensation
+~~~~~~~~~~~~
+
+With VREFIN = 0.7 V, FBN = 1.3 V and FBP = 2.0 V, R1 and R2 carry 0.6 V / 200
+kOhm = 3 uA out of FBN into VREFIN, R3 and R4 carry 2.0 V / 200 kOhm = 10 uA
+out of FBP to VSS, and R5 and R6 carry 0.7 V / 200 kOhm = 3.5 uA from FBP into
+FBN. FBP must therefore source 13.5 uA, and FBN takes in a net 0.5 uA. The
+replica's M2 must carry that current on top of I1, so that M1 runs at the
+follower's density.
+
+On ``refbuf_rfn`` the 0.5 uA would need 0.1 uA more IFIX (0.14 %), a hundredth
+of one MB1 finger. Without it the replica's M1 runs 0.14 % low, and the
+half-density mirrors already raise it by more than that, so no compensation is
+drawn.
+
+On ``refbuf_rfp`` the 13.5 uA would need 4.5 uA more IFIX through n = 3. The
+half-density M7 raises n and, through the drain voltage of M6, lowers the
+M5:M6 copy, and both add current to the replica's M1, most at ss_3v0_hot. MB4,
+a narrow finger with its gate on nb1 and its drain on nb3, therefore adds
+less, 3.6 uA at tt, through the cascode MB3. Its width of 1.2 um was chosen in
+scratch copies of the test deck, as the one with the least worst-case
+deviation of the M1 ratio from 2 over the six corners. Because it is narrow,
+its current falls to 3.2 uA at 125 C and rises to 4.3 uA at -40 C, which
+follows the chain's error.
+
+.. list-table:: MB4 (L = 1 um) of refbuf_rfp over the six corners, scratch decks
+   :header-rows: 1
+   :widths: 28 18 27 27
+
+   * - MB4
+     - Current at tt
+     - REFP M1 ratio
+     - FBP - REFP
+   * - none
+     - 0
+     - 2.040 to 2.076
+     - -5.03 mV to -3.40 mV
+   * - 1 um
+     - 3.04 uA
+     - 1.9998 to 2.0186
+     - -1.58 mV to 0.01 mV
+   * - 1.2 um, drawn
+     - 3.63 uA
+     - 1.9920 to 2.0105
+     - -0.89 mV to 0.69 mV
+   * - 1.5 um
+     - 4.02 uA
+     - 1.9833 to 2.0066
+     - -0.40 mV to 1.44 mV
+   * - 2 um, a unit finger of MB1
+     - 4.87 uA
+     - 1.9682 to 1.9981
+     - 0.12 mV to 2.76 mV
+
+The divider current follows the rppd sheet resistance, while MB4 follows the
+reference. With the MOS devices at tt, res_wcs lowers the FBP load from 13.61
+uA to 12.40 uA and res_bcs raises it to 15.09 uA. Against res_typ, res_wcs
+leaves 1.2 uA of compensation without load, and res_bcs adds 1.5 uA of load
+that nothing compensates. The REFP ratio then moves from 2.0056 to 1.9991 and
+2.0135, and FBP - REFP from -0.40 mV to 0.06 mV and -0.96 mV, so the resistor
+spread alone is worth about 0.4 % of ratio and 0.6 mV. The net 0.5 uA into FBN
+moves by less than 0.06 uA and does not show in the REFN ratio. With the
+references at 0.8 and 1.25 times 10 uA, MB4 scales and the divider does not,
+and the REFP ratio becomes 2.0247 and 1.9894.
+
+Replica test
+~~~~~~~~~~~~
+
+The test group ``replica`` runs ``tests/cases/replica_op.sp`` on the schematic
+netlists of all four cells. One ideal source drives the gates of
+``refbuf_efn`` and ``refbuf_rfn``, and another those of ``refbuf_efp`` and
+``refbuf_rfp``. The deck steps each source, one operating point at a time,
+until the follower's unloaded output sits at 1.3 V or 2.0 V, to within a few
+microvolts. Every cell has its own ideal 10 uA reference and its own supply
+source. The replica outputs carry the divider of the top level, six resistors
+of twelve rppd units of 16 um by 0.5 um each (100.3 kOhm), from an ideal 0.7 V
+source through INP to FBN, from FBP through INM to VSS, and from FBP through
+VCMS to FBN. The currents are read from the devices' ids at the last operating
+point.
+
+Every corner has its own cases, and each limit is a case of its own. The REFN
+and REFP M1 ratios, follower over replica, must lie within 2 % of 2, and the
+IFIX of ``refbuf_rfp`` (MB1 alone) within 1 % of half of that of
+``refbuf_efp``. A corner whose deck fails, or leaves a value unprinted, fails
+every case of that corner. The group also runs tt with each resistor corner
+alone and with the references at 0.8 and 1.25 times. To run it, enter this
+from the project root::
+
+    make build/netlist/refbuf_efn.spice build/netlist/refbuf_efp.spice \
+        build/netlist/refbuf_rfn.spice build/netlist/refbuf_rfp.spice
+    tclsh tests/run.tcl replica
+
+The ten runs take about 15 s together. The figures below are from that command
+at commit a672405, with the replica cells, the test group and its deck not yet
+committed in the working tree. All 57 cases passed.
+
+.. list-table:: Followers and replicas at the six corners (uA and mV)
+   :header-rows: 1
+   :widths: 24 12 13 13 13 13 12
+
+   * - Figure
+     - tt
+     - ss_3v0_hot
+     - ss_3v0_cold
+     - ss_3v6_hot
+     - ff_3v6_hot
+     - ff_3v6_cold
+   * - I1 of refbuf_efn
+     - 200.41
+     - 200.04
+     - 200.83
+     - 199.51
+     - 200.50
+     - 200.05
+   * - I1 of refbuf_rfn
+     - 100.56
+     - 100.35
+     - 100.87
+     - 99.92
+     - 100.45
+     - 100.64
+   * - REFN ratio
+     - 1.9930
+     - 1.9935
+     - 1.9909
+     - 1.9966
+     - 1.9960
+     - 1.9878
+   * - REFN IFIX, share of half
+     - 1.0019
+     - 1.0045
+     - 1.0020
+     - 1.0024
+     - 1.0020
+     - 1.0013
+   * - FBN - REFN
+     - -0.357
+     - -0.417
+     - -0.431
+     - -0.209
+     - -0.235
+     - -0.540
+   * - I1 of refbuf_efp
+     - 297.21
+     - 307.52
+     - 306.27
+     - 299.37
+     - 290.83
+     - 281.30
+   * - I1 of refbuf_rfp
+     - 148.19
+     - 154.38
+     - 153.59
+     - 148.91
+     - 144.91
+     - 140.23
+   * - REFP ratio
+     - 2.0056
+     - 1.9920
+     - 1.9941
+     - 2.0105
+     - 2.0069
+     - 2.0060
+   * - IFIX of refbuf_efp
+     - 283.80
+     - 283.02
+     - 283.48
+     - 283.50
+     - 282.96
+     - 283.87
+   * - IFIX of refbuf_rfp
+     - 141.16
+     - 140.85
+     - 140.87
+     - 141.10
+     - 140.80
+     - 141.12
+   * - REFP IFIX, share of half
+     - 0.9948
+     - 0.9953
+     - 0.9939
+     - 0.9954
+     - 0.9952
+     - 0.9942
+   * - MB4
+     - 3.631
+     - 3.213
+     - 4.337
+     - 3.219
+     - 3.218
+     - 4.354
+   * - FBP - REFP
+     - -0.397
+     - 0.694
+     - 0.399
+     - -0.885
+     - -0.553
+     - -0.368
+   * - FBN takes in
+     - 0.506
+     - 0.457
+     - 0.469
+     - 0.546
+     - 0.549
+     - 0.568
+   * - FBP sources
+     - 13.609
+     - 12.173
+     - 12.505
+     - 14.815
+     - 14.819
+     - 15.220
+   * - REFP - REFN less FBP - FBN
+     - 0.040
+     - -1.111
+     - -0.830
+     - 0.676
+     - 0.318
+     - -0.172
+
+Both ratios hold at every corner, REFN within 0.61 % and REFP within 0.53 %,
+and the IFIX of ``refbuf_rfp`` lies 0.46 % to 0.61 % below half. The outputs
+differ from their followers by at most 0.54 mV on REFN and 0.89 mV on REFP,
+and REFP - REFN differs from FBP - FBN by -1.11 mV to 0.68 mV. This systematic
+part adds to the mismatch of the accuracy budget.
+
+.. list-table:: Extra runs at tt (uA and mV)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - res_wcs
+     - res_bcs
+     - reference 0.8 times
+     - reference 1.25 times
+   * - REFN ratio
+     - 1.9927
+     - 1.9933
+     - 1.9922
+     - 1.9935
+   * - REFP ratio
+     - 1.9991
+     - 2.0135
+     - 2.0247
+     - 1.9894
+   * - REFP IFIX, share of half
+     - 0.9948
+     - 0.9948
+     - 0.9952
+     - 0.9945
+   * - FBP - REFP
+     - 0.062
+     - -0.957
+     - -1.579
+     - 0.837
+   * - REFP - REFN less FBP - FBN
+     - -0.433
+     - 0.616
+     - 1.220
+     - -1.201
+
+With their own references, and ``refbuf_rfp`` with the 13.6 uA it sends into
+the divider, the replicas draw 233.6 uA (``refbuf_rfn``) and 501.9 uA
+(``refbuf_rfp``) at tt, against 455.2 uA and 776.8 uA for the followers. That
+is about 120 uA more than half of the followers, mostly the whole M4 and M5
+branch of ``refbuf_rfp``, so the buffer's estimate under Current above rises
+to about 2.3 mA at tt.

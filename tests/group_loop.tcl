@@ -60,3 +60,64 @@ foreach {name ota1 ota2} {
         report "loop with the $name sign does not settle" [expr {![settled $figures]}] "($figures)"
     }
 }
+
+# Run the whole buffer's schematic, with either amplifier's inputs swapped in
+# a copy of its netlist, at a corner of the specification
+proc run_top {name process res vdd temp swap} {
+    global work netlists names
+    set folder $work/top_$name
+    fresh_run_folder $folder
+    set netlist [join [read_lines $netlists/refbuf.spice] \n]
+    set swaps [dict create none {} \
+        differential {{xota1 VDD VSS INP INM } {xota1 VDD VSS INM INP }} \
+        common_mode {{xota2 VDD VSS VCMIN VCMS } {xota2 VDD VSS VCMS VCMIN }}]
+    set edits 0
+    foreach {from to} [dict get $swaps $swap] {
+        incr edits [regsub -all -line "^[regsub -all {[][{}.\\()*+?^$|]} $from {\\&}]" $netlist $to netlist]
+    }
+    if {$edits != [llength [dict get $swaps $swap]] / 2} {
+        report "loop top_$name swaps its inputs" 0 "(edited $edits lines of refbuf.spice)"
+        return ""
+    }
+    write_text $folder/refbuf.spice $netlist
+    write_text $folder/loop.sp [string map [list @PROCESS@ $process @RES@ $res @TEMP@ $temp @VDD@ $vdd \
+        @NETLIST@ [file normalize $folder/refbuf.spice]] [join [read_lines tests/cases/loop_top.sp] \n]]
+    puts "  running the whole buffer in $folder"
+    lassign [run_deck $folder loop.sp] status output
+    if {$status != 0 || [regexp -nocase {\merror\M} $output]} {
+        report "loop top_$name runs" 0 "(exit $status: [string range $output end-400 end])"
+        return ""
+    }
+    set figures {}
+    foreach figure $names {
+        set value [printed_spice $output $figure]
+        if {$value eq ""} {
+            report "loop top_$name prints $figure" 0 "([string range $output end-400 end])"
+            return ""
+        }
+        dict set figures $figure $value
+    }
+    puts [format "  top_%s: REFP - REFN %.4f V, mid %.4f V, GN %.3f V, GP %.3f V, CMFB %.3f V" $name \
+        [dict get $figures diff_end] [dict get $figures mid_end] [dict get $figures gn_end] \
+        [dict get $figures gp_end] [dict get $figures cmfb_end]]
+    return $figures
+}
+
+# Settle the whole buffer with the drawn signs, and latch it with either sign swapped
+foreach {name process res vdd temp swap settles} {
+    tt tt typ 3.3 27 none 1
+    ss_3v0_cold ss wcs 3.0 -40 none 1
+    swapped_differential tt typ 3.3 27 differential 0
+    swapped_common_mode tt typ 3.3 27 common_mode 0
+} {
+    set figures [run_top $name $process $res $vdd $temp $swap]
+    if {$figures eq ""} {
+        continue
+    }
+    if {$settles} {
+        report "loop of the whole buffer at $name settles at REFP - REFN = 0.7 V and a mid value of 1.65 V" \
+            [settled $figures] "($figures)"
+    } else {
+        report "loop of the whole buffer with the $name sign does not settle" [expr {![settled $figures]}] "($figures)"
+    }
+}
