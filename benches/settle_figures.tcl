@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] wrdata_tables.tcl]
 set band 341.8e-6
 set drift_limit 30e-6
 set vrefin 0.7
-set running_window 0.05
+set running_window 0.2
 
 # Unloaded value and its drift over the 0.5 us before the clock
 proc quiet_figures {folder} {

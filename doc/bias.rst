@@ -634,3 +634,9 @@ buffer draws about 2.65 mA, 0.65 mA below the 3.3 mA limit. With CL = 4 pF
 the load doubles and the total becomes 2.73 mA. At a ratio of 1.25, the edge
 of the allowed spread, the buffer with the 2 pF load would draw about
 2.75 mA.
+
+The whole buffer now exists as a schematic, and its settle bench measures
+2.242 mA at tt and 2.698 mA at ss_3v6_hot while it drives the load
+(doc/refbuf.rst). In its operating point at tt the replicas draw 234.5 uA and
+492.8 uA, about 110 uA more than the estimate above, because the REFP replica
+keeps part of its chain at full current.

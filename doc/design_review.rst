@@ -7,7 +7,9 @@ hand calculation and single-device probes of the PDK models, and reported only
 faults they could show. The plan was then fixed, and no limit of the
 specification was eased. Every finding keeps its failing case, severity, fix
 and covering test. Findings DR-13 to DR-17 come from a second reading of the
-plan and a check of its revision, and the plan holds their fixes. The
+plan and a check of its revision, and the plan holds their fixes. DR-18 to
+DR-20 come from a third review, which probed the top level with the parts as
+built. The
 status column says which covering run has been made.
 
 .. list-table::
@@ -93,7 +95,11 @@ status column says which covering run has been made.
        the 0.5 us before the clock and stops with an error above 30 uV.
      - Settle bench at ss_3v0_cold with the clock at 4, 6, 8, 10 and 15 us.
        Tests of the drift guard just below and just above 30 uV.
-     - not yet run
+     - Guard built: the figures script fails a run whose V0 drifts by more
+       than 30 uV. The CI form starts from the operating point with the
+       clock at 1 us, and at tt it gave the figures of the power-up form
+       with the clock at 10 us within 1.2 % (doc/refbuf.rst). The clock
+       study is not run yet.
    * - DR-5: kickback moves the loaded steady state, and 8 windows see less
        than half of the move.
      - Every phase 2 kicks the CF nodes through the follower gates (VGP dips
@@ -106,7 +112,11 @@ status column says which covering run has been made.
        within 10 %. A larger CF halves the shift.
      - Settle bench at tt with 8, 64 and 128 measured phases. The full
        characterisation compares the CI and full forms.
-     - not yet run
+     - Run on the schematic: with 64 warm-up periods and 8 measured phases
+       the error at the end of phase 2 is 158.9 uV to 197.8 uV at the six
+       corners, and at tt it falls from 253.8 uV to 171.7 uV and 129.8 uV
+       as CF grows from 24 to 36 and 48 units (doc/refbuf.rst). The window
+       study and the full form are not run yet.
    * - DR-6: the compare bench cannot time a follower that never settles.
      - A simple follower of the same quiescent current leaves about 12 mV in
        REFP - REFN at the end of phase 2. A settling time confined to phase
@@ -217,7 +227,10 @@ status column says which covering run has been made.
        takes over 3 minutes is shortened before it is added.
      - Bench times in the CI log, and one CI run limited to 2 cores before a
        release.
-     - not yet run
+     - Run: the CI form of the settle bench takes about 1.3 min at tt on the
+       schematic, against 15 min for the power-up form at a 20 ps step, and
+       the 18 settle runs of ``signoff run`` take about 30 min of processor
+       time. The 2-core CI run is not made yet.
    * - DR-13: VREFIN is loaded by the divider.
      - R1 and R2 (100 kOhm each) run from VREFIN at 0.7 V to FBN at 1.3 V, so
        about 3 uA (2.7 uA to 3.3 uA over the rppd corners) leaves the pin
@@ -304,4 +317,42 @@ status column says which covering run has been made.
        analysis.
      - DC bench with 30 samples at tt, compared with the sigma hand
        calculation.
+     - not built yet
+   * - DR-18: the halved-n fault does not fail the settling row.
+     - A probe of the top level with the extracted amplifiers and followers,
+       half-scale replicas of its own and ideal RF, CF and divider left
+       205.9 uV at tt and 103.4 uV to 210.9 uV at the other corners with n
+       halved in both output followers, all inside 341.8 uV. The error at
+       4.4 ns at tt grew from about 53 uV to 23.9 mV.
+     - High
+     - The fault keeps its entry against the settling row, and a second
+       entry holds the error at 4.4 ns at tt within the paper's 325 uV. The
+       design is not weakened to catch the fault.
+     - The settle bench at six corners with and without the patch, and both
+       fault entries in ``signoff run``.
+     - Run on the schematic: the settling row catches the fault at
+       ss_3v0_hot (498 uV, the other corners 231.1 uV to 274.5 uV), and the
+       row settling_error_4n4 catches it at tt (26,100 uV against
+       84.73 uV without the fault) (doc/refbuf.rst).
+   * - DR-19: the common-mode loop's margin rests on the sense node.
+     - OTA2's gain of about 3.2 into OTA1's CMFB sinks puts the common-mode
+       crossing at 2.5 MHz to 4.3 MHz. The 100 kOhm sense node between R5
+       and R6 then sets the margin, which falls to 60.6 degrees with 0.1 pF
+       and 52.4 degrees with 0.2 pF of stray capacitance at ff_3v6_cold.
+     - Low
+     - 0.5 pF across each of R5 and R6 (82.1 degrees with 0.1 pF of stray
+       capacitance in the probe).
+     - The loop bench's pm_cm_deg at six corners, ff_3v6_cold first.
+     - C5 and C6 (cap_cmim, 18.2 um by 18.2 um, 0.50 pF each) are in the top
+       schematic. The loop bench is not built yet.
+   * - DR-20: supply rejection at 1 MHz is 29.5 dB against 40 dB.
+     - REFP moves 20.1 mV and REFN 13.9 mV per volt of VDD at 1 MHz, nearly
+       opposite in phase, mostly through the output conductance of M1 in
+       refbuf_efn, whose drain follows the supply.
+     - Medium
+     - None small. A cascode on M1's drain gave 40.8 dB in one probe but
+       takes about 0.2 V of headroom at ss_3v0_hot, so the follower bench
+       judges it first. Otherwise the stretch row is listed with this
+       analysis.
+     - The ac bench's psrr_1mhz_db at tt, with the share of each follower.
      - not built yet
