@@ -7,13 +7,9 @@ set template [join [read_lines tests/cases/loop_sign.sp] \n]
 set netlists [file normalize build/netlist]
 set names {diff_end mid_end diff_before mid_before gn_end gp_end cmfb_end}
 
-# Run one case of the loop deck and return its figures, or "" if it failed
-proc run_loop {name process vdd temp ota1 ota2} {
-    global work template netlists names
-    set folder $work/$name
-    fresh_run_folder $folder
-    write_text $folder/loop.sp [string map [list @PROCESS@ $process @TEMP@ $temp @VDD@ $vdd \
-        @NETLISTS@ $netlists @OTA1_INPUTS@ $ota1 @OTA2_INPUTS@ $ota2] $template]
+# Run loop.sp in its folder and return its figures, or "" if it failed
+proc loop_figures {name folder} {
+    global names
     puts "  running the loop deck in $folder"
     lassign [run_deck $folder loop.sp] status output
     if {$status != 0 || [regexp -nocase {\merror\M} $output]} {
@@ -33,6 +29,16 @@ proc run_loop {name process vdd temp ota1 ota2} {
         [dict get $figures diff_end] [dict get $figures mid_end] [dict get $figures gn_end] \
         [dict get $figures gp_end] [dict get $figures cmfb_end]]
     return $figures
+}
+
+# Run one case of the loop deck and return its figures, or "" if it failed
+proc run_loop {name process vdd temp ota1 ota2} {
+    global work template netlists
+    set folder $work/$name
+    fresh_run_folder $folder
+    write_text $folder/loop.sp [string map [list @PROCESS@ $process @TEMP@ $temp @VDD@ $vdd \
+        @NETLISTS@ $netlists @OTA1_INPUTS@ $ota1 @OTA2_INPUTS@ $ota2] $template]
+    return [loop_figures $name $folder]
 }
 
 # Tell whether the loops settled at VREFIN and VCMIN
@@ -64,7 +70,7 @@ foreach {name ota1 ota2} {
 # Run the whole buffer's schematic, with either amplifier's inputs swapped in
 # a copy of its netlist, at a corner of the specification
 proc run_top {name process res vdd temp swap} {
-    global work netlists names
+    global work netlists
     set folder $work/top_$name
     fresh_run_folder $folder
     set netlist [join [read_lines $netlists/refbuf.spice] \n]
@@ -82,25 +88,7 @@ proc run_top {name process res vdd temp swap} {
     write_text $folder/refbuf.spice $netlist
     write_text $folder/loop.sp [string map [list @PROCESS@ $process @RES@ $res @TEMP@ $temp @VDD@ $vdd \
         @NETLIST@ [file normalize $folder/refbuf.spice]] [join [read_lines tests/cases/loop_top.sp] \n]]
-    puts "  running the whole buffer in $folder"
-    lassign [run_deck $folder loop.sp] status output
-    if {$status != 0 || [regexp -nocase {\merror\M} $output]} {
-        report "loop top_$name runs" 0 "(exit $status: [string range $output end-400 end])"
-        return ""
-    }
-    set figures {}
-    foreach figure $names {
-        set value [printed_spice $output $figure]
-        if {$value eq ""} {
-            report "loop top_$name prints $figure" 0 "([string range $output end-400 end])"
-            return ""
-        }
-        dict set figures $figure $value
-    }
-    puts [format "  top_%s: REFP - REFN %.4f V, mid %.4f V, GN %.3f V, GP %.3f V, CMFB %.3f V" $name \
-        [dict get $figures diff_end] [dict get $figures mid_end] [dict get $figures gn_end] \
-        [dict get $figures gp_end] [dict get $figures cmfb_end]]
-    return $figures
+    return [loop_figures top_$name $folder]
 }
 
 # Settle the whole buffer with the drawn signs, and latch it with either sign swapped

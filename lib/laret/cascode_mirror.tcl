@@ -89,23 +89,6 @@ proc laret::mirror_pattern_outputs {refs outs} {
     return [concat $half $middle [lreverse $half]]
 }
 
-proc laret::is_net_name {name} {
-    return [regexp {^[A-Za-z_][A-Za-z0-9_\[\]<>.]*$} $name]
-}
-
-# Write a label as a port or as plain text, or not at all for an empty name
-proc laret::mirror_label {name layer rect port} {
-    if {$name eq ""} {
-        return
-    }
-    if {$port} {
-        port_label $name $layer $rect
-    } else {
-        set_box {*}$rect
-        label $name c $layer
-    }
-}
-
 proc laret::cascode_mirror_check {params} {
     variable devices
     set p [merge_params cascode_mirror [cascode_mirror_defaults] \
@@ -158,41 +141,10 @@ proc laret::cascode_mirror_check {params} {
     if {[dict get $p cascode]} {
         lappend drawn VCASC
     }
-    set labels [dict get $p labels]
-    if {[catch {dict size $labels}]} {
-        fail cascode_mirror labels "must be a dict of label and net name pairs"
-    }
-    set nets {}
-    foreach name $drawn {
-        dict set nets $name $name
-    }
-    dict for {name net} $labels {
-        if {$name ni $drawn} {
-            fail cascode_mirror labels "names $name, which is not one of the drawn labels $drawn"
-        }
-        if {$net ne "" && ![is_net_name $net]} {
-            fail cascode_mirror labels "gives $name the net \"$net\", which is not a net name without spaces"
-        }
-        dict set nets $name $net
-    }
-    set named [lsearch -all -inline -not -exact [dict values $nets] ""]
-    if {[llength [lsort -unique $named]] != [llength $named]} {
-        fail cascode_mirror labels "gives one net to two labels"
-    }
+    lassign [check_labels cascode_mirror $drawn [dict get $p labels] [dict get $p ports] 1] nets ports
     dict set p nets $nets
-    set ports [dict get $p ports]
-    if {$ports eq "all"} {
-        set ports $drawn
-    }
-    if {[catch {llength $ports}]} {
-        fail cascode_mirror ports "must be a list of labels"
-    }
-    foreach name $ports {
-        if {![dict exists $nets $name] || [dict get $nets $name] eq ""} {
-            fail cascode_mirror ports "names $name, which is not a drawn label"
-        }
-    }
     dict set p ports $ports
+    set named [lsearch -all -inline -not -exact [dict values $nets] ""]
     set ring_name [dict get $p ring_name]
     if {$ring_name ne "" && ![is_net_name $ring_name]} {
         fail cascode_mirror ring_name "must be a name without spaces"
@@ -301,12 +253,12 @@ proc laret::cascode_mirror_draw {p} {
     set outer [guard_ring [list type [dict get $device ring] \
         box [list $llx $lly $urx $ury] width $ring label ""]]
     set middle [expr {($llx + $urx) / 2.0}]
-    mirror_label [dict get $nets $rail] metal1 [list [expr {$middle - 0.1}] \
+    net_label [dict get $nets $rail] metal1 [list [expr {$middle - 0.1}] \
         [expr {$lly - $ring}] [expr {$middle + 0.1}] $lly] [expr {$rail in $ports}]
 
     # Name the ring on its upper side with plain text
     if {$ring_name ne ""} {
-        mirror_label $ring_name metal1 [list [expr {$middle - 0.1}] $ury \
+        net_label $ring_name metal1 [list [expr {$middle - 0.1}] $ury \
             [expr {$middle + 0.1}] [expr {$ury + $ring}]] 0
     }
 
@@ -423,12 +375,12 @@ proc laret::cascode_mirror_draw {p} {
     }
 
     # Label the nets
-    mirror_label [dict get $nets IIN] metal2 $input [expr {"IIN" in $ports}]
+    net_label [dict get $nets IIN] metal2 $input [expr {"IIN" in $ports}]
     foreach name $output_names rect $output_rects {
-        mirror_label [dict get $nets $name] metal2 $rect [expr {$name in $ports}]
+        net_label [dict get $nets $name] metal2 $rect [expr {$name in $ports}]
     }
     if {$cascode} {
-        mirror_label [dict get $nets VCASC] metal1 $cascode_bar [expr {"VCASC" in $ports}]
+        net_label [dict get $nets VCASC] metal1 $cascode_bar [expr {"VCASC" in $ports}]
     }
 
     # Give the tracks, the gate bar and the input riser as rectangles

@@ -156,10 +156,10 @@ proc laret::device_row_draw {p} {
     set outer [guard_ring [list type [dict get $device ring] \
         box [list $llx $lly $urx $ury] width $ring label ""]]
     set middle [expr {($llx + $urx) / 2.0}]
-    mirror_label $rail metal1 [list [expr {$middle - 0.1}] [expr {$lly - $ring}] \
+    net_label $rail metal1 [list [expr {$middle - 0.1}] [expr {$lly - $ring}] \
         [expr {$middle + 0.1}] $lly] [expr {$rail in $ports}]
     if {$ring_name ne ""} {
-        mirror_label $ring_name metal1 [list [expr {$middle - 0.1}] $ury \
+        net_label $ring_name metal1 [list [expr {$middle - 0.1}] $ury \
             [expr {$middle + 0.1}] [expr {$ury + $ring}]] 0
     }
 
@@ -240,7 +240,7 @@ proc laret::device_row_draw {p} {
             set xs [dict get $sources $net]
             set rect [track metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y]
             if {![dict exists $tracks $net]} {
-                mirror_label $net metal2 $rect [expr {$net in $ports}]
+                net_label $net metal2 $rect [expr {$net in $ports}]
             }
             dict lappend tracks $net $rect
         }

@@ -43,36 +43,8 @@ proc laret::rppd_string_check {params} {
 
     # Check the net names of the labels and the ports
     set drawn [concat T0 [lmap tap [dict get $p taps] {string cat T $tap}] T$units VSS]
-    set labels [dict get $p labels]
-    if {[catch {dict size $labels}]} {
-        fail rppd_string labels "must be a dict of label and net name pairs"
-    }
-    set nets {}
-    foreach name $drawn {
-        dict set nets $name $name
-    }
-    dict for {name net} $labels {
-        if {$name ni $drawn} {
-            fail rppd_string labels "names $name, which is not one of the drawn labels $drawn"
-        }
-        if {$net ne "" && ![is_net_name $net]} {
-            fail rppd_string labels "gives $name the net \"$net\", which is not a net name without spaces"
-        }
-        dict set nets $name $net
-    }
+    lassign [check_labels rppd_string $drawn [dict get $p labels] [dict get $p ports] 0] nets ports
     dict set p nets $nets
-    set ports [dict get $p ports]
-    if {$ports eq "all"} {
-        set ports $drawn
-    }
-    if {[catch {llength $ports}]} {
-        fail rppd_string ports "must be a list of labels"
-    }
-    foreach name $ports {
-        if {![dict exists $nets $name] || [dict get $nets $name] eq ""} {
-            fail rppd_string ports "names $name, which is not a drawn label"
-        }
-    }
     dict set p ports $ports
     return $p
 }
@@ -144,7 +116,7 @@ proc laret::rppd_string_draw {p} {
         paint_rect metal1 [list $x0 $y0 $x1 $y1]
         if {$join in $taps} {
             set middle [expr {($x0 + $x1) / 2.0}]
-            mirror_label [dict get $nets T$join] metal1 [list [expr {$middle - 0.1}] $y0 \
+            net_label [dict get $nets T$join] metal1 [list [expr {$middle - 0.1}] $y0 \
                 [expr {$middle + 0.1}] $y1] [expr {"T$join" in $ports}]
         }
     }
@@ -154,7 +126,7 @@ proc laret::rppd_string_draw {p} {
     foreach name [list T0 T$units] unit [list 1 $units] end [list bottom $end_last] {
         lassign [dict get $pads $end] y0 y1
         set x [lindex $lefts $unit]
-        mirror_label [dict get $nets $name] metal1 \
+        net_label [dict get $nets $name] metal1 \
             [list [expr {$x + $inset}] $y0 [expr {$x + $w - $inset}] $y1] [expr {$name in $ports}]
     }
 
@@ -166,7 +138,7 @@ proc laret::rppd_string_draw {p} {
         width $ring label [expr {$rail_port ? $rail : ""}]]]
     if {!$rail_port} {
         set middle [expr {($llx + $urx) / 2.0}]
-        mirror_label $rail metal1 [list [expr {$middle - 0.1}] [expr {$lly - $ring}] \
+        net_label $rail metal1 [list [expr {$middle - 0.1}] [expr {$lly - $ring}] \
             [expr {$middle + 0.1}] $lly] 0
     }
     return $outer

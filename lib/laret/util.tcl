@@ -221,3 +221,59 @@ proc laret::strip_to {finger side y} {
     set high [expr {max($y, [dict get $finger strip_high])}]
     paint_rect metal1 [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
 }
+
+proc laret::is_net_name {name} {
+    return [regexp {^[A-Za-z_][A-Za-z0-9_\[\]<>.]*$} $name]
+}
+
+# Write a label as a port or as plain text, or not at all for an empty name
+proc laret::net_label {name layer rect port} {
+    if {$name eq ""} {
+        return
+    }
+    if {$port} {
+        port_label $name $layer $rect
+    } else {
+        set_box {*}$rect
+        label $name c $layer
+    }
+}
+
+# Check a primitive's labels dict and ports list against the labels it draws,
+# and give the net of every drawn label and the list of ports. With distinct
+# set, two labels may not name one net.
+proc laret::check_labels {proc_name drawn labels ports distinct} {
+    if {[catch {dict size $labels}]} {
+        fail $proc_name labels "must be a dict of label and net name pairs"
+    }
+    set nets {}
+    foreach name $drawn {
+        dict set nets $name $name
+    }
+    dict for {name net} $labels {
+        if {$name ni $drawn} {
+            fail $proc_name labels "names $name, which is not one of the drawn labels $drawn"
+        }
+        if {$net ne "" && ![is_net_name $net]} {
+            fail $proc_name labels "gives $name the net \"$net\", which is not a net name without spaces"
+        }
+        dict set nets $name $net
+    }
+    set named [lsearch -all -inline -not -exact [dict values $nets] ""]
+    if {$distinct && [llength [lsort -unique $named]] != [llength $named]} {
+        fail $proc_name labels "gives one net to two labels"
+    }
+    if {$ports eq "all"} {
+        set ports $drawn
+    }
+    if {[catch {llength $ports}]} {
+        fail $proc_name ports "must be a list of labels"
+    }
+    foreach name $ports {
+        if {![dict exists $nets $name] || [dict get $nets $name] eq ""} {
+            fail $proc_name ports "names $name, which is not a drawn label"
+        }
+    }
+    return [list $nets $ports]
+}
+
