@@ -480,3 +480,31 @@ foreach corner {ss_3v0_cold ss_3v0_hot} {
             $corner [expr {$worst * 100}]] [expr {$worst < 0.01}]
     }
 }
+
+# The bench's operating point against one at reltol 1e-6, because the PSP
+# models let an op stop short of the true point at the default tolerance
+set folder [file normalize build/tests/bias_reltol]
+fresh_run_folder $folder
+set control [join {
+    .control "set num_threads=1" op
+    "let loose_efn1 = i(vefn1)" "let loose_efp1 = i(vefp1)" "let loose_ota1 = i(vota1)" "let loose_ota2 = i(vota2)"
+    "print loose_efn1 loose_efp1 loose_ota1 loose_ota2"
+    "option reltol=1e-6" op
+    "let tight_efn1 = i(vefn1)" "let tight_efp1 = i(vefp1)" "let tight_ota1 = i(vota1)" "let tight_ota2 = i(vota2)"
+    "print tight_efn1 tight_efp1 tight_ota1 tight_ota2" .endc
+} \n]
+set written [bias_deck $folder/reltol.spice [dict get $bias_corners tt] "\{vdd\}" $control]
+lassign [run_deck $folder reltol.spice] status log
+set names [concat [lmap output {efn1 efp1 ota1 ota2} {string cat loose_ $output}] \
+    [lmap output {efn1 efp1 ota1 ota2} {string cat tight_ $output}]]
+set values [deck_values $log $names]
+if {!$written || $status != 0 || [dict size $values] != 8} {
+    report "bias operating point at reltol 1e-6 runs" 0 "(exit $status, deck edited $written, read [dict keys $values])"
+} else {
+    foreach output {efn1 efp1 ota1 ota2} {
+        set loose [dict get $values loose_$output]
+        set tight [dict get $values tight_$output]
+        report [format "bias %s in the bench's operating point, %.6g A, within 0.01 %% of %.6g A at reltol 1e-6" \
+            $output $loose $tight] [expr {abs($loose / $tight - 1) < 1e-4}]
+    }
+}
