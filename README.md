@@ -31,4 +31,11 @@ make test   # runs the tests, then signoff run on each configuration, and prints
 
 `make check-guard-rings` runs the project's guard-ring check (`checks/guard_rings.py`, described in `doc/primitives.rst`) on every GDS under `build/gds`, and `make test` runs it before the tests. Everything built goes under `build/`, which is never committed. `make pictures` redraws the layout pictures in `doc/images` from the built GDS.
 
-CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit 04c90be the whole run took 10 min 35 s on an 8-core machine (build and guard rings 28 s, tests 272 s, `signoff run` 23 s for laret and 307 s for refbuf, which runs the follower testbench six times on both extracted enhanced followers, the compare, ota1 and ota2 testbenches at all six corners on the extracted cells, and the bias testbench with its three start-ups at all six corners on the extracted generator).
+CI runs `.ci/run`, which installs the Debian packages it uses, checks for the tools above, builds everything and calls `make test`, printing the time of each step. On a clean clone with an empty HOME at commit cdcb8dc the whole run took 16 min 46 s on an 8-core machine that was also running other simulations (tests 352 s, `signoff run` 14 s for laret and 619 s for refbuf).
+
+| Part of `signoff run signoff/refbuf.toml` | Runs | Time |
+|---|---|---|
+| spec: the follower testbench on both extracted enhanced followers, the compare, ota1, ota2 and bias testbenches at six corners on the extracted cells, and the settle testbench on the schematic at six corners, ten mismatch samples and two 4 pF runs | 18 settle runs among them | 486 s |
+| faults: the halved-n patch against the settling row (six corners) and against settling_error_4n4 (tt) | 7 settle runs | 132 s |
+
+One settle run in its CI form (operating point, clock at 1 us, 64 warm-up periods, 8 measured phases, 20 ps steps in the measured periods) takes about 1.3 min at tt on the schematic. The plan's form (VDD ramped in 2 us, clock at 10 us, 20 ps steps throughout) took 12.7 min, and the comparison of the two is in `doc/refbuf.rst`.
