@@ -1378,13 +1378,48 @@ netlists (``tclsh benches/mirror_crossings.tcl`` at commit c0d8a38, after
      - 36.7 MOhm
 
 The test driver compares each figure at VDD / 2 with a hand calculation from
-the operating point of the schematic at tt (``tclsh tests/run.tcl``, same
-commit). The output resistance of the NMOS mirror is 41.3 MOhm against
-ro2 + ro4 + (gm4 + gmb4) ro4 ro2 = 41.3 MOhm, and that of the PMOS mirror
-247.6 MOhm against 247.6 MOhm. The ratio error of the NMOS mirror is 0.067 %
-against 0.067 % from the device currents and 0.067 % from
-(Vds2 - Vds1) gds2 / Id2. The test fails when a figure is more than 10 %
-(25 % for the drain-voltage estimate) away from its hand value.
+the operating point of the schematic at tt. The output resistance is
+compared with ro2 + ro4 + (gm4 + gmb4) ro4 ro2. The ratio error is compared
+with (Vds2 - Vds1) gds2 / Id2, because the output device M2 and the reference
+device M1 differ only in their drain voltages. The test fails when the output
+resistance is more than 10 % and the ratio error more than 25 % away from its
+hand value. The figures below are from ``tclsh tests/run.tcl pair mirror`` at
+commit ebefee3, with uncommitted changes in the working tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure at 1.65 V
+     - NMOS bench
+     - NMOS hand
+     - PMOS bench
+     - PMOS hand
+   * - Output resistance
+     - 41.3 MOhm
+     - 41.31 MOhm
+     - 247.6 MOhm
+     - 247.6 MOhm
+   * - Ratio error
+     - 0.06742 %
+     - 0.06678 %
+     - 0.01043 %
+     - 0.01036 %
+
+With the PSP models an ``op`` at the default tolerance can stop short of the
+true point. The test therefore runs the operating point deck
+(``tests/cases/mirror_op.sp``) and the bench a second time with reltol set to
+1e-7. Every value that the deck prints, and both output resistances and ratio
+errors of the bench at 1.65 V, must lie within 0.01 % of the tight run.
+Vds2 - Vds1 must lie within 1 %, because it is only 1.008 mV in the PMOS
+mirror (7.853 mV in the NMOS mirror). At tt no value moves, so the deck keeps
+the default reltol.
+
+Note that a DC sweep at the default tolerance is no reference for this
+comparison. A copy of the deck that swept VDD from 3.0 V to 3.3 V in 50 mV
+steps read the reference current of the PMOS mirror as 9.927 uA to
+10.022 uA, against 10.000 uA from ``op`` and from the same sweep at reltol
+1e-7 (run once at commit ebefee3 and not committed).
 
 Pair testbench
 --------------
@@ -1443,31 +1478,77 @@ and both sides have the same wiring, so the offset is about 10 nV.
      - at most 0.5 mV
 
 With mismatch, the largest of 30 samples at tt is 2.45 mV (sample 13) against
-the 6 mV stretch row. The 30 values are kept in
-``tests/cases/pair_mismatch_samples.txt``. Their RMS is 1.063 mV, and the
-sigma of the signed crossing that ``signoff sim signoff/laret.toml pair``
-prints is 1.02 mV.
+the 6 mV stretch row. Their RMS is 1.063 mV, and the sigma of the signed
+crossing that ``signoff sim signoff/laret.toml pair`` prints is 1.02 mV. The
+30 values are kept in ``tests/cases/pair_mismatch_samples.txt``, where they
+serve only to test the sample reader with a garbled or short file.
 
-The test driver (``tclsh tests/run.tcl`` at commit a6da99f) compares the RMS
-with a hand calculation from the kit's mismatch coefficients
-(``sg13g2_moshv_mismatch.lib``), in which each side of area A = n w l in n
-fingers contributes
+The test driver draws its own 30 samples. It runs the bench deck at tt with
+the kit's mismatch models (section ``mos_tt_mismatch`` of
+``cornerMOShv.lib``) and ``.option seed=N``, once for each seed N from 1 to
+30, with the schematic netlist ``build/netlist/laret_pair_p.spice`` in place
+of the deck's own copy of the cell. signoff uses the same seeds, so each
+sample equals the sample of the same number that
+``signoff sim signoff/laret.toml pair --schematic --corner tt`` prints. The
+test fails unless every run measures a crossing, seed 1 gives the same
+crossing when it is run again, and all 30 crossings differ.
+
+The RMS of the 30 offsets is compared with a hand calculation from the kit's
+mismatch coefficients (``sg13g2_moshv_mismatch.lib``), in which each side of
+area A = n w l in n fingers, drawn as k device instances, contributes
 
 .. code-block:: text
 
    sigma(Vt)       = 4.5 mV um / sqrt(A)
-   sigma(beta)^2   = (0.4 % um)^2 / A + ((3 nm / l)^2 + (3 nm / w)^2) / n
+   sigma(beta)^2   = (0.4 % um)^2 / A + ((3 nm / l)^2 + (3 nm / w)^2) / k
    sigma(offset)   = sqrt(2) sqrt(sigma(Vt)^2 + (Id / gm)^2 sigma(beta)^2)
 
-The kit varies l and w by 3 nm once for each device, independent of its area,
-so these terms average over the n finger devices of the extracted netlist.
-With A = 40 um2, n = 4 and Id / gm = 73.5 mV from the operating point of the
-schematic at tt, the hand value is 1.055 mV (1.006 mV from the threshold
-alone). The RMS of the 30 samples is 1.007 times that, and 30 samples allow
-0.748 to 1.251 times (chi-square, 95 %). The same test group runs the bench
-deck on the schematic with a 1 mV source in series with one gate. It must
-read offset_mv = 1.000, with vcross at -1 mV for a source before GA and
-+1 mV for one before GB.
+The kit scales the threshold and mobility terms with 1/sqrt(m l w), but it
+varies l and w by 3 nm once for each instance, whatever its m. The schematic
+draws each side as one instance with m = 4 (k = 1), while the extracted
+netlist has one device for each finger (k = 4). The test reads A, n and k from
+the schematic netlist and Id / gm from the operating point deck
+(``tests/cases/pair_op.sp``). It passes when the ratio of the RMS to the hand
+value lies inside the spread that 30 samples allow (chi-square, 95 %). The
+figures below are from ``tclsh tests/run.tcl pair mirror`` at commit ebefee3,
+with uncommitted changes in the working tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Quantity
+     - Value
+   * - Id / gm of one side at tt
+     - 73.47 mV
+   * - Hand sigma with k = 1
+     - 1.186 mV (1.006 mV from the threshold alone)
+   * - RMS of the 30 samples
+     - 1.401 mV
+   * - RMS / hand sigma
+     - 1.181
+   * - Allowed by 30 samples
+     - 0.748 to 1.251
+
+With the nominal section ``mos_tt`` in place of ``mos_tt_mismatch`` (a patched
+copy of the test), every crossing is 7.6e-12 V, and both the check that the
+samples differ and the sigma check fail.
+
+Note that the hand value counts dl only through beta, although at l = 0.5 um
+the threshold also depends on the gate length. A copy of the bench deck with
+side A at l = 0.503 um moved the crossing by 0.88 mV, twice the 0.44 mV that
+(Id / gm) dl / l gives (run once at commit ebefee3 and not committed). With
+that sensitivity the expected sigma on the schematic is about 1.60 mV, so the
+hand value is about a quarter low, which 30 samples cannot resolve.
+
+The same test group runs the bench deck on the schematic with a 1 mV source in
+series with one gate. It must read offset_mv = 1.000, with vcross at -1 mV for
+a source before GA and +1 mV for one before GB. The operating point deck is
+also run a second time with reltol set to 1e-7, because with the PSP models an
+``op`` at the default tolerance can stop short of the true point. Every value
+that it prints must lie within 0.01 % of the tight run. At tt the largest move
+is 6.7e-5 % (id_a), so the deck keeps the default reltol. A patched copy of
+the deck at reltol 1e-2 moves id_a by 0.14 % and fails.
 
 String testbench
 ----------------

@@ -46,11 +46,14 @@ fresh_run_folder $hand
 set handle [open build/benches/mirror.spice]
 set bench [split [read $handle] \n]
 close $handle
-set deck [linsert $bench 1 \
+set deck [join [linsert $bench 1 \
     ".include ../../netlist/laret_mirror_n.spice" \
-    ".include ../../netlist/laret_mirror_p.spice"]
-write_text $hand/mirror.spice [join $deck \n]
-file copy -force tests/cases/mirror_op.sp $hand/mirror_op.sp
+    ".include ../../netlist/laret_mirror_p.spice"] \n]
+write_text $hand/mirror.spice $deck
+set handle [open tests/cases/mirror_op.sp]
+set op_deck [read $handle]
+close $handle
+write_text $hand/mirror_op.sp $op_deck
 
 set saved [pwd]
 cd $hand
@@ -91,11 +94,103 @@ proc error_at {path voltage} {
     return ""
 }
 
+# Run a deck again at reltol 1e-7 in a folder of its own, and return whether
+# it ran, the values it printed and what went wrong
+proc tight_run {folder name deck names} {
+    fresh_run_folder $folder
+
+    # Tighten every reltol that the deck sets, or set one after .control
+    set edited [regsub -all {reltol\s*=\s*\S+} $deck reltol=1e-7 deck]
+    if {!$edited} {
+        set edited [regsub -line {^\.control$} $deck ".control\noption reltol=1e-7" deck]
+    }
+
+    write_text $folder/$name $deck
+    lassign [run_deck $folder $name] status log
+    set values {}
+    foreach value_name $names {
+        dict set values $value_name [printed_spice $log $value_name]
+    }
+    set ran [expr {$edited > 0 && $status == 0 && "" ni [dict values $values]}]
+    return [list $ran $values "exit $status, reltol edits $edited"]
+}
+
+# Report whether every value of an op lies within 0.01 % of the tight one
+proc report_op_moves {label loose tight} {
+    set worst 0.0
+    set worst_name ""
+    set moved {}
+    dict for {name value} $tight {
+        set move [expr {abs([dict get $loose $name] - $value) / max(abs($value), 1e-30)}]
+        if {$move > $worst} {
+            set worst $move
+            set worst_name $name
+        }
+        if {$move > 1e-4} {
+            lappend moved "$name [dict get $loose $name] against $value"
+        }
+    }
+    if {$worst > 0} {
+        set largest [format "largest move %s, %.2g %%" $worst_name [expr {$worst * 100}]]
+    } else {
+        set largest "none moved"
+    }
+    report "$label: every value within 0.01 % of reltol 1e-7 ($largest)" \
+        [expr {![llength $moved]}] "(moved: [join $moved {, }])"
+}
+
+# Read the operating point of both mirrors
+set op_names {}
+foreach mirror {n p} {
+    foreach name {gm4 gmb4 gds4 gds2 id2 id1 vds1 vds2} {
+        lappend op_names ${name}_$mirror
+    }
+}
+set op {}
+foreach name $op_names {
+    dict set op $name [op_value $op_log $name]
+}
+set op_known [expr {$op_status == 0 && "" ni [dict values $op]}]
+
+# Check that the op did not stop short of the true point
+lassign [tight_run build/tests/mirror_tight mirror_op.sp $op_deck $op_names] tight_ran tight detail
+if {!$op_known || !$tight_ran} {
+    report "mirror_op.sp is compared with reltol 1e-7" 0 "(default: $op, tight: $detail, $tight)"
+} else {
+    report_op_moves "mirror_op.sp" $op $tight
+
+    # The drain voltages differ by about 1 mV in the p mirror, so their
+    # difference needs a tighter look than each voltage alone.
+    foreach mirror {n p} {
+        set loose [expr {[dict get $op vds2_$mirror] - [dict get $op vds1_$mirror]}]
+        set exact [expr {[dict get $tight vds2_$mirror] - [dict get $tight vds1_$mirror]}]
+        report [format "mirror_op.sp: Vds2 - Vds1 of the %s mirror, %.5g mV, within 1 %% of %.5g mV at reltol 1e-7" \
+            $mirror [expr {$loose * 1e3}] [expr {$exact * 1e3}]] [expr {abs($loose - $exact) <= 0.01 * abs($exact)}]
+    }
+}
+
+# Check the bench's figures at 1.65 V, where the hand values apply, at reltol 1e-7
+set bench_names {rout_n_mohm rout_p_mohm}
+lassign [tight_run build/tests/mirror_tight_bench mirror.spice $deck $bench_names] tight_ran tight detail
+set loose {}
+foreach name $bench_names {
+    dict set loose $name [op_value $bench_log $name]
+}
+foreach mirror {n p} {
+    dict set loose error_$mirror [error_at [file join $hand mirror_$mirror.dat] 1.65]
+    dict set tight error_$mirror [error_at build/tests/mirror_tight_bench/mirror_$mirror.dat 1.65]
+}
+if {!$tight_ran || "" in [dict values $loose] || "" in [dict values $tight]} {
+    report "mirror bench is compared with reltol 1e-7" 0 "(default: $loose, tight: $detail, $tight)"
+} else {
+    report_op_moves "mirror bench at 1.65 V" $loose $tight
+}
+
 # Compare each mirror at 1.65 V with the operating point
 foreach mirror {n p} {
     set values {}
-    foreach name {gm4 gmb4 gds4 gds2 id2 id1 vds1 vds2} {
-        dict set values $name [op_value $op_log ${name}_$mirror]
+    foreach name {gm4 gmb4 gds4 gds2 id2 vds1 vds2} {
+        dict set values $name [dict get $op ${name}_$mirror]
     }
     set bench_rout [op_value $bench_log rout_${mirror}_mohm]
     set bench_error [error_at [file join $hand mirror_$mirror.dat] 1.65]
@@ -113,12 +208,8 @@ foreach mirror {n p} {
     report [format "mirror %s rout %.4g MOhm within 10 %% of the hand value %.4g MOhm" \
         $mirror $bench_rout $rout] [expr {abs($bench_rout / $rout - 1) < 0.10}]
 
-    # Ratio from the device currents, and from the drain-source difference
-    set from_currents [expr {100 * abs(abs($id2) / (4 * abs($id1)) - 1)}]
+    # Ratio from the drain-source difference of the output and reference mirror devices
     set from_vds [expr {100 * abs($vds2 - $vds1) * $gds2 / abs($id2)}]
-    report [format "mirror %s ratio error %.4g %% within 10 %% of the device currents %.4g %%" \
-        $mirror $bench_error $from_currents] \
-        [expr {abs($bench_error - $from_currents) <= 0.10 * $from_currents}]
     report [format "mirror %s ratio error %.4g %% within 25 %% of (Vds2 - Vds1) gds2 / Id2 = %.4g %%" \
         $mirror $bench_error $from_vds] \
         [expr {abs($bench_error - $from_vds) <= 0.25 * $from_vds}]

@@ -109,27 +109,99 @@ foreach name {delvto factuo} {
     report "kit scales $name of sg13_hv_pmos as 1/sqrt(m l w)" [expr {[string first $scaling $text] >= 0}]
 }
 
-# Read the sizes of one side from the test cell netlist
+# Check that the kit draws w and l once for each instance, whatever its m
+foreach name {w l} {
+    set draw "${name}='agauss($name, sg13g2_hv_pmos_d${name}_mm, (mm_ok != 1 ? 0 : 1))'"
+    report "kit draws $name of sg13_hv_pmos once for each instance" [expr {[string first $draw $text] >= 0}]
+}
+
+# Check that mos_tt_mismatch loads the mismatch models
+set handle [open $models/cornerMOShv.lib]
+set corners [read $handle]
+close $handle
+set section ""
+regexp {\n\.LIB mos_tt_mismatch\n(.*?)\n\.ENDL mos_tt_mismatch} $corners -> section
+report "mos_tt_mismatch of cornerMOShv.lib includes the mismatch models" \
+    [expr {[string first "sg13g2_moshv_mismatch.lib" $section] >= 0
+        && [string first "sg13g2_moshv_mod_mismatch.lib" $section] >= 0}]
+
+# Read the sizes and the device instances of one side from the test cell netlist
 set handle [open build/netlist/laret_pair_p.spice]
 set netlist [read $handle]
 close $handle
 set sized [regexp -line {diff_pair_p w=([0-9.]+)u l=([0-9.]+)u fingers=([0-9]+)} $netlist -> w l fingers]
-report "laret_pair_p sizes are read" $sized
+set instances [regexp -all -line {^XMA\s} $netlist]
+report "laret_pair_p sizes and instances are read" [expr {$sized && $instances > 0}] \
+    "(sizes read $sized, $instances instances of side A)"
 
-# Operating point of the schematic at tt
+# Run the operating point of the schematic at tt
+set op_names {gm_a id_a gm_b id_b v_tail v_drain}
 file copy -force tests/cases/pair_op.sp $hand/pair_op.sp
-set saved [pwd]
-cd $hand
-lassign [run env PDK=ihp-sg13g2 ngspice -b pair_op.sp] op_status op_log
-cd $saved
+lassign [run_deck $hand pair_op.sp] op_status op_log
 set op {}
-foreach name {gm_a id_a gm_b id_b v_tail} {
+foreach name $op_names {
     dict set op $name [printed_spice $op_log $name]
 }
-report "pair operating point runs" [expr {$op_status == 0 && "" ni [dict values $op]}] \
-    "(exit $op_status, $op)"
+set op_known [expr {$op_status == 0 && "" ni [dict values $op]}]
+report "pair operating point runs" $op_known "(exit $op_status, $op)"
 
-# Read the 30 committed samples, refusing a garbled or short copy
+# Run a deck again at reltol 1e-7 in a folder of its own, and return whether
+# it ran, the values it printed and what went wrong
+proc tight_run {folder name deck names} {
+    fresh_run_folder $folder
+
+    # Tighten every reltol that the deck sets, or set one after .control
+    set edited [regsub -all {reltol\s*=\s*\S+} $deck reltol=1e-7 deck]
+    if {!$edited} {
+        set edited [regsub -line {^\.control$} $deck ".control\noption reltol=1e-7" deck]
+    }
+
+    write_text $folder/$name $deck
+    lassign [run_deck $folder $name] status log
+    set values {}
+    foreach value_name $names {
+        dict set values $value_name [printed_spice $log $value_name]
+    }
+    set ran [expr {$edited > 0 && $status == 0 && "" ni [dict values $values]}]
+    return [list $ran $values "exit $status, reltol edits $edited"]
+}
+
+# Report whether every value of an op lies within 0.01 % of the tight one
+proc report_op_moves {label loose tight} {
+    set worst 0.0
+    set worst_name ""
+    set moved {}
+    dict for {name value} $tight {
+        set move [expr {abs([dict get $loose $name] - $value) / max(abs($value), 1e-30)}]
+        if {$move > $worst} {
+            set worst $move
+            set worst_name $name
+        }
+        if {$move > 1e-4} {
+            lappend moved "$name [dict get $loose $name] against $value"
+        }
+    }
+    if {$worst > 0} {
+        set largest [format "largest move %s, %.2g %%" $worst_name [expr {$worst * 100}]]
+    } else {
+        set largest "none moved"
+    }
+    report "$label: every value within 0.01 % of reltol 1e-7 ($largest)" \
+        [expr {![llength $moved]}] "(moved: [join $moved {, }])"
+}
+
+# Check that the op did not stop short of the true point
+set handle [open tests/cases/pair_op.sp]
+set op_deck [read $handle]
+close $handle
+lassign [tight_run build/tests/pair_tight pair_op.sp $op_deck $op_names] tight_ran tight detail
+if {!$op_known || !$tight_ran} {
+    report "pair_op.sp is compared with reltol 1e-7" 0 "(default: $op, tight: $detail, $tight)"
+} else {
+    report_op_moves "pair_op.sp" $op $tight
+}
+
+# Read 30 samples, refusing a garbled or short file
 proc read_samples {path} {
     set values {}
     foreach line [read_lines $path] {
@@ -162,7 +234,7 @@ proc within_spread {measured hand count} {
     return [list [expr {$ratio >= $low && $ratio <= $high}] $ratio $low $high]
 }
 
-# Check the readers and the bounds just inside and outside each limit
+# Check the reader on the committed samples and the bounds just inside and outside each limit
 set samples_path tests/cases/pair_mismatch_samples.txt
 set good [read_lines $samples_path]
 write_text $work/garbled.txt [join [lreplace $good 5 5 "3 0.59 mV"] \n]
@@ -183,26 +255,75 @@ foreach {case ratio expect} [list \
     report "pair spread check at $case bound" [expr {[lindex [within_spread $ratio 1.0 30] 0] == $expect}]
 }
 
-# Compare the 30-sample sigma with the hand value
-if {$sized && $op_status == 0 && "" ni [dict values $op]} {
+# Run the bench on the cell netlist with the kit's mismatch models and one
+# seed, and return the exit status, vcross, offset_mv and the deck edits
+proc sample_crossing {folder bench seed} {
+    set deck $bench
+    set dropped [regsub -all {\n\.subckt .*?\n\.ends[^\n]*} $deck "" deck]
+    set swapped [regsub -line {^\.lib cornerMOShv\.lib mos_tt$} $deck \
+        ".lib cornerMOShv.lib mos_tt_mismatch\n.option seed=$seed" deck]
+    regsub {\n} $deck "\n.include ../../netlist/laret_pair_p.spice\n" deck
+    if {$dropped != 2 || $swapped != 1} {
+        return [list -1 "" "" "$dropped cells dropped, $swapped model lines swapped"]
+    }
+    write_text $folder/seed_$seed.spice $deck
+    lassign [run_deck $folder seed_$seed.spice] status log
+    file rename -force $folder/run.log $folder/seed_$seed.log
+    return [list $status [printed_spice $log vcross] [printed_spice $log offset_mv] "deck edited"]
+}
+
+# Draw the 30 samples, one listed seed each
+set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30}
+set sampled [file join build tests pair_samples]
+fresh_run_folder $sampled
+set rows {}
+set crossings {}
+set broken {}
+foreach seed $seeds {
+    lassign [sample_crossing $sampled $bench $seed] status vcross offset edits
+    if {$status != 0 || $vcross eq "" || $offset eq ""} {
+        puts "  seed $seed: exit $status, $edits, vcross '$vcross', offset_mv '$offset'"
+        lappend broken $seed
+        continue
+    }
+    puts [format "  seed %d: vcross %+.4f mV" $seed [expr {$vcross * 1e3}]]
+    lappend rows "$seed  $offset"
+    lappend crossings $vcross
+}
+report "pair bench runs with mismatch at all 30 seeds" [expr {![llength $broken]}] "(failed seeds: $broken)"
+write_text $work/samples.txt "# seed  offset_mv\n[join $rows \n]\n"
+
+# Repeat the first seed, which must give the same crossing
+lassign [sample_crossing $sampled $bench [lindex $seeds 0]] status vcross offset edits
+set first [lindex $crossings 0]
+report "pair sample at seed [lindex $seeds 0] repeats, vcross '$vcross' V against '$first' V" \
+    [expr {$status == 0 && $vcross ne "" && $vcross eq $first}] "(exit $status, $edits)"
+report "pair samples differ from seed to seed" \
+    [expr {[llength [lsort -unique -real $crossings]] == [llength $seeds]}] \
+    "([llength [lsort -unique -real $crossings]] different crossings in [llength $crossings] runs)"
+
+# Compare the sigma of the samples with the hand value
+if {$sized && $instances > 0 && $op_known} {
     dict with op {}
     set area [expr {$fingers * $w * $l}]
     set vt_side [expr {[dict get $kit delvto] / sqrt($area)}]
 
-    # dl and dw vary once for each finger device, so they average over the fingers.
+    # The kit draws dl and dw once for each instance, so they average only over
+    # separate devices. The schematic has one instance of m = fingers a side,
+    # while the extracted netlist has one device for each finger.
     set beta_side [expr {sqrt(pow([dict get $kit factuo], 2) / $area
-        + (pow([dict get $kit dl] * 1e6 / $l, 2) + pow([dict get $kit dw] * 1e6 / $w, 2)) / $fingers)}]
+        + (pow([dict get $kit dl] * 1e6 / $l, 2) + pow([dict get $kit dw] * 1e6 / $w, 2)) / $instances)}]
     set overdrive [expr {abs($id_a) / $gm_a}]
     set hand_mv [expr {1000 * sqrt(2) * sqrt(pow($vt_side, 2) + pow($overdrive * $beta_side, 2))}]
     set vt_only_mv [expr {1000 * sqrt(2) * $vt_side}]
-    puts [format "  one side %g um2 in %d fingers, gm %.4g mS at %.4g uA, Id / gm %.4g mV" \
-        $area $fingers [expr {$gm_a * 1e3}] [expr {abs($id_a) * 1e6}] [expr {$overdrive * 1e3}]]
+    puts [format "  one side %g um2 in %d fingers as %d instance(s), gm %.4g mS at %.4g uA, Id / gm %.4g mV" \
+        $area $fingers $instances [expr {$gm_a * 1e3}] [expr {abs($id_a) * 1e6}] [expr {$overdrive * 1e3}]]
     puts [format "  hand sigma %.4g mV (threshold alone %.4g mV)" $hand_mv $vt_only_mv]
     report "pair sides carry equal current and gm at zero input" \
         [expr {abs($id_a / $id_b - 1) < 1e-6 && abs($gm_a / $gm_b - 1) < 1e-6}]
 
-    if {[catch {read_samples $samples_path} samples]} {
-        report "pair samples are read" 0 "($samples)"
+    if {[catch {read_samples $work/samples.txt} samples]} {
+        report "pair sigma of the mismatch samples is compared with the hand value" 0 "($samples)"
     } else {
         set sum 0.0
         foreach value $samples {
@@ -213,4 +334,7 @@ if {$sized && $op_status == 0 && "" ni [dict values $op]} {
         report [format "pair sigma of 30 samples %.4g mV is %.3f times the hand value %.4g mV (%.3f to %.3f allowed)" \
             $measured $ratio $hand_mv $low $high] $ok
     }
+} else {
+    report "pair sigma of the mismatch samples is compared with the hand value" 0 \
+        "(sizes read $sized, $instances instances, operating point $op)"
 }
