@@ -208,12 +208,120 @@ current is constant, gm follows the pair's gm/Id and spans 0.32 mS to
 The servo leaves INP 0.26 mV to 0.30 mV below INM to hold GN - GP = 1.15 V,
 which adds about 0.55 mV to REFP - REFN.
 
-The test driver (``tclsh tests/run.tcl`` at commit f6188d7) reads 0.3987 mS
-at tt against 0.4087 mS for the pair devices from the kit's operating point.
-Taking the share of the pair current that the cascodes pass into the held
-outputs, (gm + gmb + gds) / (gm + gmb + gds + gds_sink + gds_pair), the hand
-value is 0.3987 mS. The test holds the bench within 10 % of the first and 2 %
-of the second.
+OTA1 tests
+~~~~~~~~~~
+
+The test group ``group_ota1`` runs the bench at tt on the schematic and
+compares its figures with hand values from the kit's operating point. You can
+run it with ``tclsh tests/run.tcl ota1``. A copy of the bench prints gm, gmb,
+gds and ids of the pair, the folding sinks and cascodes and the load cascodes
+where the servo left them, and the whole capacitance matrix, overlaps and
+junctions of every device on GN and GP.
+
+For gm, the test takes the share of the pair current that each cascode passes
+into its held output, (gm + gmb + gds) / (gm + gmb + gds + gds_sink +
+gds_pair), where gm, gmb and gds belong to the cascode.
+
+For the gain, each output is a Norton source. Its short-circuit current is
+gm / 2 of its input device times the share of its cascode, and its output
+conductance is that of the NMOS and the PMOS cascode in parallel. A cascode
+with the conductance Gs below its source has an output conductance of
+gds Gs / (gm + gmb + gds + Gs). Below MCN are MSN and MA, and below ML4N is
+ML2N (and likewise on the GP side). GP and GN move in opposite directions, so
+the gains of the two outputs add. With s the share and g the output
+conductance of each output, the gain is
+
+    A = gm(MA) s(GN) / (2 g(GN)) + gm(MB) s(GP) / (2 g(GP))
+
+For the unity-gain frequency, nearly all of each output current flows through
+RF into CF above the output pole, so the CF nodes cross unity at
+gm / (2 pi C). C is CF, read from the netlist, plus the output node's own
+capacitance from the operating point. RF moves the crossing by less than
+0.01 %.
+
+.. list-table:: OTA1 hand checks at tt (``tclsh tests/run.tcl ota1 ota2 string cmim`` at commit 47bf9b9, with uncommitted changes in the working tree)
+   :header-rows: 1
+   :widths: 16 14 40 14 16
+
+   * - Figure
+     - Bench
+     - Hand value
+     - Limit
+     - Result
+   * - gm_ms
+     - 0.3987
+     - 0.4087 (pair devices)
+     - 10 %
+     - passes
+   * - gm_ms
+     - 0.3987
+     - 0.3987 (passed by the cascodes)
+     - 2 %
+     - passes
+   * - gain_db
+     - 72.31
+     - 72.48, from 80.84 nS on GN and 114.38 nS on GP
+     - 1 dB
+     - passes
+   * - ugf_mhz
+     - 1.267
+     - 1.268, with C = 50 pF and 37.3 fF (GN) or 35.8 fF (GP)
+     - 5 %
+     - passes
+
+The hand output conductances lie 4 % (GN) and 8 % (GP) above the 77.84 nS and
+106 nS that the swing sweeps give, and the test prints both. A factor of 2 in
+gm, in an output conductance or in C fails its check.
+
+The patch ``tests/cases/ota1_single_ended.patch`` is a deliberate test bug
+that takes the bench's gain from GP against ground in place of
+V(GP) - V(GN). The group applies it to a copy of the bench netlist, runs the
+copy and passes only when the gain check refuses the result. The copy gives
+64.9 dB, 7.6 dB below the hand value.
+
+With the PSP models, ngspice's op can stop short of the true point at the
+default reltol, as the bias generator's compliance deck did (3.6 % away from a
+DC sweep through the same point). The group therefore checks each operating
+point in two ways. First, it compares the currents that the op leaves in the
+held outputs with the bench's own sweeps through the same point (the input
+sweep at 0 V and each output sweep at its held voltage), within 1 nA. Second,
+it runs the deck again with ``option reltol=1e-6`` set just before each op
+and holds every operating-point value to 0.01 % of the new one, or to 1 nA for
+the held-output currents and 0.1 mV for the saturation margins at the swing
+edges. The bench needs no tighter reltol than the default, because both runs
+agree to every printed digit.
+
+.. list-table:: OTA1 operating point at tt, from the same run
+   :header-rows: 1
+   :widths: 22 22 22 34
+
+   * - Value
+     - Default reltol
+     - reltol 1e-6
+     - Sweep through the point
+   * - held_d (input)
+     - -0.260977 mV
+     - -0.260977 mV
+     - not swept
+   * - held_c (CMFB)
+     - 0.9169493 V
+     - 0.9169493 V
+     - not swept
+   * - supply_ua
+     - 156.0905
+     - 156.0905
+     - not swept
+   * - Current held in GN
+     - 69.34 pA
+     - 69.34 pA
+     - 69.34 pA (input), 69.57 pA (GN)
+   * - Current held in GP
+     - 71.95 pA
+     - 71.95 pA
+     - 71.95 pA (input), 71.95 pA (GP)
+
+The 130 values of the hand deck and the 16 margins at the swing edges also
+match at reltol 1e-6.
 
 OTA1 layout
 ~~~~~~~~~~~
@@ -476,12 +584,77 @@ wiring (71.5 fF in all) lowers it by about a fifth. The DC figures do not
 change. A sink unit with its drain at 0.6 V carries about 3 % less than a
 finger of MD, because its drain sits 0.3 V lower.
 
-The test group ``group_ota2`` compares the gain at tt with a hand value from
-the operating point of the schematic. The tail node divides VCMIN between the
-pair, MP1 and MP2 mirror with gm(MP2) / (gm(MP1) + gds(MP1) + gds(M2)), and
-CMFB sees gm(MD) plus the output conductances of MD, MS and MP2. This gives
-54.02 uS into MP1, a mirror of 3.886 and 66.26 uS on CMFB, so 3.168 against
-3.168 from the bench. The test fails beyond 5 %.
+OTA2 tests
+~~~~~~~~~~
+
+The test group ``group_ota2`` compares the bench at tt with hand values from
+the operating point of the schematic. You can run it with ``tclsh
+tests/run.tcl ota2``. Its operating-point deck carries the bench's two sinks
+on CMFB, so that their gates load CMFB as in the bench, and prints every
+quantity of the capacitance matrix, the overlaps and the junctions of every
+device.
+
+For the gain, the tail node divides VCMIN between the pair, MP1 and MP2
+mirror with gm(MP2) / (gm(MP1) + gds(MP1) + gds(M2)), and CMFB sees gm(MD)
+plus the output conductances of MD, MS and MP2. The test fails beyond 5 %.
+
+Two diode nodes set the bandwidth, CMFB on MD and d2 on MP1. Each node's
+capacitance counts every gate, drain, overlap and junction on it, as in
+``doc/followers.rst``. The two poles lie close together, so neither alone
+gives the -3 dB point. The test solves both nodes together, coupled forward by
+gm(MP2) and both ways by the gate-drain capacitances of MP2, and finds where
+the gain falls 3 dB below its value at 1 kHz. The test fails beyond 10 %, so
+a factor of 2 in a node's conductance or capacitance fails.
+
+.. list-table:: OTA2 hand checks at tt (``tclsh tests/run.tcl ota1 ota2 string cmim`` at commit 47bf9b9, with uncommitted changes in the working tree)
+   :header-rows: 1
+   :widths: 22 14 40 12 12
+
+   * - Figure
+     - Bench
+     - Hand value
+     - Limit
+     - Result
+   * - gain
+     - 3.168
+     - 3.168, from 54.02 uS into MP1, a mirror of 3.886 and 66.26 uS on
+       CMFB
+     - 5 %
+     - passes
+   * - f3db_mhz
+     - 61.03
+     - 62.3, from both nodes below
+     - 10 %
+     - passes
+
+.. list-table:: Diode nodes of OTA2 at tt, from the same run
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Node
+     - Conductance
+     - Capacitance
+     - Pole alone
+   * - CMFB
+     - 66.26 uS
+     - 89.84 fF
+     - 117.4 MHz
+   * - d2
+     - 25.06 uS
+     - 45.28 fF
+     - 88.1 MHz
+
+The hand value lies 2 % above the bench, in part because it leaves out the
+tail node s.
+
+The test also checks both operating points of the bench for an op that stops
+short (see OTA1 tests). The VCMS sweep at VCMIN gives CMFB 8.06 uV above the
+balance point, within the limit of 0.01 %. A second run of the bench and of
+the operating-point deck with ``option reltol=1e-6`` set just before each op
+matches the first to every printed digit in all 5 bench values (bal_vcmin,
+bal_cmfb, bal_idd, bal_unit and bal_finger) and all 287 device values, with
+CMFB at 0.9124221 V and the diode finger at 10.12802 uA in both. The bench
+needs no tighter reltol than the default.
 
 OTA2 layout
 ~~~~~~~~~~~

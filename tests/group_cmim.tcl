@@ -142,6 +142,32 @@ foreach {corner lib temp} {tt typ 27 ss_3v0_hot wcs 125 ff_3v6_cold bcs -40} {
     report "cmim figures read the schematic run at $corner" [expr {$status == 0}] "(exit $status)"
     dict set runs $corner [list $log $output $lib $temp]
 }
+
+# Run the tt deck again with reltol 1e-6 set before each AC run. Those runs
+# rest on an operating point that the deck does not print, so the
+# capacitances are compared instead.
+set tight_folder build/tests/cmim_tt_reltol
+fresh_run_folder $tight_folder
+set handle [open build/tests/cmim_tt/cmim.spice]
+set deck [read $handle]
+close $handle
+set tightened [regsub -all -line {^ac .*$} $deck "option reltol=1e-6\n&" deck]
+write_text $tight_folder/cmim.spice $deck
+puts "  running cmim.spice at tt at reltol 1e-6"
+lassign [run_deck $tight_folder cmim.spice] tight_status tight_log
+set apart {}
+foreach name {c_array c_half_a c_half_b} {
+    set loose [printed [lindex [dict get $runs tt] 0] $name]
+    set tight [printed $tight_log $name]
+    if {![string is double -strict $loose] || ![string is double -strict $tight]
+            || abs($loose - $tight) > 1e-4 * abs($tight)} {
+        lappend apart "$name '$loose' against '$tight'"
+    }
+}
+report "cmim tt capacitances: 3 values match reltol 1e-6 within 0.01 %" \
+    [expr {$tightened >= 1 && $tight_status == 0 && ![llength $apart]}] \
+    "(exit $tight_status, reltol set before $tightened AC runs, apart: $apart)"
+
 if {!$known || !$sized} {
     return
 }

@@ -156,6 +156,30 @@ foreach {corner lib temp} {tt typ 27 ss_3v0_hot wcs 125 ff_3v6_cold bcs -40} {
     puts $output
     report "string figures read the schematic run at $corner" [expr {$status == 0}] "(exit $status)"
     dict set runs $corner [list $log $output $lib $temp]
+
+    # Run the same deck with reltol 1e-6 set just before its op, and hold the
+    # operating point to 0.01 %
+    set tight_folder ${folder}_reltol
+    fresh_run_folder $tight_folder
+    set handle [open $folder/string.spice]
+    set deck [read $handle]
+    close $handle
+    set tightened [regsub -all -line {^op$} $deck "option reltol=1e-6\n&" deck]
+    write_text $tight_folder/string.spice $deck
+    puts "  running string.spice at $corner at reltol 1e-6"
+    lassign [run_deck $tight_folder string.spice] tight_status tight_log
+    set apart {}
+    foreach name {v_end v_middle i_string} {
+        set loose [log_value $log $name]
+        set tight [log_value $tight_log $name]
+        puts "  $name $loose at the default reltol, $tight at reltol 1e-6"
+        if {$loose eq "" || $tight eq "" || abs($loose - $tight) > 1e-4 * abs($tight)} {
+            lappend apart "$name '$loose' against '$tight'"
+        }
+    }
+    report "string $corner operating point: 3 values match reltol 1e-6 within 0.01 %" \
+        [expr {$tightened >= 1 && $tight_status == 0 && ![llength $apart]}] \
+        "(exit $tight_status, reltol set before $tightened operating points, apart: $apart)"
 }
 if {!$known} {
     return
