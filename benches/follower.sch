@@ -54,7 +54,7 @@ N -200 -30 -200 -50 {lab=hold_n}
 C {devices/lab_pin.sym} -200 -50 0 1 {name=l20 sig_type=std_logic lab=hold_n}
 N -200 30 -200 40 {lab=GND}
 C {devices/gnd.sym} -200 40 0 0 {name=l21 lab=GND}
-C {devices/vsource.sym} -100 150 0 0 {name=Vstep_n value="pulse(0 0 0 10p 10p 1n 2n)"}
+C {devices/vsource.sym} -100 150 0 0 {name=Vstep_n value=0}
 N -100 120 -100 100 {lab=vg_n}
 C {devices/lab_pin.sym} -100 100 0 1 {name=l22 sig_type=std_logic lab=vg_n}
 N -100 180 -100 200 {lab=hold_n}
@@ -161,7 +161,7 @@ N -200 470 -200 450 {lab=hold_p}
 C {devices/lab_pin.sym} -200 450 0 1 {name=l65 sig_type=std_logic lab=hold_p}
 N -200 530 -200 540 {lab=GND}
 C {devices/gnd.sym} -200 540 0 0 {name=l66 lab=GND}
-C {devices/vsource.sym} -100 650 0 0 {name=Vstep_p value="pulse(0 0 0 10p 10p 1n 2n)"}
+C {devices/vsource.sym} -100 650 0 0 {name=Vstep_p value=0}
 N -100 620 -100 600 {lab=vg_p}
 C {devices/lab_pin.sym} -100 600 0 1 {name=l67 sig_type=std_logic lab=vg_p}
 N -100 680 -100 700 {lab=hold_p}
@@ -228,7 +228,7 @@ N -500 870 -500 850 {lab=phi2}
 C {devices/lab_pin.sym} -500 850 0 1 {name=l93 sig_type=std_logic lab=phi2}
 N -500 930 -500 940 {lab=GND}
 C {devices/gnd.sym} -500 940 0 0 {name=l94 lab=GND}
-C {devices/vsource.sym} -300 900 0 0 {name=Vpull value="pulse(0 0 0 50p 50p 1n 2n)"}
+C {devices/vsource.sym} -300 900 0 0 {name=Vpull value=0}
 N -300 870 -300 850 {lab=pull}
 C {devices/lab_pin.sym} -300 850 0 1 {name=l95 sig_type=std_logic lab=pull}
 N -300 930 -300 940 {lab=GND}
@@ -290,8 +290,11 @@ setscale load_time
 wrdata follower_load.dat phi2 load_n load_p
 
 * step the gates with CL held on the outputs
-alter @vphi1[pulse] = [ 0 0 0 50p 50p 1n 2n ]
-alter @vphi2[pulse] = [ 1 1 0 50p 50p 1n 2n ]
+* An idle source is held by a pulse that starts after the run, because alter
+* cannot take a pulse off a source. A 2 ns idle pulse sets breakpoints 0.1 ps
+* before some clock edges, and the transient then crawls.
+alter @vphi1[pulse] = [ 0 0 1 50p 50p 1 2 ]
+alter @vphi2[pulse] = [ 1 1 1 50p 50p 1 2 ]
 alter @vstep_n[pulse] = [ 0 10m 10n 10p 10p 40n 1 ]
 alter @vstep_p[pulse] = [ 0 10m 10n 10p 10p 40n 1 ]
 tran $&grid 90n 0 $&grid
@@ -301,7 +304,7 @@ linearize step_n step_p v(out_n) v(out_p)
 wrdata follower_step.dat step_n step_p out_n out_p
 
 * repeat the steps with CL disconnected
-alter @vphi2[pulse] = [ 0 0 0 50p 50p 1n 2n ]
+alter @vphi2[pulse] = [ 0 0 1 50p 50p 1 2 ]
 tran $&grid 90n 0 $&grid
 let step_n = v(vg_n) - v(hold_n)
 let step_p = v(vg_p) - v(hold_p)
@@ -309,9 +312,9 @@ linearize step_n step_p v(out_n) v(out_p)
 wrdata follower_open.dat step_n step_p out_n out_p
 
 * pull each output 100 mV against the follower and release it
-alter @vstep_n[pulse] = [ 0 0 0 10p 10p 1n 2n ]
-alter @vstep_p[pulse] = [ 0 0 0 10p 10p 1n 2n ]
-alter @vphi2[pulse] = [ 1 1 0 50p 50p 1n 2n ]
+alter @vstep_n[pulse] = [ 0 0 1 10p 10p 1 2 ]
+alter @vstep_p[pulse] = [ 0 0 1 10p 10p 1 2 ]
+alter @vphi2[pulse] = [ 1 1 1 50p 50p 1 2 ]
 alter @vpull[pulse] = [ 0 1 10n 50p 50p 20n 1 ]
 tran $&grid 90n 0 $&grid
 linearize v(pull) v(out_n) v(out_p)
@@ -319,7 +322,7 @@ wrdata follower_recover.dat pull out_n out_p
 
 * An sw switch is open in an AC analysis whatever its control,
 * so CL is tied to the output through Rac at the on resistance.
-alter @vpull[pulse] = [ 0 0 0 50p 50p 1n 2n ]
+alter @vpull[pulse] = [ 0 0 1 50p 50p 1 2 ]
 alter rac_n = 20
 alter rac_p = 20
 ac dec 50 1meg 10g

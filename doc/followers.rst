@@ -313,9 +313,21 @@ transients step the gate by 10 mV with CL held on the output and with CL
 disconnected, and pull the output 100 mV against its follower for 20 ns. An
 AC run gives the output impedance with CL held on the output. The script
 ``benches/follower_figures.tcl`` reads what the deck writes and prints the
-figures below. One run takes about 9 s, and ``signoff run
-signoff/refbuf.toml`` runs it at tt, ss_3v0_cold and ss_3v0_hot with 2 pF and
-4 pF in about 10 s on eight cores.
+figures below.
+
+A source that a transient does not use is held at a constant level.
+``Vpull``, ``Vstep_n`` and ``Vstep_p`` are dc sources, and ``alter`` gives
+each one a pulse only for the run that needs it. After the clock run the
+phase sources are altered to a pulse that starts after the end of the run,
+because ``alter`` cannot take a pulse off a source. Do not hold a source with
+a short idle pulse. The 2 ns pulses that the deck used up to commit 087857a
+put breakpoints 0.1 ps to 0.2 ps before four clock edges (see Idle sources
+and run time).
+
+One run on the schematic at tt takes about 6 s. ``signoff sim
+signoff/refbuf.toml follower`` runs the bench on the extracted cells at tt,
+ss_3v0_cold and ss_3v0_hot with 2 pF and 4 pF, which takes 91 s to 151 s a
+run and about 4 minutes with ``-j 3``.
 
 .. list-table::
    :header-rows: 1
@@ -345,8 +357,181 @@ signoff/refbuf.toml`` runs it at tt, ss_3v0_cold and ss_3v0_hot with 2 pF and
 
 The project's own rows in ``signoff/refbuf.toml`` hold each side's error at
 2 pF to 341.8 uV, its overshoot to 5 % at 2 pF and 4 pF and to 20 % with CL
-disconnected, at tt, ss_3v0_cold and ss_3v0_hot. Until the layouts of both
-cells exist, each row is held on the schematic by a goal.
+disconnected, at tt, ss_3v0_cold and ss_3v0_hot. The row
+follower_overshoot_n is missed on the extracted ``refbuf_efn`` and listed in
+``signoff/pending`` (see Chain node wiring).
+
+Bench tests
+~~~~~~~~~~~
+
+The test group ``follower`` checks the figures script on synthetic
+waveforms, and checks the bench on the schematic at tt against a deck of its
+own, against hand estimates and on two old sizings (see Kept cases). To run
+it, enter this from the project root::
+
+    make build/benches/follower.spice build/netlist/refbuf_efn.spice \
+        build/netlist/refbuf_efp.spice
+    tclsh tests/run.tcl follower
+
+The group takes about 25 s. The figures in this section are from ``tclsh
+tests/run.tcl follower chain`` at commit 087857a, with the changes to the
+bench and its tests not yet committed in the working tree. All 72 cases of
+the two groups passed.
+
+Each case of ``tests/cases/follower_figures.txt`` writes piecewise-linear
+tables in place of the deck's and names the figures that the script must
+print, or the words of its failure. The quiet outputs sit 40 uV below (REFN)
+and 30 uV above (REFP) the servo targets and step by 2 mV just after the
+clock edge, and every later waveform is built on that V0. A script that
+takes V0 from the target, or from a window that runs past the clock,
+therefore misses the expected errors. Two patched copies of the script, not
+kept, show this. With V0 replaced by 1.3 V and 2.0 V, 15 synthetic cases
+failed, and so did the four comparisons with the own deck below. With the
+50 ns window moved 0.5 ns past the clock, 15 synthetic cases failed. With
+the cases and the group of commit 087857a, both copies passed every case.
+
+The deck ``tests/cases/follower_apart.sp`` measures the errors of both cells
+without the bench's code. It has its own load (switch conductances that
+follow the phase voltages from 1 nS to 20 Ohm, into its own 2 pF), its own
+clock (a period of 1/60 MHz, phase 1 from 100 ns) and its own gate setting
+(operating points repeated until the unloaded outputs sit at 1.3 V and
+2.0 V), and it takes every figure with ``meas``. The test holds the bench's
+errors within 20 % of the deck's.
+
+.. list-table:: Bench and own deck at tt, 2 pF (uV)
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - Bench
+     - Own deck
+     - Own deck, CL halved
+   * - err_n_uv
+     - 4.127
+     - 4.049
+     - 1.976
+   * - err_p_uv
+     - 7.946
+     - 7.905
+     - 3.309
+   * - err4n4_n_uv
+     - 1.75
+     - 1.974
+     - 0.924
+   * - err4n4_p_uv
+     - 90.09
+     - 85.63
+     - 3.042
+
+The last column is from a copy of the own deck with ``cl=1p``, run by the
+group in a copy of the same working tree, and all four comparisons failed
+with it. Note that the REFN error crosses zero near 4.4 ns, so err4n4_n_uv
+moves most with small changes of timing.
+
+The group also runs the operating point of each cell with OUT held at its
+voltage (``follower::op_deck``), and holds iq_n_ua and iq_p_ua within 1 % of
+the currents of the devices, and the bench's abs(Z) at 1 MHz within 10 % of
+1 / ((gm1 + gmb1) (1 + n k) + gds2). The settling time is compared with a
+hand estimate. In phase 2, CL brings a step of 0.7 V and turns M1 off, so
+the chain pulls with n IFIX until abs(Z) n IFIX covers what is left of the
+step (VL). The output then settles with the time constant abs(Z) CL, with
+abs(Z) taken at 1 MHz:
+
+    t = abs(Z) CL ((0.7 V - VL) / VL + ln(VL / 341.8 uV))
+
+Both parts scale with CL, so the estimate for a halved or doubled CL lies a
+factor of 2 away, and the test holds settle_n_ns and settle_p_ns within 25 %.
+
+.. list-table:: Settling by hand at tt, 2 pF
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Cell
+     - n IFIX
+     - VL
+     - abs(Z) CL
+     - Estimate
+     - Bench
+   * - refbuf_efn
+     - 705 uA
+     - 113.6 mV
+     - 0.322 ns
+     - 3.534 ns
+     - 3.243 ns
+   * - refbuf_efp
+     - 851 uA
+     - 160.5 mV
+     - 0.377 ns
+     - 3.586 ns
+     - 3.471 ns
+
+A doubled CL in the bench fails this comparison (settle_n_ns 7.018 ns and
+settle_p_ns 6.847 ns in a copy of the deck with ``cload=4p``). A halved CL
+does not, because with 1 pF the chain rings (os_p_pct 11.4 %) and
+settle_p_ns stays at 3.381 ns. That fault is caught by the own deck, since
+the bench's errors then fall to 2.053 uV and 3.338 uV, and at 4.4 ns to
+0.770 uV and 2.323 uV. Both copies of the bench were run by hand in the
+same working tree.
+
+Idle sources and run time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the deck of commit 087857a, with its 2 ns idle
+pulses, and from the working tree with the idle sources held at dc. Each
+deck was run by hand with ngspice on the schematic at tt and read with
+``tclsh benches/follower_figures.tcl``.
+
+.. list-table:: Follower bench on the schematic at tt, 2 pF
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - 2 ns idle pulses (087857a)
+     - Sources held at dc
+   * - err_n_uv, err_p_uv
+     - 4.128, 7.946
+     - 4.127, 7.946
+   * - err4n4_n_uv, err4n4_p_uv
+     - 1.761, 90.04
+     - 1.750, 90.09
+   * - settle_n_ns, settle_p_ns
+     - 3.243, 3.471
+     - 3.243, 3.471
+   * - iq_n_ua, iq_p_ua
+     - 455.2, 776.8
+     - 455.2, 776.8
+   * - os_n_pct, os_p_pct
+     - 0.6769, 2.615
+     - 0.6798, 2.617
+   * - os0_n_pct, os0_p_pct
+     - 2.810, 3.426
+     - 2.844, 3.439
+   * - rec_n_pct, rec_p_pct
+     - 1.927, 8.354
+     - 1.925, 8.354
+   * - zpk_n_ohm, fpk_n_mhz
+     - 161.1, 4.365
+     - 161.1, 4.365
+   * - zpk_p_ohm, fpk_p_mhz
+     - 189.3, 173.8
+     - 189.3, 173.8
+   * - Run time
+     - 7.1 s to 7.3 s
+     - 6.0 s to 6.1 s
+
+The largest change, 1.2 % on os0_n_pct, is numerical. With a 5 ps grid in
+place of 20 ps, the two decks give 2.804 % and 2.805 %.
+
+On the extracted cells, ``signoff sim signoff/refbuf.toml follower -j 3``
+was run before and after the change in the same working tree. No figure of
+the six runs moved by more than 0.5 %, apart from os_n_pct and os_p_pct at
+4 pF, which stay below 0.0002 % in both. The runs took 109 s to 186 s
+before and 91 s to 151 s after, and the whole command 5 min 2 s and 4 min
+5 s. In a timed copy of the tt, 2 pF deck that signoff wrote, the held
+sources take the clock run from 14,960 time points to 12,206, against the
+11,350 of the 20 ps grid alone, and the deck from 122 s to 98 s. The rest of
+the time is the fixed 20 ps step on the extracted netlists, at about six
+Newton iterations a point.
 
 Results
 -------
@@ -1033,16 +1218,35 @@ mirror.
      - err_n_uv
      - Expected
    * - n = 24, k = 1/8, IFIX 33 uA (DR-1)
-     - 21.2
-     - 613.6
+     - 21.21
+     - 614.1
      - rings
    * - n = 8, k = 3/8, IFIX 100 uA (DR-14)
-     - 20.1
-     - 148.3
+     - 20.12
+     - 148.2
      - rings
 
-The figures are from ``tclsh tests/run.tcl`` at commit 4d84362. Both ring
-as expected, well past the 5 % limit.
+The figures are from ``tclsh tests/run.tcl follower chain`` at commit
+087857a, with the changes described under Bench tests not yet committed in
+the working tree. Both ring as expected, well past the 5 % limit.
+
+The first case also checks the overshoot figure against the impedance peak
+of the same run. Near its peak the output node is a parallel tank of CL and
+the chain's inductive admittance, so its quality factor is the peak
+impedance over the reactance of CL at the peak, and the damping ratio of
+the second-order response follows from it:
+
+    Q = abs(Z)pk 2 pi fpk CL,   zeta = 1 / (2 Q),
+    overshoot = exp(-pi zeta / sqrt(1 - zeta^2))
+
+The peak of 288.0 Ohm at 302.0 MHz gives Q = 1.093, zeta = 0.457 and
+19.86 %, and the test holds os_n_pct (21.21 %) within 25 % of it. Patched
+copies of the script, not kept, that doubled or halved the figure failed
+this case with 42.42 % and 10.6 %. The relation is rough for a chain of
+three poles. On the second case it gives 25.4 % against 20.12 %, and it says
+nothing about the drawn cells with 2 pF, whose impedance peaks at the bias
+filter (REFN, 4.4 MHz) or less than 1 % above its low-frequency value
+(REFP).
 
 refbuf_efp layout
 -----------------
