@@ -94,51 +94,6 @@ proc error_at {path voltage} {
     return ""
 }
 
-# Run a deck again at reltol 1e-7 in a folder of its own, and return whether
-# it ran, the values it printed and what went wrong
-proc tight_run {folder name deck names} {
-    fresh_run_folder $folder
-
-    # Tighten every reltol that the deck sets, or set one after .control
-    set edited [regsub -all {reltol\s*=\s*\S+} $deck reltol=1e-7 deck]
-    if {!$edited} {
-        set edited [regsub -line {^\.control$} $deck ".control\noption reltol=1e-7" deck]
-    }
-
-    write_text $folder/$name $deck
-    lassign [run_deck $folder $name] status log
-    set values {}
-    foreach value_name $names {
-        dict set values $value_name [printed_spice $log $value_name]
-    }
-    set ran [expr {$edited > 0 && $status == 0 && "" ni [dict values $values]}]
-    return [list $ran $values "exit $status, reltol edits $edited"]
-}
-
-# Report whether every value of an op lies within 0.01 % of the tight one
-proc report_op_moves {label loose tight} {
-    set worst 0.0
-    set worst_name ""
-    set moved {}
-    dict for {name value} $tight {
-        set move [expr {abs([dict get $loose $name] - $value) / max(abs($value), 1e-30)}]
-        if {$move > $worst} {
-            set worst $move
-            set worst_name $name
-        }
-        if {$move > 1e-4} {
-            lappend moved "$name [dict get $loose $name] against $value"
-        }
-    }
-    if {$worst > 0} {
-        set largest [format "largest move %s, %.2g %%" $worst_name [expr {$worst * 100}]]
-    } else {
-        set largest "none moved"
-    }
-    report "$label: every value within 0.01 % of reltol 1e-7 ($largest)" \
-        [expr {![llength $moved]}] "(moved: [join $moved {, }])"
-}
-
 # Read the operating point of both mirrors
 set op_names {}
 foreach mirror {n p} {
