@@ -356,3 +356,80 @@ status column says which covering run has been made.
        analysis.
      - The ac bench's psrr_1mhz_db at tt, with the share of each follower.
      - not built yet
+
+Review of the tests
+-------------------
+
+A read of ``tests/`` found checks that were weaker than they claimed. Each
+finding below has a mutation that the tests let through, and the test that
+now refuses it. The mutations were applied to scratch copies of the tree and
+run with ``tclsh tests/run.tcl GROUP``, and none of them is a switch in the
+product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 30 24
+
+   * - Finding
+     - Failing case
+     - Test that now covers it
+     - Mutation shown failing
+   * - TR-1: the pair's sigma came from a copied file.
+     - The 30 offsets of the sigma check were read from
+       ``tests/cases/pair_mismatch_samples.txt``, so a sampled run without
+       mismatch still passed.
+     - ``group_pair`` runs the 30 samples itself (the kit's mismatch corner,
+       one fixed seed each) and compares their RMS, 1.401 mV, with the hand
+       value of 1.186 mV within the chi-square spread of 30 samples. The file
+       serves only the garbled and short-input cases.
+     - Mismatch off: 30 equal crossings and a sigma of 0.000 times the hand
+       value, two failures.
+   * - TR-2: the follower errors had no outside check.
+     - The compare bench shares the follower bench's circuit, load, clock and
+       window code, so a V0 window moved after the clock in both scripts
+       passed every case.
+     - ``tests/cases/follower_apart.sp``, a deck with its own switches, clock
+       and ngspice ``meas``, agrees with err_n_uv, err_p_uv and both errors
+       at 4.4 ns within 20 % at tt. settle_ns is held to a slew and
+       time-constant estimate from abs(Z(1 MHz)) within 25 %.
+     - CL halved in the apart deck: four failures.
+   * - TR-3: the synthetic follower cases had V0 at the target.
+     - The quiet outputs sat exactly at the servo target, so replacing V0 by
+       1.3 V or 2.0 V passed all 43 cases.
+     - V0 lies 40 uV below (REFN) and 30 uV above (REFP) the target, with a
+       2 mV step just after the clock edge.
+     - V0 window after the clock: 15 failures. V0 replaced by the target:
+       19 failures.
+   * - TR-4: the mirror's first hand ratio restated the bench.
+     - The check recomputed the bench's own ratio from the same two
+       currents.
+     - Dropped. The hand value from (Vds2 - Vds1) gds2 / Id2 stays.
+     - none needed
+   * - TR-5: gain, crossing and pole figures had no hand check.
+     - ota1.gain_db, ota1.ugf_mhz and ota2.f3db_mhz gate goals with no
+       outside comparison, and the follower overshoot had none either.
+     - ``group_ota1`` holds gain_db within 1 dB of the Norton model of both
+       outputs (72.31 dB against 72.48 dB) and ugf_mhz within 5 % of
+       gm / (2 pi C) (1.267 MHz against 1.268 MHz). ``group_ota2`` holds
+       f3db_mhz within 10 % of a two-node model (61.03 MHz against
+       62.3 MHz). ``group_follower`` holds the overshoot of the kept n = 24
+       case within 25 % of the damping that its abs(Z) peak implies (21.21 %
+       against 19.86 %).
+     - Single-ended OTA1 gain (``tests/cases/ota1_single_ended.patch``):
+       64.9 dB against 72.48 dB, refused in every run.
+   * - TR-6: an op could stop short of the true point.
+     - One compliance deck read 9.985 uA against 9.634 uA from a DC sweep
+       until reltol was 1e-5.
+     - Every op that feeds a figure (the bias, ota1, ota2, string, cmim,
+       pair and mirror decks) is held within 0.01 % of a run at reltol 1e-6
+       or 1e-7, and the OTA ops also against their own sweeps. None stopped
+       short, so no bench changed.
+     - reltol 0.2 in a copy of the ota1 bench: 16 failures. reltol 1e-2 in
+       a copy of ``pair_op.sp``: one failure.
+   * - TR-7: idle pulse sources slowed the follower bench.
+     - Vpull and the phase sources kept 2 ns pulses in runs that did not use
+       them, with breakpoints a fraction of a picosecond before clock edges.
+     - The idle sources are held at dc. Every figure moved by 0.5 % or less,
+       and an extracted run at tt fell from 113 s to 95 s. The rest is the
+       20 ps step on the extracted netlist.
+     - none needed
