@@ -83,7 +83,11 @@ status column says which covering run has been made.
        group ``group_loop`` (commit 7311b11) shows both loop signs at tt and
        ss_3v0_cold with the amplifiers, the followers, RF, CF and the
        divider, and that a swapped sign latches.
-     - fix built and loop signs shown, loop bench not built
+     - Run on the schematic: the loop bench's 10 mV step on VCMIN leaves
+       87 uV to 159 uV of REFP - REFN in the 10 MHz to 30 MHz band and at
+       most 0.52 % overshoot of the mid value at the six corners, so no
+       corner rings, and the common-mode margin is 82.64 to 84.43 degrees
+       (doc/refbuf.rst, Loop stability).
    * - DR-4: V0 can be taken before the loops have settled.
      - At ss, -40 C, OTA1 slews 55 pF with about 30 uA for about 4.3 us,
        and the loop then settles with a time constant near 0.35 us. With the
@@ -189,8 +193,11 @@ status column says which covering run has been made.
        4 fingers a side): 1.063 mV RMS over 30 samples against 1.055 mV by
        hand (doc/primitives.rst). Counted twice, OTA1 adds about 2.1 mV
        (1 sigma) to the 3.3 mV of the replicas, which gives about 3.9 mV
-       and a largest of 30 samples near 8.6 mV against the 7 mV row. The DC
-       bench of the buffer is not built yet.
+       and a largest of 30 samples near 8.6 mV against the 7 mV row. Run on
+       the schematic: the dc bench's 30 samples at tt have an RMS of
+       15.83 mV and a worst of 33.57 mV, and a budget from the built sizes
+       gives 14.21 mV, most of it from IFIX, the k mirrors and OTA1
+       (doc/refbuf.rst, Accuracy). The stretch row is missed.
    * - DR-10: the second pole of the differential loop was misplaced.
      - The pole sits at the OTA1 inputs, where the divider meets about
        0.5 pF, and not at the replica outputs, which are low-impedance
@@ -202,7 +209,9 @@ status column says which covering run has been made.
        and a capacitor across each divider resistor where the margin is
        still short.
      - Loop bench (pm_dm_deg) at six corners.
-     - not yet run
+     - Run on the schematic: 87.96 to 89.09 degrees at 0.41 MHz to
+       0.81 MHz, with the crossing at tt within 1.3 % of gm1 a / (4 pi CF)
+       (doc/refbuf.rst, Loop stability).
    * - DR-11: the filter capacitors take 80 % of the area row.
      - Two 50 pF cap_cmim arrays at 1.5 fF/um2 need 66,700 um2, about
        69,600 um2 with spacing, against 83,200 um2.
@@ -246,7 +255,9 @@ status column says which covering run has been made.
        high-impedance, so the alternative is an input buffer.
      - DC bench with VREFIN driven through 100 Ohm, and a kept case at
        10 kOhm that checks the size and sign of the error.
-     - not built yet
+     - Run on the schematic: VREFIN sources 2.70 uA to 3.39 uA over the six
+       corners, and through 10 kOhm REFP - REFN rises by 28.06 mV at tt
+       against 27.82 mV by hand (doc/refbuf.rst, Accuracy).
    * - DR-14: the damping rule and the current budget contradicted each
        other.
      - With n = 8, k = 3/8 and gm1 = 2.29 mS the rule asks for wX of at
@@ -317,7 +328,9 @@ status column says which covering run has been made.
        analysis.
      - DC bench with 30 samples at tt, compared with the sigma hand
        calculation.
-     - not built yet
+     - Run on the schematic: the n ratios give 2.50 mV of a 14.21 mV
+       budget, and the samples' RMS is 1.115 times that budget. The
+       accuracy row is missed (doc/refbuf.rst, Accuracy).
    * - DR-18: the halved-n fault does not fail the settling row.
      - A probe of the top level with the extracted amplifiers and followers,
        half-scale replicas of its own and ideal RF, CF and divider left
@@ -344,7 +357,10 @@ status column says which covering run has been made.
        capacitance in the probe).
      - The loop bench's pm_cm_deg at six corners, ff_3v6_cold first.
      - C5 and C6 (cap_cmim, 18.2 um by 18.2 um, 0.50 pF each) are in the top
-       schematic. The loop bench is not built yet.
+       schematic. Run on the schematic: pm_cm_deg is 82.64 degrees at
+       ff_3v6_cold, 80.20 and 77.96 degrees with 0.1 pF and 0.2 pF of stray
+       capacitance on VCMS, and 77.83, 70.68 and 64.54 degrees without C5
+       and C6 (doc/refbuf.rst, Loop stability).
    * - DR-20: supply rejection at 1 MHz is 29.5 dB against 40 dB.
      - REFP moves 20.1 mV and REFN 13.9 mV per volt of VDD at 1 MHz, nearly
        opposite in phase, mostly through the output conductance of M1 in
