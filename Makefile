@@ -33,9 +33,10 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 		$(PYTHON_EXE) layout/add_extblock.py $@ || { rm -f $@; exit 1; }; \
 	fi
 
-# Magic writes no EXTBlock over rppd, so these cells get it from KLayout
-RPPD_CELLS = laret_string refbuf_bias
-build/gds/laret_string.gds build/gds/refbuf_bias.gds: layout/add_extblock.py
+# Magic writes no EXTBlock over rppd, so every cell whose script draws a
+# string gets it from KLayout
+RPPD_CELLS = $(patsubst layout/%.tcl,%,$(shell grep -l 'laret::rppd_string' layout/*.tcl))
+$(RPPD_CELLS:%=build/gds/%.gds): layout/add_extblock.py
 
 # Pictures for the guide, committed under doc/images
 

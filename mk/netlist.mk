@@ -1,8 +1,8 @@
 # Schematic netlists
 
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLIST_CELLS := laret_ring_p laret_ring_n laret_mirror_n laret_mirror_p laret_mirror_simple laret_mirror_multi laret_row_n laret_pair_p laret_pair_n laret_string laret_cmim refbuf_efn refbuf_efp refbuf_sfn refbuf_sfp refbuf_ota1 refbuf_ota2 refbuf_bias refbuf_rfn refbuf_rfp refbuf
-NETLIST_BENCHES := mirror follower pair string cmim compare ota1 ota2 bias settle dc
+NETLIST_CELLS := $(sort $(basename $(notdir $(wildcard xschem/laret/*.sch xschem/refbuf/*.sch))))
+NETLIST_BENCHES := $(sort $(basename $(notdir $(wildcard benches/*.sch))))
 SCHEMATIC_SOURCES := $(wildcard xschem/laret/*.sch xschem/laret/*.sym xschem/refbuf/*.sch xschem/refbuf/*.sym)
 
 # xschem runs one at a time, even under make -j, because many starts in the same second can fail.

@@ -20,6 +20,24 @@ The library has six primitives: `laret::guard_ring`, `laret::cascode_mirror` (wi
 
 A design is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is not a sign-off.
 
+## Where a block goes
+
+A new block named NAME (a cell of the buffer, say) is spread over the following places. The build finds every schematic, bench and layout script by its folder, and only the lists named in the table are kept by hand.
+
+| Part | Place | Picked up by |
+|---|---|---|
+| Schematic | `xschem/refbuf/NAME.sch` (`xschem/laret/` for a primitive's test cell) | `mk/netlist.mk`, every `.sch` of both folders, netlisted to `build/netlist/NAME.spice` |
+| Symbol | `xschem/refbuf/NAME.sym` beside the schematic, pins in the order of the cell's ports | xschem, through `XSCHEM_USER_LIBRARY_PATH` |
+| Layout script | `layout/NAME.tcl`, drawing with `package require laret` and writing `build/gds/NAME.gds` | the Makefile, every `.tcl` of `layout/`; a script that calls `laret::rppd_string` also gets EXTBlock |
+| Testbench | `benches/BENCH.sch`, ending its control script by printing "name = value" or writing wrdata tables | `mk/netlist.mk`, netlisted to `build/benches/BENCH.spice` |
+| Figures script | `benches/BENCH_figures.tcl`, reading the run folder that signoff gives | the `post` key of the bench in `signoff/NAME.toml` |
+| Tests | `tests/group_NAME.tcl`, with test inputs in `tests/cases/` and outside files in `tests/fixtures/` | `tests/run.tcl`, every `group_*.tcl`, or those named on its command line |
+| Planted faults | `tests/faults/`, a patch whose first lines say that it is a deliberate test bug | a `[[fault]]` entry in `signoff/NAME.toml` |
+| Sign-off | a `[[cell]]` entry and the cell in `[library] cells` of `signoff/refbuf.toml`, a `[[bench]]` entry for each bench and own `[[spec]]` rows or `[[goal]]`s | `signoff run` |
+| Open items | a row in `signoff/pending` for each item that is not met yet | `signoff run`, and CI prints the list |
+
+Two lists in the Makefile are kept by hand, because they record a choice or a property of a cell rather than a file: `PICTURES` (the cells drawn in `doc/images`) and `PASSIVE_CELLS` (cells with no transistor, which the guard-ring check must refuse for that reason).
+
 ## Set-up
 
 Run both commands from the project root, with `PDK_ROOT` set and `PYTHON_EXE` naming a Python that has the `klayout` module.
