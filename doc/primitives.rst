@@ -13,7 +13,9 @@ every device is the PDK's own. The library has six primitives:
 ``laret::guard_ring``, ``laret::cascode_mirror``, ``laret::diff_pair``,
 ``laret::rppd_string``, ``laret::cmim_array`` and ``laret::device_row``. A
 device row, like a string, is drawn in a schematic with the PDK's own device
-symbols.
+symbols. Layout scripts join the primitives with the helpers described under
+`Helpers for layout scripts`_, and ``laret::size`` gives the size of a
+primitive before it is drawn.
 
 Loading the package
 -------------------
@@ -484,8 +486,21 @@ the Metal1 of the ring.
      - Lower left corner of the outer box (x y)
    * - label
      - VSS (type n), VDD (type p)
-     - Net name of the ring, without spaces and not one of GA, GB, DA, DB
-       and S
+     - Name under which the ring label is drawn, without spaces and not one
+       of GA, GB, DA, DB and S
+   * - labels
+     - none
+     - Dict from the drawn labels (GA, GB, DA, DB, S and the ring label) to
+       nets of the enclosing cell. A label renamed to an empty name is not
+       written.
+   * - ports
+     - all
+     - Drawn labels, by their drawn names, that are made ports. The others
+       are written as plain labels, the ring label at the same place on the
+       ring.
+   * - ring_name
+     - none
+     - Plain text on the upper side of the ring that names it
 
 The following calls draw the two test cells:
 
@@ -493,6 +508,46 @@ The following calls draw the two test cells:
 
    laret::diff_pair {type p w 20 l 0.5 fingers 4 label B}
    laret::diff_pair {type n w 5 l 1 fingers 4}
+
+Inside a larger cell you name the pair's nets after the nets of that cell,
+as for a mirror. ``labels`` renames the drawn labels, and ``ports`` keeps
+those that are not pins of the cell as plain labels. No two labels may name
+one net, and a ring name must differ from every net of the pair. The
+common-mode amplifier refbuf_ota2 draws its pair as follows, with the gates
+and the ring as ports and the drains and the source as plain labels:
+
+.. code-block:: tcl
+
+   laret::diff_pair {type n w 5 l 1 fingers 6
+       labels {GA VCMIN GB VCMS DA d1 DB d2 S s} ports {GA GB VSS}} pair
+
+The main amplifier refbuf_ota1 writes only the gate labels. Its ring is
+drawn as ``label tail`` and renamed to an empty name, because the tail
+mirror already names that net.
+
+.. code-block:: tcl
+
+   laret::diff_pair {type p w 20 l 0.5 fingers 4 label tail
+       labels {GA INP GB INM DA "" DB "" S "" tail ""} ports {GA GB}} pair
+
+To route to the pair from the cell around it, you can name a variable as a
+second argument. The variable receives a dict with the following keys, in
+which each rectangle is given as llx lly urx ury in um:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Key
+     - Contents
+   * - outer
+     - Outer box of the ring, as returned
+   * - ga, gb
+     - Metal2 rectangles of the gate risers, which carry the GA and GB labels
+   * - da, db
+     - Metal2 rectangles of the drain risers, which carry the DA and DB labels
+   * - s
+     - Metal2 rectangle of the source track, which carries the S label
 
 Placement and wiring
 ~~~~~~~~~~~~~~~~~~~~
@@ -911,6 +966,312 @@ generator, with its test cell laret_row_n in ``layout/laret_row_n.tcl``:
        {name MC1 w 4 l 4 gate drive source VSS drain VSS}
    }} core
 
+Sizes before drawing
+--------------------
+
+``laret::size`` gives the width and height of the outer box that a
+primitive would return, so that you can plan a floor before anything is
+drawn. It takes the name of the primitive and the same params dict, runs
+the same checks and draws nothing. A bad parameter stops it with the
+primitive's own message, for example ``laret::cascode_mirror: parameter lc
+is required``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Argument
+     - Meaning
+   * - primitive
+     - One of guard_ring, cascode_mirror, diff_pair, rppd_string,
+       cmim_array and device_row
+   * - params
+     - The params dict that the primitive would be called with
+
+The result is a list of width and height in um, each on the 5 nm grid. An
+origin on that grid does not change the size. The following call sizes the
+bias mirror MB0:MB1 of refbuf_sfp before it is placed level with the top of
+M2:MD, and gives 18.160 7.210:
+
+.. code-block:: tcl
+
+   set mb_params {type n w 2 l 2 ratio 1:2 cascode 0 labels {IIN IBIAS IOUT g2} ports VSS}
+   lassign [laret::size cascode_mirror $mb_params] - mb_height
+   set mb_origin [list [expr {[lindex $m2_ring 2] + $well_space}] [expr {[lindex $m2_ring 3] - $mb_height}]]
+   laret::cascode_mirror [dict merge $mb_params [list origin $mb_origin]] mb
+
+The size is that of the returned box, which is the outer edge of the ring
+(of its NWell for an ntap ring) or, for a capacitor array, the outline.
+Magic writes the thick-oxide layer (GDS 44/0) 0.27 um beyond a ptap ring, so
+the GDS of laret_mirror_n measures 25.06 um by 30.80 um for a size of
+24.52 um by 30.26 um. Allow for that margin when you place cells edge to
+edge.
+
+The size test in ``tests/primitive_errors.tcl`` asks for the size of every
+good call before it draws it. The size must equal the width and height of
+the drawn outer box and must leave its cell empty. Every bad parameter case
+of a primitive must also stop ``laret::size`` with the same message.
+
+Helpers for layout scripts
+--------------------------
+
+A layout script draws the primitives and wires them together with the
+helpers below, which live in ``lib/laret`` beside the primitives. They take
+plain arguments rather than a params dict and do not check them. Every
+coordinate is in um and every rectangle is given as llx lly urx ury. Each
+helper snaps what it paints to the 5 nm grid.
+
+Painting and labels
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Call
+     - Action and result
+   * - ``laret::rule name``
+     - Value of a rule of the kit from the table in ``lib/laret/util.tcl``,
+       such as track (0.30), track_pitch (0.60), ptap_width (0.78),
+       ntap_width (1.0) and ntap_well (0.62)
+   * - ``laret::set_box llx lly urx ury``
+     - Sets Magic's box, for example under a plain ``label``
+   * - ``laret::paint_rect layer rect``
+     - Paints one rectangle of a Magic layer
+   * - ``laret::port_label name layer rect``
+     - Writes a label in the middle of the rectangle and makes it a port
+
+.. code-block:: tcl
+
+   set half [expr {[laret::rule track] / 2.0}]
+   laret::paint_rect metal1 [list $strap_x $y 0.4 [expr {$y + 0.5}]]
+   laret::port_label VG metal2 [list -0.75 $vg_low -0.15 $vg_high]
+   laret::set_box {*}$m1_label
+   label d1 c metal2
+
+Fingers and rows
+~~~~~~~~~~~~~~~~
+
+A finger is one device from the kit's generator, flattened in place. Its
+source strip is on the left and its drain strip on the right, and its gate
+contact faces the side that ``gate_side`` names (top or bottom). A row is a
+list of fingers that starts 0.6 um inside the left side of a ring and steps
+by l + 1.18 um. The first and last finger of a row are usually tied to the
+ring as dummies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Call
+     - Action and result
+   * - ``laret::finger type w l gate_side x y``
+     - Places one finger of type n or p with the lower left corner of its
+       diffusion at x y, and gives a dict of its centre, diff (rectangle),
+       left and right (x of the source and drain strips), strip_low and
+       strip_high (ends of the strips) and pad (Metal1 of the gate contact)
+   * - ``laret::strip_to finger side y``
+     - Extends the left or right Metal1 strip of a finger to the height y
+   * - ``laret::finger_row type w l gate_side llx y count``
+     - Places count fingers in columns from the inner left edge llx of a
+       ring and gives the list of fingers
+   * - ``laret::row_end row l``
+     - Inner right edge of a ring 0.6 um past the last finger of a row
+   * - ``laret::tie_dummies row l llx urx low high``
+     - Ties the first and last finger of a row to the ring sides at llx and
+       urx with Metal1 from low to high
+   * - ``laret::join_gates fingers l edge ?side?``
+     - Joins the gate contacts of fingers with a Metal1 bar below (bottom,
+       the default) or above (top) the diffusion edge, and gives the height
+       at which a via1 lands on the bar
+   * - ``laret::gate_bar row l edge ?side?``
+     - As join_gates, over the fingers of a row between its dummies
+
+.. code-block:: tcl
+
+   set device [laret::finger p 1 0.45 top 0 0]
+   laret::strip_to $device left -0.8
+   set follower [laret::finger_row n 8 $l1 bottom $llx $row_low 6]
+   set urx [laret::row_end $follower $l1]
+   laret::tie_dummies $follower $l1 $llx $urx [expr {$row_low - 0.5}] [expr {$d1_y + 0.5}]
+   set bar_y [laret::gate_bar $follower $l1 $row_low]
+   laret::join_gates [lrange $upper 1 7] $lb [expr {$upper_low + $wb}] top
+
+Vias, tracks and wires
+~~~~~~~~~~~~~~~~~~~~~~
+
+Metal1 runs vertically and Metal2 horizontally. Metal3 carries the risers
+between tracks that Metal2 cannot join.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Call
+     - Action and result
+   * - ``laret::via1_at x y``
+     - One via1 centred on the point, with its Metal1 and Metal2 pads
+   * - ``laret::via2_at x y ?pads?``
+     - One via2 with square Metal2 and Metal3 pads, or with pads cross, a
+       Metal2 pad along x and a Metal3 pad along y as narrow as the cut
+   * - ``laret::stack_at x y ?pads?``
+     - A via1 and a via2 on a Metal1 strip, with a Metal2 square of
+       0.42 um that can stand alone
+   * - ``laret::track layer x0 x1 y``
+     - A horizontal track of track width that reaches half a track width
+       past x0 and x1, lengthened equally at both ends to at least two track
+       widths, and gives its rectangle
+   * - ``laret::wire layer points ?width?``
+     - A Manhattan wire through a list of points x y x y ..., of track width
+       unless given
+   * - ``laret::track_y rect``
+     - Centre line of a horizontal track from its rectangle
+   * - ``laret::exit_track outer y x``
+     - A Metal2 track at y from 1 um past the middle of a ring (outer box)
+       out to x, and gives its rectangle
+   * - ``laret::riser x from to``
+     - A Metal3 riser at x between two heights, with a via2 at each end
+   * - ``laret::bridge outer_a outer_b inset_a inset_b``
+     - Joins two rings that face each other across a gap with Metal1. Each
+       inset is the NWell margin of its ring, 0.62 um for an ntap ring and
+       0 for a ptap ring.
+
+.. code-block:: tcl
+
+   laret::via1_at [dict get $finger right] $d1_y
+   set vg [laret::track metal2 -0.6 $first $bar_y]
+   laret::stack_at $link_x $mb_bar_y
+   laret::via2_at $out_x $out_y cross
+   laret::wire metal3 [list $link_x $mb_bar_y $link_x $upper_bar_y]
+   laret::exit_track $mb_ring [laret::track_y [dict get $mb out]] $g2_x
+   laret::riser $s_x $s_y $mt_out_y
+   laret::bridge $mc_ring $m2_ring $well $well
+
+Landing checks
+~~~~~~~~~~~~~~
+
+A riser that lands on a track must fall between its ends with room for its
+pad, or the via is left hanging. These helpers test a landing before it is
+drawn. The margin is half the Metal2 pad that lands, 0.15 um for a via2 by
+default. Give 0.21 um for a stack from ``laret::stack_at``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Call
+     - Action and result
+   * - ``laret::on_track x rect ?margin?``
+     - 1 when x lies on the track at least margin inside its ends, else 0
+   * - ``laret::check_on x rect what ?margin?``
+     - Stops with ``laret: the riser at X misses WHAT RECT`` when x does not
+       lie on the track
+   * - ``laret::track_point rect x ?inset?``
+     - The point nearest x that lies at least inset (1 um by default) inside
+       the ends of a track, or the middle of a track too short for that
+
+.. code-block:: tcl
+
+   laret::check_on $x [dict get $m34 in] "the M3 input track"
+   laret::check_on $gate_x $fold_vcn_bar "the cascode gate bar" 0.21
+   if {![laret::on_track $x $target 0.21]} {
+       laret::track metal2 $x [expr {$x < [lindex $target 0] ? [lindex $target 0] + $half
+           : [lindex $target 2] - $half}] $y
+   }
+   set x [laret::track_point $rect [expr {$nbank_x + 6.0}]]
+
+Channels
+~~~~~~~~
+
+A channel is a stack of Metal2 lines, one for each net, a track pitch apart.
+Every net reaches its line on a Metal3 drop. The channel is kept as a dict of
+the line heights (lines), the columns taken so far as net and x pairs (drops)
+and the upper edge of the top line (high). A drop within 0.8 um of another is
+refused, so that every drop has a column of its own. Each line is drawn last,
+from its first to its last column, and a line without a column stops the
+script. A column that meets its line without a drop, such as the Metal2 tie
+from the VSS line of the bias generator down to a ring, is noted in drops by
+hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Call
+     - Action and result
+   * - ``laret::channel nets low``
+     - Gives a new channel with the first line half a track above low
+   * - ``laret::channel_drop channel_name net x y``
+     - Drops net from the point x y to its line and notes the column in the
+       channel variable named
+   * - ``laret::channel_lines channel``
+     - Draws every line of the channel
+
+The bias generator joins its rows and mirrors through one channel:
+
+.. code-block:: tcl
+
+   set channel [laret::channel {VSS ref kick drive ncas ngate pcas pgate} $channel_low]
+   set channel_high [expr {[dict get $channel high] + 1.0}]
+   laret::channel_drop channel ref $t6_x $t6_y
+   dict lappend channel drops VSS $vss_x
+   laret::channel_lines $channel
+
+Small blocks
+~~~~~~~~~~~~
+
+These helpers draw a few devices in a ring of their own, for shapes that
+the primitives do not cover. Unlike the primitives they do not check their
+arguments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Call
+     - Action and result
+   * - ``laret::rail_row type w l origin drains nets rail``
+     - A row of single fingers between two dummies in a ring with its outer
+       box at origin, one finger for each entry of drains. Every source and
+       both dummies go to the rail track, and each drain to the track of its
+       entry in drains.
+       The tracks are stacked over the row as rail and then nets. The gates
+       are left to you. Gives a dict of outer, row (the active fingers),
+       tracks (net to Metal2 rectangle) and row_low (lower edge of the
+       fingers).
+   * - ``laret::diode_finger type w l llx lly drain_high label``
+     - One diode-connected finger between two dummies in a ring whose inside
+       starts at llx lly, labelled label. The gate bar is on top, the source
+       runs down to the ring and the drain up to drain_high. Gives the outer
+       box, the finger and the height of the bar.
+   * - ``laret::cap_row type w l count origin headroom``
+     - A row of MOS capacitor fingers in a ring with its outer box at
+       origin, with headroom um between the fingers and the upper side of
+       the ring. Sources and drains run up to that side, which is the rail,
+       and the gates are joined on a bar below. Gives a dict of outer, bar_y
+       and row.
+   * - ``laret::mirror params``
+     - ``laret::cascode_mirror`` with ``cascode 0`` and the rail as its only
+       port, unless params says otherwise. Gives the outer box and the
+       heights of the input and output tracks.
+
+The following calls come from refbuf_ota1, refbuf_ota2, refbuf_efp and
+refbuf_sfn:
+
+.. code-block:: tcl
+
+   set nbias [laret::rail_row n 0.5 4 [list $x0 [lindex $pair_origin 1]] \
+       {pb vcn vcp vcn pb} {vcn pb vcp} VSS]
+   lassign [laret::diode_finger n 2 1 $llx $ptap [expr {$ms_out_y + $half}] VSS] md_ring md md_bar_y
+   set mc [laret::cap_row n $mc_width $lc $mc_fingers $mc_origin 1.0]
+   lassign [mirror [list type p w 4 l 0.45 ratio 2:2 origin [list $m56_x $top_y] \
+       labels {IIN x5 IOUT x7}]] m56 m56_in m56_out
+
+``laret::mirror`` is exported from the namespace, so refbuf_efp imports it
+with ``namespace import laret::mirror`` and calls it as ``mirror``. The
+planted fault ``tests/faults/halve_n_followers.patch`` edits one of those
+calls as it stands.
+
 Errors
 ------
 
@@ -921,8 +1282,11 @@ is not a whole number of 1 or more, a tap outside 1 to N - 1, a MIM unit
 outside 7 um to 75 um or off the 0.01 um step, a number of rows or columns
 that is not an even whole number of 2 or more, a missing required parameter,
 an unknown key, a malformed box or origin, a label with spaces, a cascode
-other than 0 or 1, and a label or port that the mirror does not draw. A params argument that is not a dict is
-reported as parameter ``params``. For example, a mirror called without ``lc``
+other than 0 or 1, and a label or port that the mirror, the pair or the
+string does not draw. A params argument that is not a dict is reported as
+parameter ``params``. ``laret::size`` reports a missing or unknown primitive
+as parameter ``primitive`` and a missing or extra params argument as
+parameter ``params``. For example, a mirror called without ``lc``
 stops with ``laret::cascode_mirror: parameter lc is required``. You can catch
 the error in a layout script:
 
@@ -934,7 +1298,8 @@ the error in a layout script:
 
 Every parameter case is listed in ``tests/cases/bad_parameters.txt``, which the
 project's test driver (``tclsh tests/run.tcl``) runs in Magic. Each case must
-stop with the error that names its parameter and leave its cell empty.
+stop with the error that names its parameter and leave its cell empty, and
+``laret::size`` must stop on each case of a primitive with the same message.
 
 After the checks, one more error can occur while a mirror, a pair, a string,
 a capacitor array or a device row is drawn. If the PDK

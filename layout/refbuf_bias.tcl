@@ -9,8 +9,6 @@ load refbuf_bias
 box values 0 0 0 0
 
 set gap 2.0
-set pitch [laret::rule track_pitch]
-set half [expr {[laret::rule track] / 2.0}]
 
 # Draw the PMOS row: MP6 feeds the ncas diode, MP7 is the pcas diode and MS3
 # pulls the start-up node up
@@ -62,14 +60,8 @@ laret::bridge $nmos_row $string_ring 0 0
 set bottom_high [tcl::mathfunc::max [lindex $pmos_row 3] [lindex $nbank_ring 3] \
     [lindex $nmos_row 3] [lindex $string_ring 3]]
 set channel_low [expr {$bottom_high + 1.0}]
-set nets {VSS ref kick drive ncas ngate pcas pgate}
-set lines {}
-set y [expr {$channel_low + $half}]
-foreach net $nets {
-    dict set lines $net $y
-    set y [expr {$y + $pitch}]
-}
-set channel_high [expr {$y - $pitch + $half + 1.0}]
+set channel [laret::channel {VSS ref kick drive ncas ngate pcas pgate} $channel_low]
+set channel_high [expr {[dict get $channel high] + 1.0}]
 set pbank_ring [laret::cascode_mirror [list type p w 1 l 2 lc 1 ratio 15:15:7:7:7:7 \
     origin [list 0 $channel_high] ports {IOUT2 IOUT3 IOUT4 VDD} \
     labels {IIN pgate VCASC pcas IOUT1 drive IOUT2 IEFP1 IOUT3 IEFP2 IOUT4 IOTA2 IOUT5 ngate}] pbank]
@@ -81,66 +73,34 @@ foreach x {4.0 40.0} {
         [expr {$x + 1.0}] [expr {$channel_high + $well + 0.4}]]
 }
 
-# Drop a net from a track to its channel line on Metal3, and keep every drop
-# on a column of its own
-set drops {}
-proc drop {net x y} {
-    global drops lines
-    foreach {other used} $drops {
-        if {abs($used - $x) < 0.8} {
-            error "refbuf_bias: the $net drop at $x is too close to the $other drop at $used"
-        }
-    }
-    lappend drops $net $x
-    set line [dict get $lines $net]
-    laret::via2_at $x $y
-    laret::via2_at $x $line
-    laret::wire metal3 [list $x $y $x $line]
-}
-
-# Give a point on a track near x, at least 1 um inside its ends
-proc on_track {rect x} {
-    lassign $rect x0 - x1 -
-    set low [expr {$x0 + 1.0}]
-    set high [expr {$x1 - 1.0}]
-    if {$low > $high} {
-        return [expr {($x0 + $x1) / 2.0}]
-    }
-    return [expr {min(max($x, $low), $high)}]
-}
-
-proc track_of {tracks net {which 0}} {
-    return [lindex [dict get $tracks $net] $which]
-}
-
 # Connect the PMOS row
 set pmos_tracks [dict get $pmos tracks]
 foreach {net x} {pgate 3.0 pcas 24.0 kick 60.0 ncas 12.0 VSS 80.0} {
-    set rect [track_of $pmos_tracks $net]
-    drop $net [on_track $rect $x] [laret::track_y $rect]
+    set rect [lindex [dict get $pmos_tracks $net] 0]
+    laret::channel_drop channel $net [laret::track_point $rect $x] [laret::track_y $rect]
 }
 
 # Connect the NMOS mirror, its cascode gate bar through a via stack
 set rect [dict get $nbank in]
-drop ngate [on_track $rect [expr {$nbank_x + 6.0}]] [laret::track_y $rect]
+laret::channel_drop channel ngate [laret::track_point $rect [expr {$nbank_x + 6.0}]] [laret::track_y $rect]
 lassign [dict get $nbank vcasc] - bar_low - bar_high
 set bar_x [expr {$nbank_x + 10.0}]
 laret::stack_at $bar_x [expr {($bar_low + $bar_high) / 2.0}]
-drop ncas $bar_x [expr {($bar_low + $bar_high) / 2.0}]
+laret::channel_drop channel ncas $bar_x [expr {($bar_low + $bar_high) / 2.0}]
 
 # Connect the NMOS row, each net on one of its tracks
 set nmos_tracks [dict get $nmos tracks]
 set x [expr {$nrow_x + 2.0}]
 foreach {net which} {ref 0 drive 1 pgate 0 kick 1 pcas 0 ngate 0 ncas 0} {
-    set rect [track_of $nmos_tracks $net $which]
-    set x [on_track $rect $x]
-    drop $net $x [laret::track_y $rect]
+    set rect [lindex [dict get $nmos_tracks $net] $which]
+    set x [laret::track_point $rect $x]
+    laret::channel_drop channel $net $x [laret::track_y $rect]
     set x [expr {$x + 1.6}]
 }
 
 # Take ref up from T6 of the string
 laret::stack_at $t6_x $t6_y
-drop ref $t6_x $t6_y
+laret::channel_drop channel ref $t6_x $t6_y
 
 # Connect the PMOS mirror
 foreach {net key x} {pgate in 30.0 drive out 34.0 ngate outs 38.0} {
@@ -148,24 +108,21 @@ foreach {net key x} {pgate in 30.0 drive out 34.0 ngate outs 38.0} {
     if {$key eq "outs"} {
         set rect [lindex $rect 4]
     }
-    drop $net [on_track $rect $x] [laret::track_y $rect]
+    laret::channel_drop channel $net [laret::track_point $rect $x] [laret::track_y $rect]
 }
 lassign [dict get $pbank vcasc] - bar_low - bar_high
 set bar_x 42.0
 laret::stack_at $bar_x [expr {($bar_low + $bar_high) / 2.0}]
-drop pcas $bar_x [expr {($bar_low + $bar_high) / 2.0}]
+laret::channel_drop channel pcas $bar_x [expr {($bar_low + $bar_high) / 2.0}]
 
 # Tie the VSS line to the NMOS mirror ring below it
 set vss_x [expr {$nbank_x + 20.0}]
-lappend drops VSS $vss_x
-laret::wire metal2 [list $vss_x [dict get $lines VSS] $vss_x [expr {[lindex $nbank_ring 3] - 0.4}]]
+dict lappend channel drops VSS $vss_x
+laret::wire metal2 [list $vss_x [dict get $channel lines VSS] $vss_x [expr {[lindex $nbank_ring 3] - 0.4}]]
 laret::via1_at $vss_x [expr {[lindex $nbank_ring 3] - 0.4}]
 
 # Draw the channel lines
-dict for {net y} $lines {
-    set xs [lmap {name x} $drops {expr {$name eq $net ? $x : [continue]}}]
-    laret::track metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
-}
+laret::channel_lines $channel
 
 # Write the layout
 file mkdir build/gds

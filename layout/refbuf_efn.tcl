@@ -6,13 +6,6 @@ package require laret
 set half [expr {[laret::rule track] / 2.0}]
 set pitch [laret::rule track_pitch]
 
-# Tell whether a riser at x lands between the ends of a Metal2 track
-proc on_track {x rect} {
-    set half [expr {[laret::rule track] / 2.0}]
-    lassign $rect low - high -
-    return [expr {$x >= $low + $half - 1e-6 && $x <= $high - $half + 1e-6}]
-}
-
 # Open the cell
 puts "refbuf_efn: drawing"
 load refbuf_efn
@@ -157,19 +150,11 @@ laret::stack_at $link_x $upper_bar_y
 laret::wire metal3 [list $link_x $mb_bar_y $link_x $upper_bar_y]
 
 # Draw MC, the 20 um by 10 um PMOS capacitor, as two fingers of 10 um, right of the bias row
-set lc 10
-set llx [expr {max([lindex $mr_ring 2], [lindex $mb_ring 2]) + $space + $ntap}]
-set lly $ntap
-set row_low [expr {$lly + 1.0}]
-set capacitor [laret::finger_row p 10 $lc bottom $llx $row_low 2]
-set urx [laret::row_end $capacitor $lc]
-set ury [expr {$row_low + 10 + 1.0}]
-set mc_ring [laret::guard_ring [list type ntap box [list $llx $lly $urx $ury] label VDD]]
-foreach finger $capacitor {
-    laret::strip_to $finger left $ury
-    laret::strip_to $finger right $ury
-}
-set mc_bar_y [laret::join_gates $capacitor $lc $row_low]
+set mc_x [expr {max([lindex $mr_ring 2], [lindex $mb_ring 2]) + $space}]
+set mc [laret::cap_row p 10 10 2 [list $mc_x 0] 1.0]
+set mc_ring [dict get $mc outer]
+set capacitor [dict get $mc row]
+set mc_bar_y [dict get $mc bar_y]
 set mc_gate_x [dict get [lindex $capacitor 0] centre]
 laret::stack_at $mc_gate_x $mc_bar_y
 
@@ -197,9 +182,7 @@ laret::bridge $mb_ring $mc_ring [laret::rule ntap_well] [laret::rule ntap_well]
 set x [dict get [lindex $active 2] right]
 laret::stack_at $x $d1_y
 set target [dict get $m34 in]
-if {![on_track $x $target]} {
-    error "refbuf_efn: d1 riser at $x misses the M3 input track $target"
-}
+laret::check_on $x $target "the M3 input track"
 set y [laret::track_y $target]
 laret::wire metal3 [list $x $d1_y $x $y]
 laret::via2_at $x $y
@@ -208,13 +191,8 @@ laret::via2_at $x $y
 set x [expr {[lindex [dict get $m56 in] 0] + $half}]
 set y [laret::track_y [dict get $m56 in]]
 set target [dict get $m34 out]
-if {![on_track $x $target]} {
-    error "refbuf_efn: x5 riser at $x misses the M4 output track $target"
-}
-set target_y [laret::track_y $target]
-laret::via2_at $x $y
-laret::wire metal3 [list $x $y $x $target_y]
-laret::via2_at $x $target_y
+laret::check_on $x $target "the M4 output track"
+laret::riser $x $y [laret::track_y $target]
 
 # Route x7 from the M6 output to the M7 input and the MB1 drains. The M6 output
 # has one drain, which lies at the middle of its short track.

@@ -13,34 +13,16 @@ set span [expr {0.45 + 2 * [laret::rule diff_extension]}]
 set step [expr {$span + 0.5}]
 set half [expr {[laret::rule track] / 2.0}]
 
-# Size the outer box of a mirror without cascode
-proc mirror_size {type l w refs outs} {
-    if {$type eq "n"} {
-        set edge [laret::rule ptap_width]
-    } else {
-        set edge [expr {[laret::rule ntap_width] + [laret::rule ntap_well]}]
-    }
-    set count [expr {$refs + $outs + 2}]
-    set span [expr {$l + 2 * [laret::rule diff_extension]}]
-    set width [expr {2 * $edge + 1.2 + $count * $span + ($count - 1) * 0.5}]
-    set height [expr {2 * $edge + 3.65 + $w}]
-    return [list $width $height]
-}
-
-# Draw a mirror and return its outer box with the heights of its input and
-# output tracks
-proc mirror {params} {
-    set rail [expr {[dict get $params type] eq "n" ? "VSS" : "VDD"}]
-    set outer [laret::cascode_mirror [dict merge [list cascode 0 ports $rail] $params] tracks]
-    return [list $outer [laret::track_y [dict get $tracks in]] [laret::track_y [dict get $tracks out]]]
-}
+# Call laret::mirror by its short name, because the planted fault patch
+# tests/faults/halve_n_followers.patch edits the M7:M2 call as it stands.
+namespace import laret::mirror
 
 # Floor plan, bottom up: MC1 (two rows), MC2, MB0:MB1, then the chain in two
 # rows with M1 and M3:M4 below MB2/MB3, M7:M2 and M5:M6
-lassign [mirror_size n 1 2 1 29] bias_width bias_height
-lassign [mirror_size n 0.45 11 2 1] m34_width m34_height
-lassign [mirror_size p 0.45 4 2 2] m56_width m56_height
-lassign [mirror_size p 0.45 6 1 3] m72_width m72_height
+lassign [laret::size cascode_mirror {type n w 2 l 1 ratio 1:29 cascode 0}] bias_width bias_height
+lassign [laret::size cascode_mirror {type n w 10 wout 11 l 0.45 ratio 2:1 cascode 0}] m34_width m34_height
+lassign [laret::size cascode_mirror {type p w 4 l 0.45 ratio 2:2 cascode 0}] m56_width m56_height
+lassign [laret::size cascode_mirror {type p w 6 l 0.45 ratio 1:3 cascode 0}] m72_width m72_height
 set cap_height [expr {2 * [laret::rule ptap_width] + 11.6}]
 set m1_width [expr {2 * 1.62 + 1.2 + 14 * $span + 13 * 0.5}]
 set m1_height [expr {2 * 1.62 + 12.05}]
@@ -183,30 +165,18 @@ laret::via2_at $nb1_x $bias_in cross
 laret::exit_track $bias $bias_out $nb3_x
 laret::via2_at $nb3_x $bias_out cross
 
-# Draw the capacitor rows, MC2 on IBIAS and MC1 on nb1
-proc cap_row {y trunk} {
-    set edge [laret::rule ptap_width]
-    set llx $edge
-    set lly [expr {$y + $edge}]
-    set row_low [expr {$lly + 1.0}]
-    set ury [expr {$row_low + 10.6}]
-    set fingers [laret::finger_row n 10 5 bottom $llx $row_low 12]
-    set urx [laret::row_end $fingers 5]
-    foreach finger $fingers {
-        laret::strip_to $finger left $ury
-        laret::strip_to $finger right $ury
-    }
-    set outer [laret::guard_ring [list type ptap box [list $llx $lly $urx $ury] label VSS]]
-    set bar_y [laret::join_gates $fingers 5 $row_low]
-    set first [dict get [lindex $fingers 0] centre]
-    laret::via1_at [expr {$first - 2.3}] $bar_y
-    laret::track metal2 $trunk [expr {$first - 2.3}] $bar_y
-    laret::via2_at $trunk $bar_y cross
-    return [list $outer $bar_y]
+# Draw the capacitor rows, MC2 on IBIAS and MC1 on nb1, each gate bar taken
+# left to its trunk
+foreach {name y trunk} [list mc2 $mc2_y $ibias_x mc1b $mc1b_y $nb1_x mc1a $mc1a_y $nb1_x] {
+    set cap [laret::cap_row n 10 5 12 [list 0 $y] 0.6]
+    set cap_bar [dict get $cap bar_y]
+    set tap_x [expr {[dict get [lindex [dict get $cap row] 0] centre] - 2.3}]
+    laret::via1_at $tap_x $cap_bar
+    laret::track metal2 $trunk $tap_x $cap_bar
+    laret::via2_at $trunk $cap_bar cross
+    set $name [dict get $cap outer]
+    set ${name}_bar $cap_bar
 }
-lassign [cap_row $mc2_y $ibias_x] mc2 mc2_bar
-lassign [cap_row $mc1b_y $nb1_x] mc1b mc1b_bar
-lassign [cap_row $mc1a_y $nb1_x] mc1a mc1a_bar
 
 # Draw the trunks and label IBIAS
 laret::wire metal3 [list $ibias_x $mc2_bar $ibias_x $mb_bar_y] 0.4

@@ -9,91 +9,6 @@ set ptap [laret::rule ptap_width]
 set space 1.0
 set well_space 2.5
 
-# Give the box of a label in um
-proc label_box {name} {
-    set saved [units]
-    units microns
-    findlabel $name
-    set rect [box values]
-    units {*}$saved
-    return $rect
-}
-
-# Replace a label that a primitive wrote with a port of this cell, or erase
-# it. diff_pair names its nets GA, GB, DA, DB and S, and a second name on a
-# net of this cell would rename it in extraction.
-proc relabel {old {port ""}} {
-    set rect [label_box $old]
-    erase label
-    if {$port ne ""} {
-        laret::port_label $port metal2 $rect
-    }
-    return $rect
-}
-
-# Tell whether x lies on a Metal2 track or bar, clear of its ends
-proc on_track {x rect} {
-    lassign $rect low - high -
-    return [expr {$x >= $low + 0.21 - 1e-6 && $x <= $high - 0.21 + 1e-6}]
-}
-
-# Stop when a riser misses a track or bar that it must land on
-proc check_on {x rect what} {
-    if {![on_track $x $rect]} {
-        error "refbuf_ota1: the riser at $x misses $what $rect"
-    }
-}
-
-# Join a riser at x from one track height to another on Metal3
-proc riser {x from to} {
-    laret::via2_at $x $from
-    laret::via2_at $x $to
-    laret::wire metal3 [list $x $from $x $to]
-}
-
-# Draw a row of single fingers in a ring, sources on the rail track and
-# each drain on the track of its net above the row
-proc device_row {type w l origin drains nets rail} {
-    set half [expr {[laret::rule track] / 2.0}]
-    set pitch [laret::rule track_pitch]
-    set ring_type [expr {$type eq "n" ? "ptap" : "ntap"}]
-    set inset [expr {$type eq "n" ? [laret::rule ptap_width] \
-        : [laret::rule ntap_width] + [laret::rule ntap_well]}]
-    lassign $origin x y
-    set llx [expr {$x + $inset}]
-    set lly [expr {$y + $inset}]
-    set row_low [expr {$lly + 1.0}]
-    set row [laret::finger_row $type $w $l bottom $llx $row_low [expr {[llength $drains] + 2}]]
-    set tracks [dict create $rail [expr {$row_low + $w + 0.45}]]
-    foreach net $nets {
-        dict set tracks $net [expr {$row_low + $w + 0.45 + [dict size $tracks] * $pitch}]
-    }
-    set top [tcl::mathfunc::max {*}[dict values $tracks]]
-    set urx [laret::row_end $row $l]
-    set ury [expr {$top + 1.0}]
-    set outer [laret::guard_ring [list type $ring_type box [list $llx $lly $urx $ury] label $rail]]
-    laret::tie_dummies $row $l $llx $urx [expr {$row_low - 0.5}] [expr {$top + 0.5}]
-
-    # Take each source to the rail and each drain to its track
-    set taps [dict create $rail [list [dict get [lindex $row 0] centre] [dict get [lindex $row end] centre]]]
-    foreach finger [lrange $row 1 end-1] drain $drains {
-        laret::strip_to $finger right [expr {[dict get $tracks $rail] + $half}]
-        laret::via1_at [dict get $finger right] [dict get $tracks $rail]
-        dict lappend taps $rail [dict get $finger right]
-        laret::strip_to $finger left [expr {[dict get $tracks $drain] + $half}]
-        laret::via1_at [dict get $finger left] [dict get $tracks $drain]
-        dict lappend taps $drain [dict get $finger left]
-    }
-    laret::via1_at [dict get [lindex $row 0] centre] [dict get $tracks $rail]
-    laret::via1_at [dict get [lindex $row end] centre] [dict get $tracks $rail]
-    set rects {}
-    dict for {net y} $tracks {
-        set xs [dict get $taps $net]
-        dict set rects $net [laret::track metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y]
-    }
-    return [dict create outer $outer row [lrange $row 1 end-1] tracks $rects row_low $row_low]
-}
-
 # Open the cell
 puts "refbuf_ota1: drawing"
 load refbuf_ota1
@@ -151,18 +66,16 @@ set fold_vcn_bar [list $first [expr {$fold_vcn_y - 0.15}] $last [expr {$fold_vcn
 laret::port_label GN metal2 [dict get $fold_tracks GN]
 laret::port_label GP metal2 [dict get $fold_tracks GP]
 
-# Draw the input pair above the folding rows, its well on the tail
+# Draw the input pair above the folding rows, its well on the tail. Only the
+# gates are labelled, as the inputs, because the folding tracks and the tail
+# mirror name the other nets.
 set lp 0.5
 set pair_origin [list 0 [expr {[lindex $fold_ring 3] + $space}]]
-set pair_ring [laret::diff_pair [list type p w 20 l $lp fingers 4 label tail origin $pair_origin]]
-
-# Name the pair's nets after the cell's
-relabel GA INP
-relabel GB INM
-set da [relabel DA]
-set db [relabel DB]
-set source [relabel S]
-relabel tail
+set pair_ring [laret::diff_pair [list type p w 20 l $lp fingers 4 label tail origin $pair_origin \
+    labels {GA INP GB INM DA "" DB "" S "" tail ""} ports {GA GB}] pair]
+set da [dict get $pair da]
+set db [dict get $pair db]
+set source [dict get $pair s]
 
 # Tie the pair's sources to the dummy column left of them, which is the ring
 # and the body of the pair
@@ -179,10 +92,10 @@ foreach {rect net} [list $da fn $db fp] {
     set x [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0}]
     set y [laret::track_y [dict get $fold_tracks $net]]
     set target [dict get $fold_tracks $net]
-    if {![on_track $x $target]} {
+    if {![laret::on_track $x $target 0.21]} {
         laret::track metal2 $x [expr {$x < [lindex $target 0] ? [lindex $target 0] + $half : [lindex $target 2] - $half}] $y
     }
-    riser $x $s_y $y
+    laret::riser $x $s_y $y
 }
 laret::set_box {*}[dict get $fold_tracks fn]
 label fn c metal2
@@ -192,14 +105,14 @@ label fp c metal2
 # Draw the NMOS bias row right of the pair: MN0 is the vcn diode, MN1 sinks
 # the load references on pb and MN2 feeds the vcp diode
 set x0 [expr {[lindex $pair_ring 2] + $well_space}]
-set nbias [device_row n 0.5 4 [list $x0 [lindex $pair_origin 1]] \
+set nbias [laret::rail_row n 0.5 4 [list $x0 [lindex $pair_origin 1]] \
     {pb vcn vcp vcn pb} {vcn pb vcp} VSS]
 set nbias_row [dict get $nbias row]
 set nbias_tracks [dict get $nbias tracks]
 set nbias_bar_y [laret::join_gates $nbias_row 4 [dict get $nbias row_low]]
 set diode_x [dict get [lindex $nbias_row 2] centre]
 laret::stack_at $diode_x $nbias_bar_y
-riser $diode_x $nbias_bar_y [laret::track_y [dict get $nbias_tracks vcn]]
+laret::riser $diode_x $nbias_bar_y [laret::track_y [dict get $nbias_tracks vcn]]
 
 # Draw the two PMOS cascode loads, the GN load below the GP load
 set load_gn [laret::cascode_mirror [list type p w 10 l 1 lc 0.5 ratio 1:6 \
@@ -211,7 +124,7 @@ set load_gp [laret::cascode_mirror [list type p w 10 l 1 lc 0.5 ratio 1:6 \
 
 # Draw the PMOS bias row above the loads: MB1 copies IBIAS into vcn and MB2
 # is the vcp diode
-set pbias [device_row p 4 2 [list $x0 [expr {[lindex $load_gp 3] + $space}]] \
+set pbias [laret::rail_row p 4 2 [list $x0 [expr {[lindex $load_gp 3] + $space}]] \
     {vcn vcp} {vcn vcp} VDD]
 lassign [dict get $pbias row] mb1 mb2
 set pbias_tracks [dict get $pbias tracks]
@@ -240,16 +153,16 @@ foreach {net load} {GN gn_load GP gp_load} {
     set x [dict get $riser_x $net]
     set from [dict get [set $load] out]
     set to [dict get $fold_tracks $net]
-    check_on $x $from "the $net load output"
-    check_on $x $to "the $net cascode drains"
-    riser $x [laret::track_y $from] [laret::track_y $to]
+    laret::check_on $x $from "the $net load output" 0.21
+    laret::check_on $x $to "the $net cascode drains" 0.21
+    laret::riser $x [laret::track_y $from] [laret::track_y $to]
 }
 
 # Route pb from both load inputs down to the MN1 drains
 set pb_x [expr {([lindex [dict get $gn_load in] 0] + [lindex [dict get $gn_load in] 2]) / 2.0}]
 set pb_y [laret::track_y [dict get $nbias_tracks pb]]
 laret::track metal2 $pb_x [lindex [dict get $nbias_tracks pb] 2] $pb_y
-riser $pb_x [laret::track_y [dict get $gp_load in]] $pb_y
+laret::riser $pb_x [laret::track_y [dict get $gp_load in]] $pb_y
 laret::via2_at $pb_x [laret::track_y [dict get $gn_load in]]
 
 # Route vcp from the MB2 diode down the cascode gates of both loads to MN2
@@ -258,12 +171,12 @@ set vcp_y [laret::track_y [dict get $nbias_tracks vcp]]
 set top_y [laret::track_y [dict get $pbias_tracks vcp]]
 laret::track metal2 $vcp_x [lindex [dict get $nbias_tracks vcp] 2] $vcp_y
 laret::track metal2 [lindex [dict get $pbias_tracks vcp] 0] $vcp_x $top_y
-riser $vcp_x $top_y $vcp_y
+laret::riser $vcp_x $top_y $vcp_y
 foreach load {gn_load gp_load} {
     lassign [dict get [set $load] bar] bar_x0 - bar_x1 -
     set y [expr {[lindex [dict get [set $load] outer] 3] - $inset - [laret::rule ntap_width] - 1.0 + 0.32}]
-    check_on $vcp_x [list [expr {$bar_x0 + 0.25}] [expr {$y - 0.15}] [expr {$bar_x1 - 0.25}] [expr {$y + 0.15}]] \
-        "the cascode gate bar"
+    laret::check_on $vcp_x [list [expr {$bar_x0 + 0.25}] [expr {$y - 0.15}] [expr {$bar_x1 - 0.25}] [expr {$y + 0.15}]] \
+        "the cascode gate bar" 0.21
     laret::stack_at $vcp_x $y
 }
 
@@ -273,9 +186,9 @@ set vcn_y [laret::track_y [dict get $nbias_tracks vcn]]
 set top_y [laret::track_y [dict get $pbias_tracks vcn]]
 laret::track metal2 $vcn_x [lindex [dict get $nbias_tracks vcn] 2] $vcn_y
 laret::track metal2 [lindex [dict get $pbias_tracks vcn] 0] $vcn_x $top_y
-riser $vcn_x $top_y $vcn_y
+laret::riser $vcn_x $top_y $vcn_y
 set gate_x [dict get $riser_x gate]
-check_on $gate_x $fold_vcn_bar "the cascode gate bar"
+laret::check_on $gate_x $fold_vcn_bar "the cascode gate bar" 0.21
 laret::track metal2 $gate_x [lindex [dict get $nbias_tracks vcn] 2] $vcn_y
 laret::stack_at $gate_x $fold_vcn_y
 laret::via2_at $gate_x $vcn_y

@@ -10,47 +10,6 @@ set ntap [expr {[laret::rule ntap_width] + $well}]
 set space 1.0
 set channel 1.6
 
-# Give a Metal2 label of the pair its net name. The pair labels its ports GA,
-# GB, DA, DB and S, which are not nets of this cell, so each label is erased
-# and written again under the name of the net.
-proc rename_pair_label {old new port} {
-    findlabel $old
-    set saved [units]
-    units microns
-    set rect [box values]
-    units {*}$saved
-    erase labels
-    if {$port} {
-        laret::port_label $new metal2 $rect
-    } else {
-        laret::set_box {*}$rect
-        label $new c metal2
-    }
-    return $rect
-}
-
-# Draw one diode-connected finger between two dummies in its own ring, gate
-# bar on top, source down to the ring and drain up through the bar
-proc diode_finger {type w l llx lly drain_high label} {
-    set ring_type [expr {$type eq "n" ? "ptap" : "ntap"}]
-    set row_low [expr {$lly + 0.6}]
-    set row [laret::finger_row $type $w $l top $llx $row_low 3]
-    set urx [laret::row_end $row $l]
-    set ury [expr {$drain_high + 1.0}]
-    set outer [laret::guard_ring [list type $ring_type box [list $llx $lly $urx $ury] label $label]]
-    laret::tie_dummies $row $l $llx $urx $lly $ury
-
-    # Join the gate to the drain above the finger
-    set finger [lindex $row 1]
-    set bar_y [laret::gate_bar $row $l [expr {$row_low + $w}] top]
-    set drain [dict get $finger right]
-    laret::paint_rect metal1 [list [dict get $finger centre] [expr {$bar_y - 0.18}] \
-        [expr {$drain + [laret::rule strip_half]}] [expr {$bar_y + 0.18}]]
-    laret::strip_to $finger left $lly
-    laret::strip_to $finger right $drain_high
-    return [list $outer $finger $bar_y]
-}
-
 # Open the cell
 puts "refbuf_ota2: drawing"
 load refbuf_ota2
@@ -68,7 +27,7 @@ set ms_ring [laret::cascode_mirror [list type n w 2 l 1 ratio 1:2 cascode 0 \
 # Draw the output diode MD right of it, its drain up to the CMFB track
 set ms_out_y [laret::track_y [dict get $ms out]]
 set llx [expr {[lindex $ms_ring 2] + $space + $ptap}]
-lassign [diode_finger n 2 1 $llx $ptap [expr {$ms_out_y + $half}] VSS] md_ring md md_bar_y
+lassign [laret::diode_finger n 2 1 $llx $ptap [expr {$ms_out_y + $half}] VSS] md_ring md md_bar_y
 
 # Join the IBIAS inputs of both mirrors in the gap between them
 set ibias_x [expr {([lindex $mt_ring 2] + [lindex $ms_ring 0]) / 2.0}]
@@ -84,12 +43,11 @@ laret::via1_at $md_drain $ms_out_y
 # Draw the input pair above the mirrors, VCMIN on side A and VCMS on side B
 set bottom_high [tcl::mathfunc::max [lindex $mt_ring 3] [lindex $ms_ring 3] [lindex $md_ring 3]]
 set pair_origin [list 0 [expr {$bottom_high + $space}]]
-set pair_ring [laret::diff_pair [list type n w 5 l 1 fingers 6 origin $pair_origin]]
-set vcmin [rename_pair_label GA VCMIN 1]
-set vcms [rename_pair_label GB VCMS 1]
-set d1 [rename_pair_label DA d1 0]
-set d2 [rename_pair_label DB d2 0]
-set source [rename_pair_label S s 0]
+set pair_ring [laret::diff_pair [list type n w 5 l 1 fingers 6 origin $pair_origin \
+    labels {GA VCMIN GB VCMS DA d1 DB d2 S s} ports {GA GB VSS}] pair]
+set d1 [dict get $pair da]
+set d2 [dict get $pair db]
+set source [dict get $pair s]
 
 # Bridge the VSS rings
 laret::bridge $mt_ring $ms_ring 0 0
@@ -99,7 +57,7 @@ laret::bridge $ms_ring $pair_ring 0 0
 
 # Draw the dummy load MP0 on d1 above the pair, in its own VDD ring
 set top_low [expr {[lindex $pair_ring 3] + $channel + $ntap}]
-lassign [diode_finger p 2 1 $ntap $top_low [expr {$top_low + 0.6 + 2 + 0.5}] VDD] mp0_ring mp0 mp0_bar_y
+lassign [laret::diode_finger p 2 1 $ntap $top_low [expr {$top_low + 0.6 + 2 + 0.5}] VDD] mp0_ring mp0 mp0_bar_y
 
 # Draw the PMOS mirror MP1:MP2, 1:4, d2 to CMFB, right of MP0
 set mp_origin [list [expr {[lindex $mp0_ring 2] + $space}] [expr {$top_low - $ntap}]]
@@ -116,9 +74,7 @@ if {$s_x - $half < max($out_x0, $source_x0) || $s_x + $half > min($out_x1, $sour
 }
 set s_y [laret::track_y $source]
 set mt_out_y [laret::track_y [dict get $mt out]]
-laret::via2_at $s_x $s_y
-laret::via2_at $s_x $mt_out_y
-laret::wire metal3 [list $s_x $s_y $s_x $mt_out_y]
+laret::riser $s_x $s_y $mt_out_y
 
 # Take d1 up from the pair to the MP0 drain, jogging in the channel
 set jog_y [expr {[lindex $pair_ring 3] + $channel / 2.0}]
@@ -152,9 +108,7 @@ if {$cmfb_x <= [lindex $ms_ring 2] + 0.5 || $cmfb_x >= $md_drain - 0.5} {
     error "refbuf_ota2: the CMFB riser at $cmfb_x misses the CMFB track"
 }
 laret::exit_track $mp_ring $mp_out_y $cmfb_x
-laret::via2_at $cmfb_x $mp_out_y
-laret::via2_at $cmfb_x $ms_out_y
-laret::wire metal3 [list $cmfb_x $mp_out_y $cmfb_x $ms_out_y]
+laret::riser $cmfb_x $mp_out_y $ms_out_y
 
 # Write the layout
 file mkdir build/gds

@@ -63,16 +63,11 @@ set vg [laret::track metal2 -0.6 $first $bar_y]
 laret::port_label VG metal2 [list -0.75 [lindex $vg 1] -0.15 [lindex $vg 3]]
 
 # Draw the bypass capacitor MC right of M1, gates on g2 and plates on VSS
-set llx [expr {[lindex $m1_ring 2] + $space + $ptap}]
-set capacitor [laret::finger_row n $mc_width $lc bottom $llx $row_low $mc_fingers]
-set mc_urx [laret::row_end $capacitor $lc]
-set mc_ury [expr {$row_low + $mc_width + 1.0}]
-set mc_ring [laret::guard_ring [list type ptap box [list $llx $lly $mc_urx $mc_ury] label VSS]]
-foreach finger $capacitor {
-    laret::strip_to $finger left $mc_ury
-    laret::strip_to $finger right $mc_ury
-}
-set mc_y [laret::join_gates $capacitor $lc $row_low]
+set mc_origin [list [expr {[lindex $m1_ring 2] + $space}] $row_bottom]
+set mc [laret::cap_row n $mc_width $lc $mc_fingers $mc_origin 1.0]
+set mc_ring [dict get $mc outer]
+set capacitor [dict get $mc row]
+set mc_y [dict get $mc bar_y]
 
 # Bridge the VSS rings
 laret::bridge $m2_ring $m1_ring 0 0
@@ -92,9 +87,7 @@ foreach finger $active {
 if {$x eq ""} {
     error "refbuf_sfn: no M1 source lies over the M2 output track"
 }
-laret::via2_at $x $out_y
-laret::via2_at $x $m2_out_y
-laret::wire metal3 [list $x $out_y $x $m2_out_y]
+laret::riser $x $out_y $m2_out_y
 
 # Route g2 in the channel from the M2 input to the MB1 output and the MC gate
 set g2_y [expr {[lindex $m2_ring 3] + $channel / 2.0}]
@@ -117,7 +110,7 @@ if {$mc_x <= $in_x || $mc_x >= $mb_x} {
 # Route VDD from the M1 drains over MC and down to the MB ring
 set ring_x [expr {[lindex $mb_ring 2] - [laret::rule ntap_well] - [laret::rule ntap_width] / 2.0}]
 set ring_y [expr {[lindex $mb_ring 3] - [laret::rule ntap_well] - [laret::rule ntap_width] / 2.0}]
-if {$ring_x <= $mc_urx + $ptap + 0.5} {
+if {$ring_x <= [lindex $mc_ring 2] + 0.5} {
     error "refbuf_sfn: the VDD riser at $ring_x falls on the MC ring"
 }
 laret::track metal2 [dict get [lindex $active 0] right] $ring_x $vdd_y

@@ -45,10 +45,10 @@ set m2_ring [laret::cascode_mirror [list type p w 8 l 1 ratio 1:36 cascode 0 \
     origin $m2_origin labels {IIN g2 IOUT OUT} ports VDD] m2]
 
 # Draw MB0:MB1, 1:2, right of M2:MD and level with its top
-set mb_height [expr {2 * $ptap + 1.0 + 2 + 0.45 + 2 * $pitch + 1.0}]
+set mb_params {type n w 2 l 2 ratio 1:2 cascode 0 labels {IIN IBIAS IOUT g2} ports VSS}
+lassign [laret::size cascode_mirror $mb_params] - mb_height
 set mb_origin [list [expr {[lindex $m2_ring 2] + $well_space}] [expr {[lindex $m2_ring 3] - $mb_height}]]
-set mb_ring [laret::cascode_mirror [list type n w 2 l 2 ratio 1:2 cascode 0 \
-    origin $mb_origin labels {IIN IBIAS IOUT g2} ports VSS] mb]
+set mb_ring [laret::cascode_mirror [dict merge $mb_params [list origin $mb_origin]] mb]
 
 # Draw M1 as two rows of 26 columns that face each other across a VSS and an
 # OUT track, with a dummy at each end of each row, in one well tied to OUT

@@ -155,13 +155,12 @@ proc laret::cascode_mirror_check {params} {
     return $p
 }
 
-proc laret::cascode_mirror_draw {p} {
+# Lay out the columns, the channel tracks and the ring box of a checked mirror
+proc laret::cascode_mirror_frame {p} {
     variable devices
     dict with p {}
     set device [dict get $devices $type]
-    set rail [dict get $device rail]
     set well [expr {[dict get $device well] ? [rule ntap_well] : 0}]
-    set half [expr {[rule track] / 2.0}]
     set pitch [rule track_pitch]
     set count_outputs [llength $outs]
 
@@ -235,6 +234,34 @@ proc laret::cascode_mirror_draw {p} {
     }
     set urx [expr {[lindex $centres end] + $span / 2.0 + $margin}]
     set ury [expr {$top + 1.0}]
+
+    set frame {}
+    foreach name {kinds slots widths lmax span centres last ref llx lly urx ury
+            mirror_low rail_y in_y ref_mid_y mid_ys out_ys top cascode_high} {
+        if {[info exists $name]} {
+            dict set frame $name [set $name]
+        }
+    }
+    return $frame
+}
+
+proc laret::cascode_mirror_extent {p} {
+    variable devices
+    set frame [cascode_mirror_frame $p]
+    set ring [dict get $devices [dict get $p type] ring]
+    set box [lmap key {llx lly urx ury} {dict get $frame $key}]
+    return [guard_ring_extent [guard_ring_check [list type $ring box $box width [dict get $p ring]]]]
+}
+
+proc laret::cascode_mirror_draw {p} {
+    variable devices
+    dict with p {}
+    set frame [cascode_mirror_frame $p]
+    dict with frame {}
+    set device [dict get $devices $type]
+    set rail [dict get $device rail]
+    set half [expr {[rule track] / 2.0}]
+    set count_outputs [llength $outs]
 
     # Place mirror and cascode fingers
     set mirror {}
@@ -404,4 +431,24 @@ proc laret::cascode_mirror {params {tracks_name ""}} {
         set result $tracks
     }
     return [dict get $tracks outer]
+}
+
+# Draw a mirror without its cascode row, with the rail as its only port
+# unless the params name others, and give its outer box with the heights of
+# its input and output tracks
+proc laret::mirror {params} {
+    variable devices
+    if {[catch {dict size $params}]} {
+        fail mirror params "must be a dict of key value pairs"
+    }
+    set rail VSS
+    if {[dict exists $params type] && [dict exists $devices [dict get $params type]]} {
+        set rail [dict get $devices [dict get $params type] rail]
+    }
+    set outer [cascode_mirror [dict merge [list cascode 0 ports $rail] $params] tracks]
+    return [list $outer [track_y [dict get $tracks in]] [track_y [dict get $tracks out]]]
+}
+
+namespace eval laret {
+    namespace export mirror
 }

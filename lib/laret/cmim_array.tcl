@@ -98,7 +98,8 @@ proc laret::cmim_tie {x0 y0 x1 y1 direction} {
     return [list $x $y]
 }
 
-proc laret::cmim_array_draw {p} {
+# Place the columns, the rows and the channels of a checked array
+proc laret::cmim_array_frame {p} {
     dict with p {}
     lassign $origin ox oy
     set plate [rule cmim_plate]
@@ -128,6 +129,23 @@ proc laret::cmim_array_draw {p} {
     }
     set urx [expr {$ox + 2 * $dummies * $width + ($columns + 1) * $channel + $columns * $width}]
     set ury [expr {$oy + 2 * $dummies * $height + ($rows + 1) * $lane + $rows * $height}]
+
+    set frame {}
+    foreach name {ox oy plate width height space m5 tm1 gap edge channel lane xs ys urx ury} {
+        dict set frame $name [set $name]
+    }
+    return $frame
+}
+
+proc laret::cmim_array_extent {p} {
+    set frame [cmim_array_frame $p]
+    return [lmap key {ox oy urx ury} {snap [dict get $frame $key]}]
+}
+
+proc laret::cmim_array_draw {p} {
+    dict with p {}
+    set frame [cmim_array_frame $p]
+    dict with frame {}
 
     # Place the active units
     for {set row 0} {$row < $rows} {incr row} {
@@ -244,7 +262,7 @@ proc laret::cmim_array_draw {p} {
         port_label $name $layer $rect
     }
 
-    return [lmap value [list $ox $oy $urx $ury] {snap $value}]
+    return [cmim_array_extent $p]
 }
 
 proc laret::cmim_array {params} {

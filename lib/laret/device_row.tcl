@@ -106,13 +106,13 @@ proc laret::device_row_plan {p} {
     return [list $below $above $both]
 }
 
-proc laret::device_row_draw {p} {
+# Stack the tracks and place the fingers and risers of a checked row
+proc laret::device_row_frame {p} {
     set device [dict get $::laret::devices [dict get $p type]]
     dict with p {}
     set well [expr {[dict get $device well] ? [rule ntap_well] : 0}]
     set half [expr {[rule track] / 2.0}]
     set pitch [rule track_pitch]
-    set strip_half [rule strip_half]
     lassign [device_row_plan $p] below above both
 
     # Stack the gate tracks under the row and the others over it
@@ -134,13 +134,13 @@ proc laret::device_row_draw {p} {
     }
     set ury [expr {[llength $above] ? [lindex $track_ys end] + $half + 0.6 : $row_low + $wmax + 1.0}]
 
-    # Place the fingers from the left, each in its own diffusion
+    # Step the fingers from the left, each in its own diffusion
     set x [expr {$llx + 0.6}]
-    set placed {}
+    set lefts {}
     foreach entry $devices {
         for {set i 0} {$i < [dict get $entry fingers]} {incr i} {
             set l [dict get $entry l]
-            lappend placed [list $entry [finger $type [dict get $entry w] $l bottom $x $row_low]]
+            lappend lefts $x
             set x [expr {$x + $l + 2 * [rule diff_extension] + 0.5}]
         }
     }
@@ -151,6 +151,39 @@ proc laret::device_row_draw {p} {
         set x [expr {$x + 0.8}]
     }
     set urx [expr {[llength $both] ? $x - 0.5 + 0.6 : $x}]
+
+    set frame {}
+    foreach name {below above both llx lly gate_ys row_low track_ys ury lefts riser_xs urx} {
+        dict set frame $name [set $name]
+    }
+    return $frame
+}
+
+proc laret::device_row_extent {p} {
+    set frame [device_row_frame $p]
+    set ring [dict get $::laret::devices [dict get $p type] ring]
+    set box [lmap key {llx lly urx ury} {dict get $frame $key}]
+    return [guard_ring_extent [guard_ring_check [list type $ring box $box width [dict get $p ring]]]]
+}
+
+proc laret::device_row_draw {p} {
+    set device [dict get $::laret::devices [dict get $p type]]
+    dict with p {}
+    set frame [device_row_frame $p]
+    dict with frame {}
+    set half [expr {[rule track] / 2.0}]
+    set strip_half [rule strip_half]
+
+    # Place the fingers from the left
+    set placed {}
+    set index 0
+    foreach entry $devices {
+        for {set i 0} {$i < [dict get $entry fingers]} {incr i} {
+            set x [lindex $lefts $index]
+            incr index
+            lappend placed [list $entry [finger $type [dict get $entry w] [dict get $entry l] bottom $x $row_low]]
+        }
+    }
 
     # Draw the ring as the rail
     set outer [guard_ring [list type [dict get $device ring] \

@@ -3,7 +3,8 @@
 namespace eval laret {}
 
 proc laret::diff_pair_defaults {} {
-    return {type "" w "" l "" fingers "" ring "" origin {0 0} label ""}
+    return {type "" w "" l "" fingers "" ring "" origin {0 0} label ""
+        labels {} ports all ring_name ""}
 }
 
 proc laret::diff_pair_check {params} {
@@ -42,6 +43,20 @@ proc laret::diff_pair_check {params} {
     if {$label in {GA GB DA DB S}} {
         fail diff_pair label "must differ from the ports GA GB DA DB S"
     }
+
+    # Check the net names of the labels and the ports
+    set drawn [list GA GB DA DB S $label]
+    lassign [check_labels diff_pair $drawn [dict get $p labels] [dict get $p ports] 1] nets ports
+    dict set p nets $nets
+    dict set p ports $ports
+    set named [lsearch -all -inline -not -exact [dict values $nets] ""]
+    set ring_name [dict get $p ring_name]
+    if {$ring_name ne "" && ![is_net_name $ring_name]} {
+        fail diff_pair ring_name "must be a name without spaces"
+    }
+    if {$ring_name in $named} {
+        fail diff_pair ring_name "must differ from the nets of the pair"
+    }
     return $p
 }
 
@@ -55,7 +70,9 @@ proc laret::diff_pair_side {column row} {
     return $side
 }
 
-proc laret::diff_pair_draw {p} {
+# Lay out the columns, the risers, the channel tracks and the ring box of a
+# checked pair
+proc laret::diff_pair_frame {p} {
     variable devices
     dict with p {}
     set device [dict get $devices $type]
@@ -100,6 +117,30 @@ proc laret::diff_pair_draw {p} {
     set tracks [dict merge $middle [dict create \
         GB1 $gate_far_low GA1 $gate_near_low GB2 $gate_near_high GA2 $gate_far_high]]
 
+    set frame {}
+    foreach name {strip span step drain_reach gate_reach llx lly urx ury
+            centres first last dummies row1 row2 tracks} {
+        dict set frame $name [set $name]
+    }
+    return $frame
+}
+
+proc laret::diff_pair_extent {p} {
+    variable devices
+    set frame [diff_pair_frame $p]
+    set ring [dict get $devices [dict get $p type] ring]
+    set box [lmap key {llx lly urx ury} {dict get $frame $key}]
+    return [guard_ring_extent [guard_ring_check [list type $ring box $box width [dict get $p ring]]]]
+}
+
+proc laret::diff_pair_draw {p} {
+    variable devices
+    dict with p {}
+    set frame [diff_pair_frame $p]
+    dict with frame {}
+    set device [dict get $devices $type]
+    set half [expr {[rule track] / 2.0}]
+
     # Place both rows, gate pads outward
     set lower {}
     set upper {}
@@ -111,9 +152,23 @@ proc laret::diff_pair_draw {p} {
     set lower [lrange $lower 1 end-1]
     set upper [lrange $upper 1 end-1]
 
-    # Draw the guard ring
+    # Draw the guard ring, labelled as a port by the ring itself or as plain
+    # text here
+    set ring_net [dict get $nets $label]
+    set ring_port [expr {$label in $ports}]
     set outer [guard_ring [list type [dict get $device ring] \
-        box [list $llx $lly $urx $ury] width $ring label $label]]
+        box [list $llx $lly $urx $ury] width $ring label [expr {$ring_port ? $ring_net : ""}]]]
+    set middle [expr {($llx + $urx) / 2.0}]
+    if {!$ring_port} {
+        net_label $ring_net metal1 [list [expr {$middle - 0.1}] [expr {$lly - $ring}] \
+            [expr {$middle + 0.1}] $lly] 0
+    }
+
+    # Name the ring on its upper side with plain text
+    if {$ring_name ne ""} {
+        net_label $ring_name metal1 [list [expr {$middle - 0.1}] $ury \
+            [expr {$middle + 0.1}] [expr {$ury + $ring}]] 0
+    }
 
     # Tie both dummy columns to the ring
     set reach [expr {$strip + [rule strip_half]}]
@@ -180,23 +235,33 @@ proc laret::diff_pair_draw {p} {
     set source [track metal2 [tcl::mathfunc::min {*}[dict get $taps S]] \
         [tcl::mathfunc::max {*}[dict get $taps S]] [dict get $tracks S]]
 
-    # Draw the risers
+    # Draw the risers and label them
     set risers [dict create \
         DA [list $drain_left DA1 DA2] DB [list $drain_right DB1 DB2] \
         GA [list $gate_left GA1 GA2] GB [list $gate_right GB1 GB2]]
-    dict for {port riser} $risers {
+    set result [dict create outer $outer]
+    dict for {name riser} $risers {
         lassign $riser x from to
         set rect [list [expr {$x - $half}] [expr {[dict get $tracks $from] - $half}] \
             [expr {$x + $half}] [expr {[dict get $tracks $to] + $half}]]
         paint_rect metal2 $rect
-        port_label $port metal2 $rect
+        net_label [dict get $nets $name] metal2 $rect [expr {$name in $ports}]
+        dict set result [string tolower $name] $rect
     }
-    port_label S metal2 $source
-
-    return $outer
+    net_label [dict get $nets S] metal2 $source [expr {"S" in $ports}]
+    dict set result s $source
+    return $result
 }
 
-proc laret::diff_pair {params} {
+# Draw a pair and return its outer box. A variable named as the second
+# argument receives the outer box (outer), the Metal2 rectangles of the
+# drain and gate risers (da, db, ga, gb) and of the source track (s).
+proc laret::diff_pair {params {tracks_name ""}} {
     set p [diff_pair_check $params]
-    return [diff_pair_draw $p]
+    set tracks [diff_pair_draw $p]
+    if {$tracks_name ne ""} {
+        upvar 1 $tracks_name result
+        set result $tracks
+    }
+    return [dict get $tracks outer]
 }

@@ -43,6 +43,21 @@ proc laret::guard_ring_check {params} {
     return $p
 }
 
+# Give the outer box that a checked ring covers, its NWell included
+proc laret::guard_ring_extent {p} {
+    lassign [dict get $p box] llx lly urx ury
+    set width [dict get $p width]
+    set well [expr {[dict get $p type] eq "ptap" ? 0 : [rule ntap_well]}]
+    set outer [list [expr {$llx - $width}] [expr {$lly - $width}] \
+        [expr {$urx + $width}] [expr {$ury + $width}]]
+    if {$well > 0} {
+        lassign $outer ollx olly ourx oury
+        set outer [list [expr {$ollx - $well}] [expr {$olly - $well}] \
+            [expr {$ourx + $well}] [expr {$oury + $well}]]
+    }
+    return [lmap value $outer {snap $value}]
+}
+
 proc laret::guard_ring_draw {p} {
     lassign [dict get $p box] llx lly urx ury
     set width [dict get $p width]
@@ -102,7 +117,7 @@ proc laret::guard_ring_draw {p} {
             [expr {$middle + 0.1}] $lly]
     }
 
-    return [lmap value $outer {snap $value}]
+    return [guard_ring_extent $p]
 }
 
 proc laret::guard_ring {params} {

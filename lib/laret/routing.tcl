@@ -120,3 +120,79 @@ proc laret::bridge {outer_a outer_b inset_a inset_b} {
         paint_rect metal1 [list $low [expr {$ay1 - 0.3}] $high [expr {$by0 + 0.3}]]
     }
 }
+
+# Tell whether x lies on a track or bar, at least margin inside its ends. The
+# margin is half the Metal2 pad that lands there, 0.15 um for a via2 unless
+# given, and 0.21 um for a stack from laret::stack_at.
+proc laret::on_track {x rect {margin ""}} {
+    if {$margin eq ""} {
+        set margin [expr {[rule track] / 2.0}]
+    }
+    lassign $rect low - high -
+    return [expr {$x >= $low + $margin - 1e-6 && $x <= $high - $margin + 1e-6}]
+}
+
+# Stop when a riser misses a track or bar that it must land on
+proc laret::check_on {x rect what {margin ""}} {
+    if {![on_track $x $rect $margin]} {
+        error "laret: the riser at $x misses $what $rect"
+    }
+}
+
+# Give a point on a track near x, at least inset inside its ends, or the
+# middle of a track too short for that
+proc laret::track_point {rect x {inset 1.0}} {
+    lassign $rect x0 - x1 -
+    set low [expr {$x0 + $inset}]
+    set high [expr {$x1 - $inset}]
+    if {$low > $high} {
+        return [expr {($x0 + $x1) / 2.0}]
+    }
+    return [expr {min(max($x, $low), $high)}]
+}
+
+# Join two heights at x with a Metal3 riser and a via2 at each end
+proc laret::riser {x from to} {
+    via2_at $x $from
+    via2_at $x $to
+    wire metal3 [list $x $from $x $to]
+}
+
+# Stack one line for each net a track pitch apart from a lower edge up, and
+# give the channel as a dict of the line heights (lines), the columns taken so
+# far as net and x pairs (drops) and the upper edge of the top line (high)
+proc laret::channel {nets low} {
+    set half [expr {[rule track] / 2.0}]
+    set pitch [rule track_pitch]
+    set lines {}
+    set y [expr {$low + $half}]
+    foreach net $nets {
+        dict set lines $net $y
+        set y [expr {$y + $pitch}]
+    }
+    return [dict create lines $lines drops {} high [expr {$y - $pitch + $half}]]
+}
+
+# Drop a net from a point to its channel line on Metal3, and keep every drop
+# on a column of its own, 0.8 um clear of the others
+proc laret::channel_drop {channel_name net x y} {
+    upvar 1 $channel_name channel
+    foreach {other used} [dict get $channel drops] {
+        if {abs($used - $x) < 0.8} {
+            error "laret: the $net drop at $x is too close to the $other drop at $used"
+        }
+    }
+    dict lappend channel drops $net $x
+    riser $x $y [dict get $channel lines $net]
+}
+
+# Draw every line of a channel on Metal2 from its first to its last column
+proc laret::channel_lines {channel} {
+    dict for {net y} [dict get $channel lines] {
+        set xs [lmap {name x} [dict get $channel drops] {expr {$name eq $net ? $x : [continue]}}]
+        if {![llength $xs]} {
+            error "laret: the channel line of $net has no drop"
+        }
+        track metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+    }
+}

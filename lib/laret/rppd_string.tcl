@@ -60,14 +60,13 @@ proc laret::rppd_unit {w l x y} {
     flatten -doinplace $use
 }
 
-proc laret::rppd_string_draw {p} {
+# Frame the row of units and dummies of a checked string inside its ring
+proc laret::rppd_string_frame {p} {
     dict with p {}
     set margin [rule rppd_margin]
     set pitch [expr {$w + [rule rppd_space]}]
     set length [expr {$l + 2 * [rule rppd_head]}]
     set count [expr {$units + 2}]
-
-    # Frame the row of units and dummies inside the ring
     set llx [expr {[lindex $origin 0] + $ring}]
     set lly [expr {[lindex $origin 1] + $ring}]
     set urx [expr {$llx + 2 * $margin + ($count - 1) * $pitch + $w}]
@@ -78,6 +77,19 @@ proc laret::rppd_string_draw {p} {
     for {set i 0} {$i < $count} {incr i} {
         lappend lefts [expr {$llx + $margin + $i * $pitch}]
     }
+    return [dict create llx $llx lly $lly urx $urx ury $ury bottom $bottom top $top lefts $lefts]
+}
+
+proc laret::rppd_string_extent {p} {
+    set frame [rppd_string_frame $p]
+    set box [lmap key {llx lly urx ury} {dict get $frame $key}]
+    return [guard_ring_extent [guard_ring_check [list type ptap box $box width [dict get $p ring]]]]
+}
+
+proc laret::rppd_string_draw {p} {
+    dict with p {}
+    set frame [rppd_string_frame $p]
+    dict with frame {}
 
     # Place the units, the dummies at both ends
     foreach x $lefts {

@@ -45,6 +45,8 @@ namespace eval laret {
     variable devices [dict create \
         n {cell sg13_hv_nmos lmin 0.45 ring ptap rail VSS well 0} \
         p {cell sg13_hv_pmos lmin 0.40 ring ntap rail VDD well 1}]
+
+    variable primitives {guard_ring cascode_mirror diff_pair rppd_string cmim_array device_row}
 }
 
 proc laret::rule {name} {
@@ -277,3 +279,20 @@ proc laret::check_labels {proc_name drawn labels ports distinct} {
     return [list $nets $ports]
 }
 
+# Give the width and height of the outer box that a primitive would draw
+# from these params, after the primitive's own checks, without drawing
+proc laret::size {{primitive ""} args} {
+    variable primitives
+    if {$primitive eq ""} {
+        fail size primitive "is required"
+    }
+    if {$primitive ni $primitives} {
+        fail size primitive "must be one of $primitives"
+    }
+    if {[llength $args] != 1} {
+        fail size params "must be one dict of parameters after the primitive"
+    }
+    set p [${primitive}_check [lindex $args 0]]
+    lassign [${primitive}_extent $p] llx lly urx ury
+    return [list [snap [expr {$urx - $llx}]] [snap [expr {$ury - $lly}]]]
+}
