@@ -144,14 +144,7 @@ proc laret::cascode_mirror_check {params} {
     lassign [check_labels cascode_mirror $drawn [dict get $p labels] [dict get $p ports] 1] nets ports
     dict set p nets $nets
     dict set p ports $ports
-    set named [lsearch -all -inline -not -exact [dict values $nets] ""]
-    set ring_name [dict get $p ring_name]
-    if {$ring_name ne "" && ![is_net_name $ring_name]} {
-        fail cascode_mirror ring_name "must be a name without spaces"
-    }
-    if {$ring_name in $named} {
-        fail cascode_mirror ring_name "must differ from the nets of the mirror"
-    }
+    check_ring_name cascode_mirror [dict get $p ring_name] $nets mirror
     return $p
 }
 
@@ -246,11 +239,7 @@ proc laret::cascode_mirror_frame {p} {
 }
 
 proc laret::cascode_mirror_extent {p} {
-    variable devices
-    set frame [cascode_mirror_frame $p]
-    set ring [dict get $devices [dict get $p type] ring]
-    set box [lmap key {llx lly urx ury} {dict get $frame $key}]
-    return [guard_ring_extent [guard_ring_check [list type $ring box $box width [dict get $p ring]]]]
+    return [frame_extent $p [cascode_mirror_frame $p]]
 }
 
 proc laret::cascode_mirror_draw {p} {

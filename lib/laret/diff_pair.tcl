@@ -49,14 +49,7 @@ proc laret::diff_pair_check {params} {
     lassign [check_labels diff_pair $drawn [dict get $p labels] [dict get $p ports] 1] nets ports
     dict set p nets $nets
     dict set p ports $ports
-    set named [lsearch -all -inline -not -exact [dict values $nets] ""]
-    set ring_name [dict get $p ring_name]
-    if {$ring_name ne "" && ![is_net_name $ring_name]} {
-        fail diff_pair ring_name "must be a name without spaces"
-    }
-    if {$ring_name in $named} {
-        fail diff_pair ring_name "must differ from the nets of the pair"
-    }
+    check_ring_name diff_pair [dict get $p ring_name] $nets pair
     return $p
 }
 
@@ -126,11 +119,7 @@ proc laret::diff_pair_frame {p} {
 }
 
 proc laret::diff_pair_extent {p} {
-    variable devices
-    set frame [diff_pair_frame $p]
-    set ring [dict get $devices [dict get $p type] ring]
-    set box [lmap key {llx lly urx ury} {dict get $frame $key}]
-    return [guard_ring_extent [guard_ring_check [list type $ring box $box width [dict get $p ring]]]]
+    return [frame_extent $p [diff_pair_frame $p]]
 }
 
 proc laret::diff_pair_draw {p} {

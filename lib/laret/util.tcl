@@ -296,3 +296,21 @@ proc laret::size {{primitive ""} args} {
     lassign [${primitive}_extent $p] llx lly urx ury
     return [list [snap [expr {$urx - $llx}]] [snap [expr {$ury - $lly}]]]
 }
+
+# Check a ring name against the nets that a primitive labels
+proc laret::check_ring_name {proc_name ring_name nets what} {
+    if {$ring_name ne "" && ![is_net_name $ring_name]} {
+        fail $proc_name ring_name "must be a name without spaces"
+    }
+    if {$ring_name ne "" && $ring_name in [dict values $nets]} {
+        fail $proc_name ring_name "must differ from the nets of the $what"
+    }
+}
+
+# Give the outer box of the ring around a primitive's frame
+proc laret::frame_extent {p frame} {
+    variable devices
+    set ring [dict get $devices [dict get $p type] ring]
+    set box [lmap key {llx lly urx ury} {dict get $frame $key}]
+    return [guard_ring_extent [guard_ring_check [list type $ring box $box width [dict get $p ring]]]]
+}
