@@ -351,7 +351,8 @@ Common-mode amplifier
 VCMIN and sets the gate voltage of the CMFB sinks of the main amplifier. The
 common-mode loop must have exactly one integrator, the filter capacitor CF,
 so every node of OTA2 is held at low impedance and its first pole lies far
-above the loop's crossing near 0.5 MHz.
+above the loop's crossing, which the loop bench finds at 2.3 MHz to 4.7 MHz
+(doc/refbuf.rst, Loop stability).
 
 An NMOS pair (M1 on VCMIN, M2 on VCMS) takes a 10 uA tail from MT. The drain
 current of M2 flows into the PMOS diode MP1, and MP2 copies it four times into
@@ -499,8 +500,11 @@ sim``.
      - Current of one sink unit with its drain at 0.6 V
      - none
 
-The pole bound of 20 MHz costs the common-mode loop about 1.4 degrees at its
-0.5 MHz crossing. At 100 mV of pull the main amplifier's sinks carry about
+The pole bound of 20 MHz was set against a common-mode crossing near 0.5 MHz,
+where it costs about 1.4 degrees. The loop bench later found the crossing at
+2.3 MHz to 4.7 MHz, where a pole at 20 MHz would cost 6.6 to 13.2 degrees, and
+the built pole of 40 MHz or more half of that. The margin still measures 82.64
+degrees or more (doc/refbuf.rst, Loop stability). At 100 mV of pull the main amplifier's sinks carry about
 twice their balance current.
 
 Each figure has a stretch row in ``signoff/refbuf.toml`` and a goal with the
