@@ -357,9 +357,10 @@ run and about 4 minutes with ``-j 3``.
 
 The project's own rows in ``signoff/refbuf.toml`` hold each side's error at
 2 pF to 341.8 uV, its overshoot to 5 % at 2 pF and 4 pF and to 20 % with CL
-disconnected, at tt, ss_3v0_cold and ss_3v0_hot. The row
-follower_overshoot_n is missed on the extracted ``refbuf_efn`` and listed in
-``signoff/pending`` (see Chain node wiring).
+disconnected, at tt, ss_3v0_cold and ss_3v0_hot. Every row
+holds on both extracted cells, follower_overshoot_n since the chain mirrors
+of ``refbuf_efn`` were redrawn with their gates on top (see Chain node
+wiring).
 
 Bench tests
 ~~~~~~~~~~~
@@ -917,24 +918,26 @@ VDD rings across the gaps between them.
        drawn with ``laret::finger``. Sources on OUT and drains on d1 run to
        two Metal2 tracks above the row, and the gates are joined below it.
    * - M3:M4
-     - ``laret::cascode_mirror`` with ``cascode 0`` and ``ratio 8:4``,
-       fingers of 2 um by 0.4 um, labels IIN as d1 and IOUT as x5
+     - ``laret::cascode_mirror`` with ``cascode 0``, ``gate top`` and
+       ``ratio 8:4``, fingers of 2 um by 0.4 um, labels IIN as d1 and IOUT
+       as x5
    * - M5:M6
-     - ``cascode 0``, ``ratio 1:1``, 1.5 um by 0.45 um, IIN as x5 and IOUT
-       as x7
+     - ``cascode 0``, ``gate top``, ``ratio 1:1``, 1.5 um by 0.45 um, IIN as
+       x5 and IOUT as x7
    * - M7:M2
-     - ``cascode 0``, ``ratio 1:5``, 1 um by 0.45 um, IIN as x7 and IOUT as
-       OUT, with the ring named M2M7
+     - ``cascode 0``, ``gate top``, ``ratio 1:5``, 1 um by 0.45 um, IIN as
+       x7 and IOUT as OUT, with the ring named M2M7
    * - MB0, MB1
      - Two rows of 0.35 um by 0.7 um fingers from ``laret::finger`` that
        face each other, with their gates on the outer side. The lower row
        holds a dummy, seven fingers of MB1 and a dummy, and the upper row a
        dummy, seven fingers of MB1, MB0 and a dummy. The drains of MB1 meet
-       on a 12 um Metal2 x7 track between the rows, and the sources on a
-       Metal2 VDD track two pitches above it. The two gate bars are joined
-       in Metal3 at the right end. The mirror primitive joins every gate of
-       a row, and MB1 takes its gate from b1 while MB0 is a diode on IBIAS,
-       so the rows are drawn by hand.
+       on a Metal1 x7 bar of 0.2 um between the rows. The sources of each
+       row meet on a Metal2 VDD track over that row, which is tied to the
+       ring at the right end. The two gate bars are joined in Metal3 at the
+       right end. The mirror primitive joins every gate of a row, and MB1
+       takes its gate from b1 while MB0 is a diode on IBIAS, so the rows are
+       drawn by hand.
    * - MR
      - One finger of 0.3 um by 10 um with its gate tied to the VDD ring of MC
    * - MC
@@ -942,29 +945,38 @@ VDD rings across the gaps between them.
        square. Sources and drains are tied to the ring, and LVS merges the
        fingers into the 20 um device of the schematic.
 
-The chain nets d1, x5 and x7 run in Metal3 between the mirror tracks. OUT
-runs in Metal3 under the cell from the M1 sources to the M2 drains, and b1
-and IBIAS run in Metal3 between MR, the bias block and MC. The pins VDD and
-VSS are the ring labels, VG is labelled on Metal2 at the left edge, and OUT
-and IBIAS are labelled on their Metal3. The guard-ring check
-(``make check-guard-rings``) finds all 54 MOS groups in a ring of their own
-and prints the ring of M7:M2 as ``named M2M7,VSS``.
+The three chain mirrors join their gates above their rows (``gate top``, see
+doc/primitives.rst), so that no chain node runs on a Metal2 track beside a
+rail or beside the next node. d1 rises in Metal3 from the M1 drains across
+M3:M4 to its gate bar, and x5 drops from the M4 output track under M3:M4 to
+the M5:M6 gate bar. x7 rises from the M6 output, runs along the M7:M2 gate
+bar to its left end, and leaves the M7 input through the gap above the ring
+of M7:M2 to the first MB1 drain. OUT runs in Metal3 under the cell from the
+M1 sources to the M2 drains, and b1 and IBIAS run in Metal3 between MR, the
+bias block and MC. The pins VDD and VSS are the ring labels, VG is labelled
+on Metal2 at the left edge, and OUT and IBIAS are labelled on their Metal3.
+The guard-ring check (``make check-guard-rings``) finds all 54 MOS groups in
+a ring of their own and prints the ring of M7:M2 as ``named M2M7,VSS``.
 
-``signoff run signoff/refbuf.toml -j 4`` at commit 88c6a5a passes drc, lvs
-(11 devices and 5 ports) and pex on the cell, with an area of 1906.4 um2 and
-89.0 fF of wiring capacitance.
+``signoff run signoff/refbuf.toml --only drc,lvs,pex`` on commit eea4058, with
+the changes to the cell and to ``laret::cascode_mirror`` not yet committed,
+passes drc, lvs and pex on the cell, with an area of 1818.6 um2 and 77.8 fF
+of wiring capacitance (1906.4 um2 and 89.0 fF for the channel mirrors of
+commit 88c6a5a). The cell is 1.09 um lower, so the area goal
+follower_area_ratio_n reads 1.045 against its upper limit of 1.05.
 
 Extracted results
 ~~~~~~~~~~~~~~~~~
 
 The follower bench instantiates both cells. With refbuf_efn drawn and
-refbuf_efp not, sign-off simulates the extracted refbuf_efn beside the
-schematic refbuf_efp, and files every REFN row as held on the schematic
-until refbuf_efp has a layout too. The REFN figures below are therefore the
-extracted cell's, from ``signoff run signoff/refbuf.toml -j 4`` at commit
-ccb5599. They belong to the second floor plan, and the overshoot of the
-kept third floor plan is given under Chain node wiring. The schematic figures are from ``signoff sim signoff/refbuf.toml
-follower --schematic`` at commit 005e707, and match the table under Results.
+refbuf_efp not, sign-off simulated the extracted refbuf_efn beside the
+schematic refbuf_efp, and filed every REFN row as held on the schematic
+until refbuf_efp had a layout too. The extracted figures below are those of
+the kept floor plan (see Chain node wiring), from ``signoff sim
+signoff/refbuf.toml follower --corner NAME`` for each of the three corners,
+on commit eea4058 with the changes not yet committed. The schematic figures
+are from ``signoff sim signoff/refbuf.toml follower --schematic`` at commit
+005e707, and match the table under Results.
 
 .. list-table:: refbuf_efn, schematic and extracted, CL = 2 pF
    :header-rows: 1
@@ -979,39 +991,39 @@ follower --schematic`` at commit 005e707, and match the table under Results.
      - ss_3v0_hot, extracted
    * - err_n_uv
      - 4.1
-     - 6.1
+     - 7.7
      - 4.8
-     - 7.2
-     - 6.4
      - 9.0
+     - 6.4
+     - 10.8
    * - settle_n_ns
      - 3.24
-     - 4.23
+     - 3.42
      - 3.16
-     - 4.09
+     - 3.33
      - 3.60
-     - 4.95
+     - 3.97
    * - os_n_pct
      - 0.68
-     - 6.48
+     - 3.54
      - 0.69
-     - 6.69
+     - 3.70
      - 0.28
-     - 5.30
+     - 2.70
    * - os0_n_pct
      - 2.81
-     - 2.99
+     - 3.13
      - 2.86
-     - 2.98
+     - 3.11
      - 2.59
-     - 2.76
+     - 2.89
    * - rec_n_pct
      - 1.93
-     - 11.31
+     - 7.16
      - 3.32
-     - 14.62
+     - 10.01
      - 0.67
-     - 8.88
+     - 4.99
 
 .. list-table:: refbuf_efn, schematic and extracted, CL = 4 pF
    :header-rows: 1
@@ -1026,18 +1038,18 @@ follower --schematic`` at commit 005e707, and match the table under Results.
      - ss_3v0_hot, extracted
    * - err_n_uv
      - 122.9
-     - 12.6
+     - 53.0
      - 70.9
-     - 14.7
+     - 22.1
      - 908.7
-     - 282.2
+     - 575.6
    * - settle_n_ns
      - 7.02
-     - 6.37
+     - 6.73
      - 6.79
-     - 6.18
+     - 6.52
      - 8.08
-     - 7.48
+     - 7.92
    * - os_n_pct
      - 0.00
      - 0.00
@@ -1046,13 +1058,13 @@ follower --schematic`` at commit 005e707, and match the table under Results.
      - 0.00
      - 0.00
 
-The error at 2 pF stays far inside the 341.8 uV of its row, and the open
-overshoot stays near 3 % against 20 %. The overshoot with CL held on the
-output still misses its 5 % limit at every corner with 2 pF (6.69 % at
-worst, at ss_3v0_cold), and the recovery overshoot and settle_n_ns grow with
-it. With 4 pF the chain is damped by the load, and the faster pull-down of
-the underdamped chain brings the error at ss_3v0_hot down from 909 uV to
-282 uV.
+The overshoot with CL held on the output stays within its 5 % limit at every
+corner and load, at most 3.70 % (ss_3v0_cold, 2 pF). The error at 2 pF
+stays far inside the 341.8 uV of its row, and the open overshoot stays near
+3 % against 20 %. The recovery overshoot and settle_n_ns are still above the
+schematic's, because the chain keeps some of its extra wiring. With 4 pF the
+error at ss_3v0_hot is 576 uV, between the schematic's 909 uV and the 282 uV
+of the second floor plan, whose underdamped chain pulled down faster.
 
 Chain node wiring
 ~~~~~~~~~~~~~~~~~
@@ -1109,7 +1121,11 @@ wiring capacitor taken out the overshoot is 0.03 %, below the schematic's
 
 The floor plan was changed to shorten x7. The wiring of each node is the sum
 of its wiring capacitors in the netlist that ``signoff extract
-signoff/refbuf.toml refbuf_efn`` writes.
+signoff/refbuf.toml refbuf_efn`` writes. The os_n_pct figures of the last
+five rows are from ``signoff sim signoff/refbuf.toml follower --corner NAME``
+for each of the three corners. The last four rows were drawn on commit
+eea4058 with the changes to the cell and to ``laret::cascode_mirror`` not yet
+committed, and only the last is kept in the working tree.
 
 .. list-table:: Floor plans, wiring in fF and os_n_pct at 2 pF
    :header-rows: 1
@@ -1147,46 +1163,126 @@ signoff/refbuf.toml refbuf_efn`` writes.
      - 6.68
      - not run
    * - MB1 split into two rows of seven facing a 12 um x7 track, with the
-       VDD track two pitches above it (commit 88c6a5a, kept)
+       VDD track two pitches above it (commit 88c6a5a)
      - 21.3
      - 8.3
      - 10.5
      - 6.43
      - 6.65
      - 5.26
+   * - M7:M2 with ``gate top``, its gate bar 1 um from the ring (not kept)
+     - 21.3
+     - 8.3
+     - 9.2
+     - 6.00
+     - 6.21
+     - 4.85
+   * - M3:M4 and M5:M6 with ``gate top`` as well, d1 landing on the M3:M4
+       gate bar (not kept)
+     - 14.2
+     - 5.3
+     - 9.2
+     - 4.15
+     - 4.31
+     - 3.25
+   * - As above, with each gate bar on the tops of the gate pads and the M6
+       link landing on the left end of the M7:M2 gate bar (not kept)
+     - 14.0
+     - 5.2
+     - 8.8
+     - 3.94
+     - 4.11
+     - 3.06
+   * - As above, with the MB1 drains on a 0.2 um Metal1 bar between the rows
+       and a VDD track over each row (kept)
+     - 14.0
+     - 5.2
+     - 7.7
+     - 3.54
+     - 3.70
+     - 2.70
 
 The third row was run by hand with the ss_3v0_cold, 2 pF deck of the second
 and its extracted cell in place, and it gained only 0.01 %, because most of
 the coupling from d1 to OUT lies between the interleaved source and drain
-strips of M1. It was therefore not kept.
+strips of M1. It was therefore not kept. In the fourth row MB1 was split
+into two rows of seven that face a shared x7 track, which took the b1 part
+of x7 down but raised its VDD part, so x7 gained only 0.1 fF.
 
-Of the 10.6 fF on x7 in the second floor plan, 4.9 fF were to VSS, 3.3 fF
-to VDD, 1.1 fF to b1 and 0.9 fF to OUT. The VDD and b1 parts lay in the bias
-row, along the 24 um Metal2 track that joined the 14 drains of MB1 above
-their gate bar. The third floor plan therefore splits MB1 into two rows of
-seven that face a shared x7 track of 12 um. The os_n_pct figures of the last
-row are from ``signoff sim signoff/refbuf.toml follower --corner NAME`` for
-each of the three corners at commit 88c6a5a.
+To find where the 10.5 fF of x7 in the fourth row lay, x7 was cut at its
+via2s in a copy of the GDS, each piece was labelled, and the copy was
+extracted with Magic's own commands in a scratch folder. The last row was
+split in the same way.
 
-The split gains only 0.1 fF. The b1 part falls to 0.9 fF, but the VDD part
-rises to 3.8 fF, because the sources of the two rows must now meet on a VDD
-track in the channel and the drain and source strips of MB1 run side by side
-across it. With the VDD track one pitch above x7 the wiring of x7 was 11.0
-fF, and with three pitches 10.8 fF, so two pitches are drawn. The VSS part
-(4.6 fF) did not move with the M6 to M7 link either. With the link and the
-x7 riser lifted to Metal5 the wiring of x7 was still 10.3 fF (extracted, not
-simulated), and that variant failed the minimum area of its Metal3 and
-Metal4 via pads, so it was not kept. Most of the VSS part therefore lies
-inside the mirror primitives, in the gate bar of M7:M2 that joins six
-fingers and in its input track beside the rail track, which the floor plan
-cannot change.
+.. list-table:: x7 wiring by piece (fF)
+   :header-rows: 1
+   :widths: 40 20 40
 
-The third floor plan is kept, because its worst overshoot (6.65 % at
-ss_3v0_cold) is the lowest of the three. Three recorded floor plans leave
-the follower_overshoot_n row unmet at 2 pF, with 6.43 % at tt and 5.26 % at
-ss_3v0_hot. The x7 wiring would have to fall from 10.5 fF to under about 6
-fF, which needs a mirror primitive of M7:M2 with less input wiring to VSS
-rather than another placement.
+   * - Piece
+     - Fourth row
+     - Kept floor plan
+   * - M6 output in M5:M6
+     - 0.64
+     - 0.46
+   * - M7:M2 mirror
+     - 3.63
+     - 2.48
+   * - Metal3 link from M6 and riser to the bias row
+     - 1.75
+     - 1.51
+   * - MB1 drains in the bias row
+     - 4.64
+     - 3.52
+
+Only 2.9 fF of the 4.6 fF to VSS lay inside the M7:M2 mirror, so a mirror
+with no gate wiring at all would still have left x7 near 7 fF. To weigh the
+nodes against each other, the gate-step transient of the ss_3v0_cold, 2 pF
+deck of the fourth row was run alone with ngspice in a scratch folder, with
+some wiring capacitors of its extracted netlist scaled or removed. That deck
+gives the same 6.648 % as the bench.
+
+.. list-table:: Fourth row, ss_3v0_cold, 2 pF
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Wiring changed
+     - os_n_pct
+   * - none
+     - 6.648
+   * - x7 scaled by 0.8, 0.7, 0.6 and 0.5
+     - 5.906, 5.523, 5.127, 4.718
+   * - x7 to VSS removed (4.56 fF)
+     - 5.049
+   * - x7 to OUT removed (0.94 fF)
+     - 6.298
+   * - d1 to x5 removed (2.92 fF)
+     - 4.955
+   * - x5 to VDD removed (2.57 fF)
+     - 6.022
+   * - x5 scaled by 0.5 (4.2 fF)
+     - 5.061
+   * - d1 scaled by 0.5 (10.7 fF)
+     - 5.133
+
+Each femtofarad taken off x5 is worth about as much as one taken off x7, and
+the 2.9 fF between d1 and x5 more than either, because it bridges the gate
+and the drain of M4. That capacitance lay between the input track (d1) and
+the output track (x5) of M3:M4, which ran side by side over most of its 12
+columns. ``gate top`` therefore pays more on M3:M4 than on M7:M2. On M7:M2
+it takes x7 from 3.63 fF to 2.48 fF, and the rest is the six gates
+themselves. Each gate pad with its poly outside the channel carries about
+0.2 fF to VSS, found on the mirror alone with the gate bar left out.
+
+In the kept floor plan the MB1 drains of both rows meet on a Metal1 bar in
+the channel, and the VDD track of each row runs over its fingers. The bar is
+0.2 um wide, and its centre line lies 0.55 um from each row. With the rows
+further apart its coupling to the gate ends of MB1 on b1 fell, but the drain
+strips grew, and x7 changed by less than 0.1 fF. The x7 wiring of 7.7 fF
+stays above the 6 fF that the scaling of the first layout asked for, because
+the 14 MB1 drains, the six M7:M2 gates and the link across two rings take
+most of it. Less wiring on x7 would need MB1 drawn with shared drains, which
+``laret::finger`` does not draw. The row follower_overshoot_n holds without that at every corner and
+load, because d1 and x5 lost 7.3 fF and 3.1 fF with it.
 
 Recovery
 --------
@@ -1479,11 +1575,13 @@ capacitance either.
 Both followers extracted
 ------------------------
 
-With both layouts drawn, ``signoff run signoff/refbuf.toml -j 4`` (at commit
-5c0acfb, with the third floor plan of refbuf_efn) runs the follower bench on both extracted
-netlists at tt, ss_3v0_cold and ss_3v0_hot. The worst figure of each row is
-listed below. The REFP figures equal those of the run above, in which refbuf_efn was the
-schematic, because the two followers share no node in the bench.
+With both layouts drawn, ``signoff sim signoff/refbuf.toml follower`` (on
+commit eea4058, with the redrawn chain mirrors of refbuf_efn not yet
+committed) runs the follower bench on both extracted netlists at tt,
+ss_3v0_cold and ss_3v0_hot. The worst figure of each row is
+listed below. The REFP figures are within 0.2 % of those of the run above, in
+which refbuf_efn was the schematic, because the two followers share no node
+in the bench.
 
 .. list-table::
    :header-rows: 1
@@ -1494,27 +1592,27 @@ schematic, because the two followers share no node in the bench.
      - Limit
      - Result
    * - follower_error_n (2 pF)
-     - 7.97 uV
+     - 10.78 uV
      - 341.8 uV
      - met
    * - follower_error_p (2 pF)
-     - 5.76 uV
+     - 5.77 uV
      - 341.8 uV
      - met
    * - follower_overshoot_n (2 pF and 4 pF)
-     - 6.65 % (ss_3v0_cold, 2 pF)
+     - 3.70 % (ss_3v0_cold, 2 pF)
      - 5 %
-     - missed, listed in signoff/pending
+     - met
    * - follower_overshoot_p (2 pF and 4 pF)
      - 2.80 %
      - 5 %
      - met
    * - follower_overshoot_open_n
-     - 3.02 %
+     - 3.13 %
      - 20 %
      - met
    * - follower_overshoot_open_p
-     - 5.80 %
+     - 5.79 %
      - 20 %
      - met
 

@@ -81,7 +81,8 @@ mirror has its own guard ring (ptap for type n, ntap for type p), which
 carries the rail. The procedure returns the outer box of the ring. A mirror
 can also be drawn without its cascode row, with several reference fingers
 and with output fingers of another width, as described under `Ratios and
-mirrors without cascode`_.
+mirrors without cascode`_, and with its gate bar above the row, as described
+under `Gate bar above the row`_.
 
 .. figure:: images/laret_mirror_n.png
    :width: 60 %
@@ -188,6 +189,10 @@ The ports are labelled on metal (IIN and IOUT on Metal2, VCASC on Metal1).
    * - ring_name
      - none
      - Plain text on the Metal1 of the ring that names the ring
+   * - gate
+     - bottom
+     - Side of the row on which the mirror gates are joined, ``bottom`` or
+       ``top``. ``top`` needs ``cascode 0``.
 
 Note that the finger width has a higher minimum than the PDK's 0.15 um because
 the routing relies on the straight contacts of the generator and not on its
@@ -304,13 +309,14 @@ which each rectangle is given as llx lly urx ury in um:
      - List of the Metal2 rectangles of every output track, in the order of
        the ratio
    * - rail_y
-     - Height of the rail track
+     - Height of the rail track, empty with ``gate top``
    * - bar_y
      - Height of the via1 on the mirror gate bar
    * - bar
      - Metal1 rectangle of the mirror gate bar
    * - riser
-     - Metal2 rectangle of the riser from the gate bar up to the IIN track
+     - Metal2 rectangle of the riser from the gate bar up to the IIN track,
+       empty with ``gate top``
    * - vcasc
      - Metal1 rectangle of the cascode gate bar, empty without the cascode
        row
@@ -391,6 +397,74 @@ Its schematic lists each output's pair of devices and the four dummies.
 
    The test cell laret_mirror_multi, with the reference tail, three output
    tails and three output tracks in the channel between the rows.
+
+Gate bar above the row
+~~~~~~~~~~~~~~~~~~~~~~
+
+With ``gate top`` a mirror without cascode is drawn so that its gate net
+carries less wiring. Use it where that net is a node of a fast loop, as in
+the chain of an enhanced source follower. The columns, the dummies and the
+ring are those of the drawing above, but the fingers have their gate pads on
+the upper side, and the gates are joined by a Metal1 bar above the row. Each
+reference drain runs up into the bar, each source runs straight down into
+the ring, and each output drain runs down to its output track under the row.
+There is no rail track, so the gate net runs beside neither the rail nor an
+output on Metal2. The bar lies on the upper part of the gate pads, 0.33 um
+from the ends of the other strips, and 1 um from the ring. The output tracks
+lie one pitch apart under the row, the first 0.45 um below it, and the row
+keeps at least 1 um from the lower side of the ring.
+
+IIN is labelled on a short Metal2 landing on the bar, beside the reference
+nearest the middle, and ``in`` gives that landing. ``bar`` and ``bar_y`` give
+the bar and the height of the landing's via1, and ``rail_y`` and ``riser``
+are empty. You can also land a via stack from ``laret::stack_at`` anywhere on
+the bar at least 0.21 um inside its ends, for example:
+
+.. code-block:: tcl
+
+   laret::cascode_mirror {type p w 2 l 0.4 ratio 8:4 cascode 0 gate top
+       labels {IIN d1 IOUT x5} ports VDD} m34
+   laret::check_on $x [dict get $m34 bar] "the M3:M4 gate bar" 0.21
+   laret::stack_at $x [dict get $m34 bar_y]
+
+The cascode row would lie where the bar goes, so a call with ``gate top`` and
+the cascode row stops with ``laret::cascode_mirror: parameter gate must be
+bottom with the cascode row``. ``laret::size`` gives the outer box of this
+drawing as of any other. For the M7:M2 mirror of refbuf_efn, ``{type n w 1 l
+0.45 ratio 1:5 cascode 0 gate top}``, it gives 15.300 5.120, against 15.300
+6.210 with ``gate bottom``, because one output track under the row takes the
+place of the three tracks of the channel. The extracted wiring of the three
+chain mirrors of refbuf_efn in both drawings is given in doc/followers.rst
+under Chain node wiring.
+
+The following mirrors passed the kit's DRC in ``signoff run --only drc``,
+each drawn alone into a scratch cell with the library of the working tree on
+commit eea4058. The first three also pass LVS as parts of refbuf_efn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Mirror, all with cascode 0 and gate top
+     - Use
+   * - type n, w 1 um, l 0.45 um, ratio 1:5
+     - M7 to M2 of refbuf_efn
+   * - type n, w 1.5 um, l 0.45 um, ratio 1:1
+     - M5 to M6 of refbuf_efn
+   * - type p, w 2 um, l 0.4 um, ratio 8:4
+     - M3 to M4 of refbuf_efn
+   * - type n, w 1 um, l 0.45 um, ratio 2:3
+     - references at both ends of the row
+   * - type n, w 2 um, l 1 um, ratio 3:1:2, wout 1 um
+     - two output tracks, narrower outputs
+   * - type n, w 10 um, l 2 um, ratio 2:2:1, wout 5 um
+     - long fingers with two outputs
+   * - type p, w 6 um, l 0.45 um, ratio 1:3
+     - sizes of M7 to M2 of refbuf_efp
+   * - type p, w 0.35 um, l 0.7 um, ratio 1:14
+     - sizes of MB0 and MB1 of refbuf_efn
+   * - type n, w 0.3 um, l 0.45 um, ratio 1
+     - smallest mirror
 
 Differential pair
 -----------------

@@ -51,15 +51,16 @@ laret::track metal2 [lindex $sources 0] [lindex $sources end] $out_y
 laret::track metal2 [lindex $drains 0] [lindex $drains end] $d1_y
 set m1_label [list [lindex $drains 0] [expr {$d1_y - $half}] [lindex $drains 1] [expr {$d1_y + $half}]]
 
-# Draw M5:M6, 1:1
+# Draw M5:M6, 1:1. The chain mirrors join their gates above the rows, so that
+# no chain node runs on a Metal2 track beside a rail or beside the next node.
 set m56_origin [list [expr {[lindex $m1_ring 2] + $space}] 0]
 set m56_ring [laret::cascode_mirror [list type n w 1.5 l 0.45 ratio 1:1 cascode 0 \
-    origin $m56_origin labels {IIN x5 IOUT x7} ports VSS] m56]
+    gate top origin $m56_origin labels {IIN x5 IOUT x7} ports VSS] m56]
 
 # Draw M7:M2, 1:5, with a named ring
 set m72_origin [list [expr {[lindex $m56_ring 2] + $space}] 0]
 set m72_ring [laret::cascode_mirror [list type n w 1 l 0.45 ratio 1:5 cascode 0 \
-    origin $m72_origin labels {IIN x7 IOUT OUT} ports VSS ring_name M2M7] m72]
+    gate top origin $m72_origin labels {IIN x7 IOUT OUT} ports VSS ring_name M2M7] m72]
 
 # Draw MR, one 10 um NMOS with its gate on top
 set lr 10
@@ -86,17 +87,16 @@ laret::via1_at $mr_gate_x $mr_gate_y
 set bottom_high [tcl::mathfunc::max [lindex $m1_ring 3] [lindex $m56_ring 3] [lindex $m72_ring 3]]
 set m34_origin [list 0 [expr {$bottom_high + $space}]]
 set m34_ring [laret::cascode_mirror [list type p w 2 l 0.4 ratio 8:4 cascode 0 \
-    origin $m34_origin labels {IIN d1 IOUT x5} ports VDD] m34]
+    gate top origin $m34_origin labels {IIN d1 IOUT x5} ports VDD] m34]
 
-# Draw MB1 as two rows of seven fingers that face a shared x7 track, with MB0 in the upper row
+# Draw MB1 as two rows of seven fingers that face a shared x7 bar, with MB0 in the upper row
 set lb 0.7
 set wb 0.35
 set llx [expr {[lindex $m34_ring 2] + $space + $ntap}]
 set lly [expr {[tcl::mathfunc::max [lindex $m72_ring 3] [lindex $mr_ring 3]] + $space + $ntap}]
 set row_low [expr {$lly + 1.0}]
-set x7_y [expr {$row_low + $wb + 0.45}]
-set vdd_y [expr {$x7_y + 2 * $pitch}]
-set upper_low [expr {$vdd_y + 0.45}]
+set x7_y [expr {$row_low + $wb + 0.55}]
+set upper_low [expr {$x7_y + 0.55}]
 set lower [laret::finger_row p $wb $lb bottom $llx $row_low 9]
 set upper [laret::finger_row p $wb $lb top $llx $upper_low 10]
 set upper_bar_y [expr {$upper_low + $wb + 0.32}]
@@ -108,38 +108,41 @@ set urx_bias $urx
 set mb1 [concat [lrange $lower 1 7] [lrange $upper 1 7]]
 set mb0 [lindex $upper 8]
 
-# Tie the dummies to the ring, the one that ends the lower row below x7
+# Tie the dummies to the ring, the one that ends the lower row below MB0
 laret::tie_dummies $upper $lb $llx $urx [expr {$row_low - 0.5}] [expr {$ibias_y + 0.5}]
 set reach [expr {$lb / 2.0 + [laret::rule strip_offset] + [laret::rule strip_half]}]
-laret::paint_rect metal1 [list [expr {[dict get [lindex $lower end] centre] - $reach}] \
-    [expr {$row_low - 0.5}] $urx [expr {$x7_y + 0.3}]]
+set lower_tie [dict get [lindex $lower end] centre]
+laret::paint_rect metal1 [list [expr {$lower_tie - $reach}] [expr {$row_low - 0.5}] \
+    $urx [expr {$row_low + $wb + 0.1}]]
 
-# Join the MB sources on a VDD track between the rows
+# Join the MB sources on a VDD track over each row, tied to the ring at the right
+# end. The source strips reach 0.1 um past their 0.35 um fingers towards x7, so
+# that each via has the Metal1 area it needs and each track keeps the Metal2
+# space to the b1 vias.
+set lower_vdd_y [expr {$row_low + $wb - 0.05}]
+set upper_vdd_y [expr {$upper_low + 0.05}]
 foreach finger [lrange $lower 1 7] {
-    laret::strip_to $finger right [expr {$vdd_y + $half}]
+    laret::strip_to $finger right [expr {$lower_vdd_y + $half}]
+    laret::via1_at [dict get $finger right] $lower_vdd_y
 }
+laret::via1_at $lower_tie $lower_vdd_y
+laret::track metal2 [dict get [lindex $lower 1] right] $lower_tie $lower_vdd_y
 foreach finger [concat [lrange $upper 1 7] [list $mb0]] {
-    laret::strip_to $finger right [expr {$vdd_y - $half}]
+    laret::strip_to $finger right [expr {$upper_vdd_y - $half}]
+    laret::via1_at [dict get $finger right] $upper_vdd_y
 }
-set sources {}
-foreach finger [concat [lrange $upper 1 7] [list $mb0]] {
-    laret::via1_at [dict get $finger right] $vdd_y
-    lappend sources [dict get $finger right]
-}
-set tie_x [dict get [lindex $upper 0] centre]
-laret::via1_at $tie_x $vdd_y
-laret::track metal2 $tie_x [lindex $sources end] $vdd_y
+set upper_tie [dict get [lindex $upper end] centre]
+laret::via1_at $upper_tie $upper_vdd_y
+laret::track metal2 [dict get [lindex $upper 1] right] $upper_tie $upper_vdd_y
 
-# Join the MB1 drains on x7
-set drains {}
+# Join the MB1 drains on a narrow Metal1 x7 bar between the rows, which keeps it
+# away from the ends of the MB1 gates on b1
 foreach finger $mb1 {
     laret::strip_to $finger left $x7_y
 }
-foreach finger [lrange $upper 1 7] {
-    laret::via1_at [dict get $finger left] $x7_y
-    lappend drains [dict get $finger left]
-}
-laret::track metal2 [lindex $drains 0] [lindex $drains end] $x7_y
+set x7_left [dict get [lindex $lower 1] left]
+laret::paint_rect metal1 [list [expr {$x7_left - [laret::rule strip_half]}] [expr {$x7_y - 0.1}] \
+    [expr {[dict get [lindex $lower 7] left] + [laret::rule strip_half]}] [expr {$x7_y + 0.1}]]
 
 # Draw the gate bars of both rows on b1
 set mb_bar_y [laret::gate_bar $lower $lb $row_low]
@@ -178,34 +181,44 @@ laret::bridge $m72_ring $mr_ring 0 0
 laret::bridge $m34_ring $mb_ring [laret::rule ntap_well] [laret::rule ntap_well]
 laret::bridge $mb_ring $mc_ring [laret::rule ntap_well] [laret::rule ntap_well]
 
-# Route d1 from the M1 drains up to the M3 input
+# Route d1 from the M1 drains up across M3:M4 to its gate bar
 set x [dict get [lindex $active 2] right]
 laret::stack_at $x $d1_y
-set target [dict get $m34 in]
-laret::check_on $x $target "the M3 input track"
-set y [laret::track_y $target]
+set y [dict get $m34 bar_y]
+laret::check_on $x [dict get $m34 bar] "the M3:M4 gate bar" 0.21
 laret::wire metal3 [list $x $d1_y $x $y]
-laret::via2_at $x $y
+laret::stack_at $x $y
 
 # Route x5 from the M4 output down to the M5 input
-set x [expr {[lindex [dict get $m56 in] 0] + $half}]
+set x [expr {([lindex [dict get $m56 in] 0] + [lindex [dict get $m56 in] 2]) / 2.0}]
 set y [laret::track_y [dict get $m56 in]]
 set target [dict get $m34 out]
 laret::check_on $x $target "the M4 output track"
 laret::riser $x $y [laret::track_y $target]
 
-# Route x7 from the M6 output to the M7 input and the MB1 drains. The M6 output
-# has one drain, which lies at the middle of its short track.
+# Route x7 from the M6 output to the left end of the M7:M2 gate bar. The M6
+# output has one drain, at the middle of its short track. The link rises over
+# that drain and runs along the bar, so that it crosses no other net of the two
+# mirrors. It runs 0.1 um below the bar's middle, where it clears the via of
+# the x5 riser beside M6 by the Metal3 space.
 lassign [dict get $m56 out] m6_x0 - m6_x1 -
 set m6_x [expr {($m6_x0 + $m6_x1) / 2.0}]
 set m6_y [laret::track_y [dict get $m56 out]]
-set x7_x [expr {[lindex [dict get $m72 in] 0] + $half}]
-set m7_y [laret::track_y [dict get $m72 in]]
+set bar_x [expr {[lindex [dict get $m72 bar] 0] + 0.21}]
+set link_y [expr {[dict get $m72 bar_y] - 0.1}]
 laret::via2_at $m6_x $m6_y
+laret::wire metal3 [list $m6_x $m6_y $m6_x $link_y $bar_x $link_y]
+laret::stack_at $bar_x [dict get $m72 bar_y]
+
+# Route x7 from the M7 input through the ring gap and up the first MB1 drain to
+# the x7 bar
+lassign [dict get $m72 in] m7_x0 - m7_x1 -
+set x7_x [expr {($m7_x0 + $m7_x1) / 2.0}]
+set m7_y [laret::track_y [dict get $m72 in]]
+set jog_y [expr {[tcl::mathfunc::max [lindex $m72_ring 3] [lindex $mr_ring 3]] + $space / 2.0}]
 laret::via2_at $x7_x $m7_y
-laret::via2_at [dict get [lindex $mb1 0] left] $x7_y
-laret::wire metal3 [list $m6_x $m6_y $x7_x $m6_y]
-laret::wire metal3 [list $x7_x $m7_y $x7_x $x7_y [dict get [lindex $mb1 0] left] $x7_y]
+laret::wire metal3 [list $x7_x $m7_y $x7_x $jog_y $x7_left $jog_y $x7_left $x7_y]
+laret::stack_at $x7_left $x7_y
 
 # Route OUT under the cell from the M1 sources to the M2 drains
 set x [dict get [lindex $active 1] left]

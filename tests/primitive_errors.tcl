@@ -52,6 +52,12 @@ foreach {procedure params} {
     cascode_mirror {type p w 1 l 2 lc 1 ratio 15:15:7:7:7:7}
     cascode_mirror {type n w 2 l 2 lc 1 ratio 2:2:2:2 labels {IOUT1 a IOUT2 b IOUT3 c} ports VSS}
     cascode_mirror {type n w 2 l 1 ratio 3:1:2 cascode 0 labels {IOUT1 a IOUT2 b}}
+    cascode_mirror {type n w 1 l 0.45 ratio 1:5 cascode 0 gate top labels {IIN x7 IOUT OUT} ports VSS ring_name M2M7}
+    cascode_mirror {type n w 1.5 l 0.45 ratio 1:1 cascode 0 gate top origin {3 -2}}
+    cascode_mirror {type p w 2 l 0.4 ratio 8:4 cascode 0 gate top ring 1.2}
+    cascode_mirror {type n w 1 l 0.45 ratio 2:3 cascode 0 gate bottom}
+    cascode_mirror {type n w 1 l 0.45 ratio 2:3 cascode 0 gate top}
+    cascode_mirror {type n w 2 l 1 ratio 3:1:2 cascode 0 gate top wout 1 labels {IOUT1 a IOUT2 b}}
     rppd_string {w 0.5 l 0.5 units 1}
     rppd_string {w 0.5 l 0.5 units 2 taps 1 ring 0.78}
     rppd_string {w 0.5 l 16 units 8 taps {1 2 3 4 5 6 7} origin {-3 2.5}}
@@ -118,6 +124,31 @@ foreach {key layer reaches} [list \
     select clear
     puts [list PART $key $layer [expr {$layer in $layers}] $reaches]
 }
+
+# Find the labels on the tracks of a mirror with its gate bar on top
+load top_tracks_case
+set outer [laret::cascode_mirror {type n w 1 l 0.45 ratio 2:3 cascode 0 gate top origin {1 2}
+    labels {IIN x7 IOUT OUT}} top]
+foreach {key net} {in x7 out OUT} {
+    laret::set_box {*}[dict get $top $key]
+    select area
+    lassign [what -list] layers labels
+    select clear
+    puts [list TRACKS top_$key $net [lmap label $labels {lindex $label 0}] [expr {"metal2" in $layers}] \
+        [expr {[dict get $top outer] eq $outer}]]
+}
+
+# Check that the top gate bar holds bar_y above the row and that the output track lies below it
+lassign [dict get $top bar] - bar_low - bar_high
+lassign [dict get $top out] - out_low - out_high
+set bar_y [dict get $top bar_y]
+laret::set_box {*}[dict get $top bar]
+select area
+lassign [what -list] layers
+select clear
+puts [list PART top_bar metal1 [expr {"metal1" in $layers}] \
+    [expr {$bar_low < $bar_y && $bar_y < $bar_high && $out_high < $bar_low
+        && [dict get $top riser] eq "" && [dict get $top rail_y] eq ""}]]
 
 # Find the labels on each output track of a mirror with three outputs
 load outputs_case

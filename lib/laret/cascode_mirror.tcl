@@ -4,7 +4,7 @@ namespace eval laret {}
 
 proc laret::cascode_mirror_defaults {} {
     return {type "" w "" l "" ratio "" lc "" ring "" origin {0 0} cascode 1
-        wout "" labels {} ports all ring_name ""}
+        wout "" labels {} ports all ring_name "" gate bottom}
 }
 
 # Read a ratio N (1:N), A:B or A:B:C... as the reference finger count and
@@ -115,6 +115,12 @@ proc laret::cascode_mirror_check {params} {
     if {[dict get $p lc] ne ""} {
         check_size cascode_mirror lc [dict get $p lc] $lmin
     }
+    if {[dict get $p gate] ni {bottom top}} {
+        fail cascode_mirror gate "must be bottom or top"
+    }
+    if {[dict get $p gate] eq "top" && [dict get $p cascode]} {
+        fail cascode_mirror gate "must be bottom with the cascode row"
+    }
     lassign [mirror_ratio [dict get $p ratio]] refs outs
     dict set p refs $refs
     dict set p outs $outs
@@ -194,6 +200,29 @@ proc laret::cascode_mirror_frame {p} {
         }
     }
 
+    # Stack the output tracks under the row and the gate bar over it. The
+    # row keeps at least 1 um from the ring below, as in the channel form.
+    if {$gate eq "top"} {
+        set mirror_low [expr {$lly + max(1.0, 0.9 + ($count_outputs - 1) * $pitch)}]
+        set out_ys {}
+        for {set j 0} {$j < $count_outputs} {incr j} {
+            lappend out_ys [expr {$mirror_low - 0.45 - $j * $pitch}]
+        }
+        set mirror_high [expr {$mirror_low + $wmax}]
+        set bar_low [expr {$mirror_high + [rule gate_pad_offset] + [rule gate_pad_height] - 0.04}]
+        set in_y [expr {$bar_low + [rule track] / 2.0}]
+        set top [expr {$bar_low + [rule track]}]
+        set rail_y ""
+        set urx [expr {[lindex $centres end] + $span / 2.0 + $margin}]
+        set ury [expr {$top + 1.0}]
+        set frame {}
+        foreach name {kinds slots widths lmax span centres last ref llx lly urx ury
+                mirror_low mirror_high bar_low rail_y in_y out_ys top} {
+            dict set frame $name [set $name]
+        }
+        return $frame
+    }
+
     # Stack the rows and channel tracks. Several references share a track
     # for their cascode sources, and each output has its own tail and output
     # tracks.
@@ -244,6 +273,9 @@ proc laret::cascode_mirror_extent {p} {
 
 proc laret::cascode_mirror_draw {p} {
     variable devices
+    if {[dict get $p gate] eq "top"} {
+        return [cascode_mirror_draw_top $p]
+    }
     dict with p {}
     set frame [cascode_mirror_frame $p]
     dict with frame {}
@@ -406,12 +438,105 @@ proc laret::cascode_mirror_draw {p} {
     return $tracks
 }
 
+# Draw a mirror without cascode whose gate bar lies above the row. The
+# sources run straight down into the ring and the output tracks lie under
+# the row, so the gate net carries no Metal2 track beside the rail.
+proc laret::cascode_mirror_draw_top {p} {
+    variable devices
+    dict with p {}
+    set frame [cascode_mirror_frame $p]
+    dict with frame {}
+    set device [dict get $devices $type]
+    set rail [dict get $device rail]
+    set half [expr {[rule track] / 2.0}]
+    set count_outputs [llength $outs]
+
+    # Place the fingers level at their gate side
+    set mirror {}
+    foreach centre $centres width $widths {
+        lappend mirror [finger $type $width $l top \
+            [expr {$centre - $l / 2.0 - [rule diff_extension]}] [expr {$mirror_high - $width}]]
+    }
+
+    # Draw the guard ring as the rail
+    set outer [guard_ring [list type [dict get $device ring] \
+        box [list $llx $lly $urx $ury] width $ring label ""]]
+    set middle [expr {($llx + $urx) / 2.0}]
+    net_label [dict get $nets $rail] metal1 [list [expr {$middle - 0.1}] \
+        [expr {$lly - $ring}] [expr {$middle + 0.1}] $lly] [expr {$rail in $ports}]
+    if {$ring_name ne ""} {
+        net_label $ring_name metal1 [list [expr {$middle - 0.1}] $ury \
+            [expr {$middle + 0.1}] [expr {$ury + $ring}]] 0
+    }
+
+    # Tie each dummy column to the ring
+    set reach [expr {$lmax / 2.0 + [rule strip_offset] + [rule strip_half]}]
+    set block_low [expr {$mirror_low - 0.5}]
+    paint_rect metal1 [list $llx $block_low [expr {[lindex $centres 0] + $reach}] $top]
+    paint_rect metal1 [list [expr {[lindex $centres end] - $reach}] $block_low $urx $top]
+
+    # Join the gates on a bar that overlaps the tops of their pads, so that it
+    # keeps 0.33 um rather than 0.21 um from the ends of the source and output
+    # strips. The bar also reaches over a reference drain at the left end.
+    set bar_left [expr {[lindex $centres 1] - $l / 2.0 + 0.02}]
+    if {[lindex $kinds 1] eq "ref"} {
+        set bar_left [expr {[dict get [lindex $mirror 1] left] - [rule strip_half]}]
+    }
+    set gate_bar [list $bar_left $bar_low [expr {[lindex $centres end-1] + $l / 2.0 - 0.02}] $top]
+    paint_rect metal1 $gate_bar
+
+    # Take sources into the ring, reference drains up into the gate bar and
+    # output drains down to their tracks
+    set outputs [lrepeat $count_outputs {}]
+    for {set i 1} {$i < $last} {incr i} {
+        set finger [lindex $mirror $i]
+        strip_to $finger right $lly
+        if {[lindex $kinds $i] eq "ref"} {
+            # Fill between the drain and the gate pad, where a Metal1 notch
+            # would otherwise stay under the bar
+            strip_to $finger left $bar_low
+            paint_rect metal1 [list [expr {[dict get $finger left] - [rule strip_half]}] \
+                [expr {$mirror_high + [rule gate_pad_offset]}] \
+                [expr {[dict get $finger centre] + $l / 2.0 - 0.02}] $bar_low]
+            continue
+        }
+        set slot [lindex $slots $i]
+        set y [lindex $out_ys $slot]
+        strip_to $finger left [expr {$y - $half}]
+        via1_at [dict get $finger left] $y
+        lset outputs $slot [concat [lindex $outputs $slot] [dict get $finger left]]
+    }
+
+    # Land the input on the gate bar beside the reference nearest the middle
+    set landing [expr {[dict get [lindex $mirror $ref] right] + 0.55}]
+    via1_at $landing $in_y
+    set input [track metal2 $landing $landing $in_y]
+
+    # Draw the output tracks
+    set output_rects {}
+    for {set j 0} {$j < $count_outputs} {incr j} {
+        set xs [lindex $outputs $j]
+        lappend output_rects [track metal2 [tcl::mathfunc::min {*}$xs] \
+            [tcl::mathfunc::max {*}$xs] [lindex $out_ys $j]]
+    }
+
+    # Label the nets
+    net_label [dict get $nets IIN] metal2 $input [expr {"IIN" in $ports}]
+    foreach name $output_names rect $output_rects {
+        net_label [dict get $nets $name] metal2 $rect [expr {$name in $ports}]
+    }
+
+    return [dict create outer $outer in $input out [lindex $output_rects 0] \
+        outs $output_rects rail_y "" bar_y $in_y bar $gate_bar riser "" vcasc ""]
+}
+
 # Draw a mirror and return its outer box. A variable named as the second
 # argument receives the outer box, the Metal2 rectangles of the input and
 # output tracks (in, out, and outs with one for each output), the heights of
 # the rail track and the gate bar (rail_y, bar_y), the Metal1 rectangles of the
 # mirror gate bar (bar) and of the cascode gate bar (vcasc, empty without the
-# cascode row) and the Metal2 rectangle of the input riser (riser).
+# cascode row) and the Metal2 rectangle of the input riser (riser). With gate
+# top, in is the short landing on the gate bar, and rail_y and riser are empty.
 proc laret::cascode_mirror {params {tracks_name ""}} {
     set p [cascode_mirror_check $params]
     set tracks [cascode_mirror_draw $p]

@@ -2,7 +2,7 @@
 
 Laret is a Tcl library of Magic layout primitives for the 3.3 V devices of the IHP SG13G2 process (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim). Each primitive is a parameterised Tcl procedure with its own xschem symbol and a test cell that is checked for DRC and LVS, extracted and simulated again. The library is proved by one block, the differential reference buffer of a 12-bit 60 MS/s pipelined ADC, after the paper "A reference buffer used in high-speed high-precision pipelined ADC".
 
-The library has six primitives: `laret::guard_ring`, `laret::cascode_mirror` (with one output or several), the common-centroid differential pair `laret::diff_pair`, the resistor string `laret::rppd_string`, the common-centroid cap_cmim array `laret::cmim_array` and `laret::device_row`, a row of individually wired devices in one ring. Of the reference buffer, the two enhanced output followers (`refbuf_efn` and `refbuf_efp`) are sized on the schematic and proved alone by the follower testbench. Both layouts are drawn and pass DRC, LVS and extraction, and the step overshoot of `refbuf_efn` misses its limit on the extracted netlist (see `doc/followers.rst`). The simple followers `refbuf_sfn` and `refbuf_sfp`, of the same current and area, are drawn too, and the compare testbench shows on the extracted netlists that the enhanced followers settle faster at every corner. The main amplifier `refbuf_ota1` and the common-mode amplifier `refbuf_ota2` are drawn and meet their own goals on the extracted netlists at every corner, and a test deck shows the sign of both loops with the followers. The bias generator `refbuf_bias` is drawn as well, and its bench shows on the extracted netlist that every output stays within 0.92 to 1.21 times its tt current and that the generator starts at every corner. The replica followers `refbuf_rfn` and `refbuf_rfp` and the top schematic `refbuf` join these cells into the whole buffer, whose layout is not drawn yet. On the schematic the settle testbench meets both binding rows at every corner (at most 197.8 uV of settling error and 2.698 mA), and the planted halved-n fault fails the settling row. The loop testbench gives at least 87.96 degrees of differential and 82.64 degrees of common-mode phase margin, and the dc testbench shows that mismatch misses the 7 mV and 10 mV accuracy stretch rows (33.57 mV and 25.93 mV at worst over 30 samples). Every row of the specification that is not met, or is met only on the schematic, stands open in `signoff/pending`. The user guides are `doc/primitives.rst`, `doc/followers.rst`, `doc/amplifiers.rst`, `doc/bias.rst` and `doc/refbuf.rst`, and the findings of the design review of the plan are in `doc/design_review.rst`.
+The library has six primitives: `laret::guard_ring`, `laret::cascode_mirror` (with one output or several), the common-centroid differential pair `laret::diff_pair`, the resistor string `laret::rppd_string`, the common-centroid cap_cmim array `laret::cmim_array` and `laret::device_row`, a row of individually wired devices in one ring. Of the reference buffer, the two enhanced output followers (`refbuf_efn` and `refbuf_efp`) are sized on the schematic and proved alone by the follower testbench. Both layouts are drawn, pass DRC, LVS and extraction, and meet every follower row on their extracted netlists (see `doc/followers.rst`). The simple followers `refbuf_sfn` and `refbuf_sfp`, of the same current and area, are drawn too, and the compare testbench shows on the extracted netlists that the enhanced followers settle faster at every corner. The main amplifier `refbuf_ota1` and the common-mode amplifier `refbuf_ota2` are drawn and meet their own goals on the extracted netlists at every corner, and a test deck shows the sign of both loops with the followers. The bias generator `refbuf_bias` is drawn as well, and its bench shows on the extracted netlist that every output stays within 0.92 to 1.21 times its tt current and that the generator starts at every corner. The replica followers `refbuf_rfn` and `refbuf_rfp` and the top schematic `refbuf` join these cells into the whole buffer, whose layout is not drawn yet. On the schematic the settle testbench meets both binding rows at every corner (at most 197.8 uV of settling error and 2.698 mA), and the planted halved-n fault fails the settling row. The loop testbench gives at least 87.96 degrees of differential and 82.64 degrees of common-mode phase margin, and the dc testbench shows that mismatch misses the 7 mV and 10 mV accuracy stretch rows (33.57 mV and 25.93 mV at worst over 30 samples). Every row of the specification that is not met, or is met only on the schematic, stands open in `signoff/pending`. The user guides are `doc/primitives.rst`, `doc/followers.rst`, `doc/amplifiers.rst`, `doc/bias.rst` and `doc/refbuf.rst`, and the findings of the design review of the plan are in `doc/design_review.rst`.
 
 ## Tools
 
