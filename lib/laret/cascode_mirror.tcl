@@ -271,6 +271,25 @@ proc laret::cascode_mirror_extent {p} {
     return [frame_extent $p [cascode_mirror_frame $p]]
 }
 
+# Draw a mirror's guard ring as its rail, label the rail on the lower side
+# and write the ring's name on the upper side
+proc laret::mirror_ring {p box} {
+    variable devices
+    dict with p {}
+    lassign $box llx lly urx ury
+    set device [dict get $devices $type]
+    set rail [dict get $device rail]
+    set outer [guard_ring [list type [dict get $device ring] box $box width $ring label ""]]
+    set middle [expr {($llx + $urx) / 2.0}]
+    net_label [dict get $nets $rail] metal1 [list [expr {$middle - 0.1}] \
+        [expr {$lly - $ring}] [expr {$middle + 0.1}] $lly] [expr {$rail in $ports}]
+    if {$ring_name ne ""} {
+        net_label $ring_name metal1 [list [expr {$middle - 0.1}] $ury \
+            [expr {$middle + 0.1}] [expr {$ury + $ring}]] 0
+    }
+    return $outer
+}
+
 proc laret::cascode_mirror_draw {p} {
     variable devices
     if {[dict get $p gate] eq "top"} {
@@ -298,17 +317,7 @@ proc laret::cascode_mirror_draw {p} {
     }
 
     # Draw the guard ring as the rail
-    set outer [guard_ring [list type [dict get $device ring] \
-        box [list $llx $lly $urx $ury] width $ring label ""]]
-    set middle [expr {($llx + $urx) / 2.0}]
-    net_label [dict get $nets $rail] metal1 [list [expr {$middle - 0.1}] \
-        [expr {$lly - $ring}] [expr {$middle + 0.1}] $lly] [expr {$rail in $ports}]
-
-    # Name the ring on its upper side with plain text
-    if {$ring_name ne ""} {
-        net_label $ring_name metal1 [list [expr {$middle - 0.1}] $ury \
-            [expr {$middle + 0.1}] [expr {$ury + $ring}]] 0
-    }
+    set outer [mirror_ring $p [list $llx $lly $urx $ury]]
 
     # Tie each dummy column to the ring
     set reach [expr {$lmax / 2.0 + [rule strip_offset] + [rule strip_half]}]
@@ -459,15 +468,7 @@ proc laret::cascode_mirror_draw_top {p} {
     }
 
     # Draw the guard ring as the rail
-    set outer [guard_ring [list type [dict get $device ring] \
-        box [list $llx $lly $urx $ury] width $ring label ""]]
-    set middle [expr {($llx + $urx) / 2.0}]
-    net_label [dict get $nets $rail] metal1 [list [expr {$middle - 0.1}] \
-        [expr {$lly - $ring}] [expr {$middle + 0.1}] $lly] [expr {$rail in $ports}]
-    if {$ring_name ne ""} {
-        net_label $ring_name metal1 [list [expr {$middle - 0.1}] $ury \
-            [expr {$middle + 0.1}] [expr {$ury + $ring}]] 0
-    }
+    set outer [mirror_ring $p [list $llx $lly $urx $ury]]
 
     # Tie each dummy column to the ring
     set reach [expr {$lmax / 2.0 + [rule strip_offset] + [rule strip_half]}]
